@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------
+# Makefile : itty-carry views, sign-off and tests
+# ------------------------------------------------------------------
+
+SHELL   := /bin/bash
+PYTHON  := .venv/bin/python
+CONFIG  := signoff/itc.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+JOBS    ?= $(shell nproc)
+LIBRARY := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
+TOOLS   := ngspice magic netgen klayout yosys openroad sta iverilog vvp signoff
+TIMES   := reports/ci_times.csv
+
+# step timer: name, command
+timed = start=$$(date +%s); $(2); status=$$?; \
+	echo "$(1),$$(( $$(date +%s) - start )),$$(nproc)" >> $(TIMES); exit $$status
+
+.PHONY: all setup unit netlist cell cells trial trials check signoff views test pending
+
+all: cells
+
+# ------------------------------------------------------------------
+# setup
+# ------------------------------------------------------------------
+
+setup: .venv/installed
+	@for tool in $(TOOLS); do command -v $$tool > /dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
+	@for name in PDK_ROOT FLOW_HOME; do [ -n "$${!name}" ] || { echo "setup: $$name is not set"; exit 1; }; done
+	@[ -f $(MAGICRC) ] || { echo "setup: no sky130A Magic set-up under PDK_ROOT"; exit 1; }
+
+.venv/installed: pyproject.toml
+	python3.11 -m venv .venv
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+unit: setup
+	$(PYTHON) -m pytest -q
+
+# ------------------------------------------------------------------
+# cells
+# ------------------------------------------------------------------
+
+define need_cell
+	@[ -n "$(CELL)" ] || { echo "$@: give CELL=name"; exit 1; }
+endef
+
+netlist: setup
+	$(need_cell)
+	$(PYTHON) -m itty_carry.netlist $(CELL)
+
+cell: netlist
+	$(PYTHON) -m itty_carry.layout $(CELL)
+	mkdir -p build/mag build/gds build/lef
+	CELL=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) magic/cell.tcl < /dev/null > build/layout/$(CELL)/magic.log 2>&1 \
+		|| { tail -n 20 build/layout/$(CELL)/magic.log; exit 1; }
+
+cells: setup
+	$(MAKE) -j$(JOBS) $(addprefix cell-,$(LIBRARY))
+
+cell-%:
+	$(MAKE) cell CELL=$*
+
+trial: netlist
+	$(PYTHON) -m itty_carry.layout.trial $(CELL)
+
+# each trial ends in a signoff run, and runs share build/signoff/itc-trial
+trials: setup
+	for cell in $(LIBRARY); do $(MAKE) trial CELL=$$cell || exit 1; done
+
+# ------------------------------------------------------------------
+# sign-off
+# ------------------------------------------------------------------
+
+check: cell
+	signoff run $(CONFIG) --only drc,abutment,lvs,lef,original
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+views:
+	for cell in $(LIBRARY); do \
+		cp build/cells/$$cell.cdl build/cells/$$cell.v cells/ && \
+		cp build/lef/$$cell.lef lef/ && \
+		cp build/records/$$cell.json layout/records/$$cell.json || exit 1; \
+	done
+
+# ------------------------------------------------------------------
+# tests
+# ------------------------------------------------------------------
+
+test:
+	mkdir -p reports && echo "step,seconds,cores" > $(TIMES)
+	@$(call timed,setup_unit,$(MAKE) unit)
+	@$(call timed,trials,$(MAKE) trials)
+	@$(call timed,cells,$(MAKE) cells)
+	@$(call timed,signoff,$(MAKE) signoff)
+	$(PYTHON) -m itty_carry.budget $(TIMES) signoff/pending
+	@$(MAKE) --no-print-directory pending

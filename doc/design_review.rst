@@ -1,0 +1,146 @@
+.. ------------------------------------------------------------------
+.. design_review.rst : faults found in the plan, and their cover
+.. ------------------------------------------------------------------
+
+========================
+itty-carry design review
+========================
+
+1 Method
+========
+
+The plan was reviewed before any design work by reviewers who had only the
+statement of work and the plan, and each fault below was shown with a failing
+case. A second reading of the plan and the specification added cases 11 to 13.
+Each row gives the fix or the reason for none, and the test or run that covers
+it. Where that cover is not built yet, the row says so and a row of
+signoff/pending stands for it.
+
+2 Findings
+==========
+
+The table lists every finding with its severity and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - The PI/GJ swap reached no layout: the patched layout netlist was
+       rewritten by ``make cell``, the generator drew from the catalogue, and
+       an LVS mismatch fell back to a clean redraw, so ``lvs`` passed.
+     - high
+     - Both engines draw from the layout netlist, the fault patches the
+       netlist writer for itc_gryi_1 alone, and the committed layout record
+       fixes the engine.
+     - The [[fault]] entry ``tests/faults/gryi_pi_gj_swap.patch`` must fail
+       ``lvs:itc_gryi_1`` in every ``signoff run``. tests/test_faults.py
+       checks that the patch still swaps the stack of the layout netlist and
+       leaves the schematic alone.
+   * - 2
+     - The ngspice half of the polarity fault compared the faulty block with
+       its own Verilog model, and both settle at s = 0xCCC0.
+     - high
+     - pathsim judges against a + b + cin, and the fault patches the
+       generator to flip one whole level on the a0 to s15 path.
+     - Not built yet. Pending: ``itty:fault:polarity_level``,
+       ``itty:proof:pathsim``.
+   * - 3
+     - The CI budget held only on 8 cores, against 60 minutes on the 2 that
+       the machine kind guarantees.
+     - high
+     - Budgets on 2 cores, measured on every landing, and ``make test``
+       leaves out the design-time commands.
+     - ``make test`` writes reports/ci_times.csv, and ``itty_carry.budget``
+       fails on a step over budget that has no ``itty:budget`` row.
+   * - 4
+     - The drive pass read arrivals that only the same ``make block`` writes,
+       so committed RTL and timing could never equal rebuilt ones.
+     - high
+     - A design-time ``make drive`` writes a committed table, and every step
+       reads built views.
+     - signoff ``rebuilt`` on the committed CDL, Verilog, LEF and layout
+       record now. The block and its drive table are not built yet
+       (pending: ``itc:routed``).
+   * - 5
+     - lclayout is not reproducible without a fixed PYTHONHASHSEED, so
+       ``rebuilt`` could fail on some runs only.
+     - high
+     - A fixed PYTHONHASHSEED, recorded in the layout record, and effort
+       bounded by count.
+     - tests/test_lclayout.py builds itc_gryi_1 twice and compares GDS and
+       LEF byte for byte.
+   * - 6
+     - c4 entered the tree at the wrong polarity, which put a kit inverter
+       between the ripple and level 1 on the a0 to s15 path.
+     - high
+     - cin and the operands of stages 0 and 2 enter through input inverters,
+       so c4n arrives at the polarity of level 0.
+     - Not built yet. Pending: ``itty:target:polarity/ks16``.
+   * - 7
+     - nfets of 0.36 um cannot be simulated, since the combined models have
+       no nfet_01v8 bin below 0.42 um at L = 0.15 um.
+     - high
+     - Every finger is at least 0.42 um, folded unequally where an equal split
+       falls off the 0.005 um grid.
+     - tests/test_catalog.py rejects fingers of 0.415 um, 0.655 um (nfet)
+       and 1.005 um (pfet), and accepts the limits themselves.
+   * - 8
+     - A swapped edge hides once rise and fall are balanced, and pathsim
+       drove only a0 rising against OpenSTA's slowest edge.
+     - high
+     - Both a0 edges are simulated, and the exchanged arc must differ by more
+       than twice the arcs band at every point of one corner.
+     - Not built yet. Pending: ``itty:proof:pathsim``,
+       ``itty:fault:rise_fall_exchange``.
+   * - 9
+     - ngspice runs 5% to 25% slower than the kit's Liberty on the kit's own
+       extracted cells, so a reference timed by the kit's Liberty gains about
+       13% a stage.
+     - medium
+     - Kit cells are characterised by the project's own characteriser, and
+       the kit's published figures stand in a column of their own.
+     - Not built yet. Pending: ``itty:proof:kitchar``.
+   * - 10
+     - The flow's timing repair would resize the two blocks unequally and
+       could drop a library cell from the block.
+     - medium
+     - No timing or design repair, set_dont_touch after synthesis, and a
+       5.0 ns virtual clock that only references the arrivals.
+     - Not built yet. Pending: ``itc:routed``.
+   * - 11
+     - The PN stage of itc_pgn_1 read the GN pin, so PN waited for GN and
+       its delay followed GN's load, which no Liberty table holds. At tt, A
+       rising with B = 1 gave PN 131 ps at 0.5 fF on GN, 226 ps at 10 fF and
+       725 ps at 74 fF.
+     - high
+     - PN takes its own NAND of A and B (stage X in the catalogue), so GN's
+       load no longer reaches it. The same run gives 124.6 ps at every GN
+       load.
+     - tests/test_cases.py runs tests/cases/pgn_gn_load.sp and asserts both
+       the case and the fix. The drawn cell is not built yet (pending:
+       ``itty:cell:itc_pgn_1``).
+   * - 12
+     - A single-rail Kogge-Stone tree of this width has five wrong-polarity
+       reads of c4 to c7, so the no-inverter target can never be met and no
+       release can be cut.
+     - high
+     - The generator must also produce c4 to c7 at the other polarity, from a
+       complement rail of the ripple slice and prefix nodes fed by inverters
+       at the operand inputs only.
+     - Not built yet. Pending: ``itty:target:polarity/ks16``.
+   * - 13
+     - A two-output event such as A rising on itc_pgn_1 with B = 1 switches
+       GN and PN together. Storing the event's whole energy under both arcs
+       reports it twice. At tt the event draws 11.4 fC from the supply, of
+       which PN's 6.09 fF load takes 11.0 fC.
+     - medium
+     - The characteriser must share each event's energy among the outputs
+       that switch, so their tables sum to it once, with one-point second
+       sources for energy, pin capacitance and leakage.
+     - Not built yet. Pending: ``itty:proof:energy_second_source``.

@@ -1,0 +1,306 @@
+# ------------------------------------------------------------------
+# finish.py : implants, wells, markers and pins for a raw cell
+# ------------------------------------------------------------------
+
+import argparse
+import sys
+
+import klayout.db as db
+
+DBU = 0.001
+
+# ------------------------------------------------------------------
+# Row template (um)
+# ------------------------------------------------------------------
+
+ROW_HEIGHT      = 2.72
+SITE_WIDTH      = 0.46
+RAIL_WIDTH      = 0.48
+LI_RAIL_WIDTH   = 0.17
+NWELL_BOTTOM    = 1.305
+NWELL_OVERHANG  = 0.19
+IMPLANT_OVERHANG = 0.19
+
+# ------------------------------------------------------------------
+# SKY130 rules used here (um)
+# ------------------------------------------------------------------
+
+LICON_SIZE      = 0.17
+LI_END_CAP      = 0.08     # li.5
+MCON_SIZE       = 0.17
+MCON_SPACE      = 0.19     # ct.2
+LI_SPACE        = 0.17     # li.3
+IMPLANT_ENCLOSE = 0.125    # nsd.5a, psd.5a
+NPC_ENCLOSE     = 0.10     # npc.5
+NPC_SPACE       = 0.27     # npc.2
+HVTP_ENCLOSE    = 0.18     # hvtp.3
+
+# ------------------------------------------------------------------
+# GDS layers
+# ------------------------------------------------------------------
+
+LAYERS = {
+    "diff":        (65, 20),
+    "poly":        (66, 20),
+    "licon1":      (66, 44),
+    "li1":         (67, 20),
+    "li1_label":   (67, 5),
+    "li1_pin":     (67, 16),
+    "mcon":        (67, 44),
+    "met1":        (68, 20),
+    "met1_label":  (68, 5),
+    "met1_pin":    (68, 16),
+    "nwell":       (64, 20),
+    "nwell_label": (64, 5),
+    "nwell_pin":   (64, 16),
+    "pwell_label": (64, 59),
+    "pwell_pin":   (122, 16),
+    "nsdm":        (93, 44),
+    "psdm":        (94, 20),
+    "npc":         (95, 20),
+    "hvtp":        (78, 44),
+    "standardc":   (81, 4),
+    "boundary":    (235, 4),
+}
+
+# The raw cell keeps these; every other layer is drawn again here.
+DRAWN = ("diff", "poly", "licon1", "li1", "mcon", "met1")
+
+GROUND  = "VGND"
+SUPPLY  = "VPWR"
+BODY_N  = "VNB"
+BODY_P  = "VPB"
+
+
+class FinishError(RuntimeError):
+    pass
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+# ------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------
+
+
+def read_raw(path, cell_name):
+    layout = db.Layout()
+    layout.read(path)
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise FinishError(f"{path} holds no cell {cell_name}")
+    cell.flatten(True)
+    scale = layout.dbu / DBU
+
+    regions = {}
+    for name in DRAWN:
+        index = layout.find_layer(*LAYERS[name])
+        region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+        regions[name] = region.transformed(db.ICplxTrans(scale)).merged()
+
+    labels = []
+    for name in ("li1_label", "met1_label"):
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                point = db.ICplxTrans(scale) * shape.text.trans.disp
+                labels.append((shape.text.string, db.Point(point.x, point.y)))
+
+    index = layout.find_layer(*LAYERS["boundary"])
+    if index is None or cell.shapes(index).is_empty():
+        raise FinishError(f"{path}: cell {cell_name} has no outline on 235/4")
+    outline = db.Region(cell.shapes(index)).transformed(db.ICplxTrans(scale)).bbox()
+    return regions, labels, outline
+
+
+# ------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------
+
+
+def widen(regions, labels, outline):
+    # lclayout puts the first gate one site from the side edge, which
+    # leaves the end diffusion nearer the edge than half of difftap.3.
+    # The cell is widened by half a site on each side to keep abutment
+    # clean and the width a whole number of sites.
+    if outline.bottom != 0 or outline.top != um(ROW_HEIGHT):
+        raise FinishError(f"outline {outline} is not one row high")
+    if outline.width() % um(SITE_WIDTH):
+        raise FinishError(f"outline width {outline.width() * DBU:.3f} um is not whole sites")
+    shift = db.Trans(um(SITE_WIDTH / 2) - outline.left, 0)
+    moved = {name: region.transformed(shift) for name, region in regions.items()}
+    moved_labels = [(text, shift * point) for text, point in labels]
+    width = outline.width() + um(SITE_WIDTH)
+    return moved, moved_labels, width
+
+
+def rails(regions, width):
+    height = um(ROW_HEIGHT)
+    for name, rail in (("li1", LI_RAIL_WIDTH), ("met1", RAIL_WIDTH)):
+        half = um(rail / 2)
+        regions[name] += db.Region(db.Box(0, -half, width, half))
+        regions[name] += db.Region(db.Box(0, height - half, width, height + half))
+        regions[name].merge()
+
+    # mcon row under each met1 rail, at the kit's x positions, leaving
+    # out any place that the router's own mcons already crowd
+    half = um(MCON_SIZE / 2)
+    keep_out = regions["mcon"].sized(um(MCON_SPACE))
+    for y in (0, height):
+        x = um(SITE_WIDTH / 2)
+        while x + half <= width:
+            cut = db.Region(db.Box(x - half, y - half, x + half, y + half))
+            if (cut & keep_out).is_empty():
+                regions["mcon"] += cut
+            x += um(SITE_WIDTH)
+    regions["mcon"].merge()
+
+
+def li1_end_caps(regions):
+    # li.5 asks 0.08 um of li1 past two opposite sides of every licon;
+    # lclayout ends a wire flush with the contact. Where a cap is missing
+    # it is added along whichever axis leaves li1 with fewer spacing
+    # faults.
+    cap = um(LI_END_CAP)
+    space = um(LI_SPACE)
+    for contact in regions["licon1"].each():
+        box = contact.bbox()
+        along_x = db.Region(box.enlarged(cap, 0))
+        along_y = db.Region(box.enlarged(0, cap))
+        if (along_x - regions["li1"]).is_empty() or (along_y - regions["li1"]).is_empty():
+            continue
+        choices = []
+        for extension in (along_x, along_y):
+            trial = (regions["li1"] + extension).merged()
+            near = extension.sized(space)
+            faults = trial.space_check(space).polygons().interacting(near).count()
+            choices.append((faults, extension))
+        regions["li1"] = (regions["li1"] + min(choices, key=lambda c: c[0])[1]).merged()
+
+
+def implants(regions, width):
+    height = um(ROW_HEIGHT)
+    nwell_bottom = um(NWELL_BOTTOM)
+    diff = regions["diff"]
+    pdiff = diff & db.Region(db.Box(0, nwell_bottom, width, height))
+    ndiff = diff - pdiff
+    if pdiff.is_empty() or ndiff.is_empty():
+        raise FinishError("cell lacks an nfet or a pfet diffusion")
+
+    overhang = um(IMPLANT_OVERHANG)
+    enclose = um(IMPLANT_ENCLOSE)
+    nsdm_top = ndiff.bbox().top + enclose
+    psdm_bottom = pdiff.bbox().bottom - enclose
+    regions["nsdm"] = db.Region(db.Box(0, -overhang, width, nsdm_top))
+    regions["psdm"] = db.Region(db.Box(0, psdm_bottom, width, height + overhang))
+
+    # every pfet is pfet_01v8_hvt
+    hvtp_bottom = pdiff.bbox().bottom - um(HVTP_ENCLOSE)
+    regions["hvtp"] = db.Region(db.Box(0, hvtp_bottom, width, height))
+
+    well = um(NWELL_OVERHANG)
+    regions["nwell"] = db.Region(db.Box(-well, nwell_bottom, width + well, height + well))
+
+    # npc over poly contacts, gaps under npc.2 closed
+    poly_contacts = (regions["licon1"] & regions["poly"]) - regions["diff"]
+    half_space = um(NPC_SPACE / 2)
+    npc = poly_contacts.sized(um(NPC_ENCLOSE))
+    regions["npc"] = npc.sized(half_space).sized(-half_space).merged()
+
+
+def markers(regions, width):
+    outline = db.Region(db.Box(0, 0, width, um(ROW_HEIGHT)))
+    regions["standardc"] = outline
+    regions["boundary"] = outline.dup()
+
+
+def pins(regions, labels, width):
+    # Signal pins are labelled on li1 with the whole li1 shape as pin
+    # geometry. The rails are labelled on met1 and the bodies on the
+    # wells.
+    texts = {name: [] for name in ("li1_label", "met1_label", "nwell_label", "pwell_label")}
+    pin_shapes = {name: db.Region() for name in ("li1_pin", "met1_pin", "nwell_pin", "pwell_pin")}
+    seen = set()
+    for text, point in labels:
+        if text in (GROUND, SUPPLY) or text in seen:
+            continue
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        shape = regions["li1"].interacting(probe)
+        if shape.is_empty():
+            raise FinishError(f"pin {text} at {point} is not on li1")
+        seen.add(text)
+        texts["li1_label"].append(db.Text(text, db.Trans(point)))
+        pin_shapes["li1_pin"] += shape
+
+    height = um(ROW_HEIGHT)
+    half = um(RAIL_WIDTH / 2)
+    tab = um(MCON_SIZE / 2)
+    x = um(SITE_WIDTH / 2)
+    for net, y in ((GROUND, 0), (SUPPLY, height)):
+        texts["met1_label"].append(db.Text(net, db.Trans(x, y)))
+        pin_shapes["met1_pin"] += db.Region(db.Box(0, y - half, width, y + half))
+
+    # The body labels stand one site over from the rail labels, because
+    # Magic's findlabel refuses two labels under one point.
+    x += um(SITE_WIDTH)
+    texts["nwell_label"].append(db.Text(BODY_P, db.Trans(x, height)))
+    pin_shapes["nwell_pin"] += db.Region(db.Box(x - tab, height - tab, x + tab, height + tab))
+    texts["pwell_label"].append(db.Text(BODY_N, db.Trans(x, 0)))
+    pin_shapes["pwell_pin"] += db.Region(db.Box(x - tab, -tab, x + tab, tab))
+    return texts, pin_shapes
+
+
+# ------------------------------------------------------------------
+# Writing
+# ------------------------------------------------------------------
+
+
+def finish(in_path, cell_name, out_path):
+    regions, labels, outline = read_raw(in_path, cell_name)
+    regions, labels, width = widen(regions, labels, outline)
+    rails(regions, width)
+    li1_end_caps(regions)
+    implants(regions, width)
+    markers(regions, width)
+    texts, pin_shapes = pins(regions, labels, width)
+
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(cell_name)
+    for name, (layer, datatype) in LAYERS.items():
+        index = layout.layer(layer, datatype)
+        if name in regions:
+            top.shapes(index).insert(regions[name])
+        if name in pin_shapes:
+            top.shapes(index).insert(pin_shapes[name])
+        for text in texts.get(name, []):
+            top.shapes(index).insert(text)
+
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(out_path, options)
+    return width * DBU
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m itty_carry.layout.finish")
+    parser.add_argument("raw_gds")
+    parser.add_argument("cell")
+    parser.add_argument("out_gds")
+    args = parser.parse_args(argv)
+    try:
+        width = finish(args.raw_gds, args.cell, args.out_gds)
+    except FinishError as error:
+        print(f"finish: {error}", file=sys.stderr)
+        return 1
+    print(f"finish: {args.cell} {width:.2f} um wide -> {args.out_gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

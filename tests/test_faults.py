@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------
+# test_faults.py : planted faults still apply and plant what they say
+# ------------------------------------------------------------------
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+
+
+def planted_copy(tmp_path, patch):
+    shutil.copytree(ROOT / "itty_carry", tmp_path / "itty_carry")
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", FAULTS / patch], cwd=tmp_path, check=True)
+    return tmp_path
+
+
+def layout_stack(root, cell):
+    subprocess.run([sys.executable, "-m", "itty_carry.netlist", cell, "--build", "build"],
+                   cwd=root, check=True, capture_output=True)
+    text = (root / "build" / "layout" / cell / f"{cell}.sp").read_text()
+    return [line.split()[:4] for line in text.splitlines() if line.startswith("MN")]
+
+
+def test_every_patch_says_it_is_a_test_bug():
+    patches = sorted(FAULTS.glob("*.patch"))
+    assert patches
+    for patch in patches:
+        assert patch.read_text().lower().startswith("deliberate test bug"), patch.name
+
+
+def test_swap_reaches_the_layout_netlist_only(tmp_path):
+    root = planted_copy(tmp_path, "gryi_pi_gj_swap.patch")
+    assert layout_stack(root, "itc_gryi_1") == [
+        ["MN0", "GN", "GI", "VGND"], ["MN1", "GN", "GJ", "n1"], ["MN2", "n1", "PI", "VGND"]]
+    schematic = (root / "build" / "cells" / "itc_gryi_1.cdl").read_text()
+    assert "MN1 GN PI n1" in schematic and "MN2 n1 GJ VGND" in schematic

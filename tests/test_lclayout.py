@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------
+# test_lclayout.py : lclayout repeatability and layout record
+# ------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import pytest
+
+from itty_carry import catalog, netlist
+from itty_carry.layout import trial
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "itc_gryi_1"
+
+
+# ------------------------------------------------------------------
+# Repeatability
+# ------------------------------------------------------------------
+
+
+def test_lclayout_builds_are_byte_identical(tmp_path):
+    cell = catalog.load()[CELL]
+    netlist.write(cell, tmp_path / "build")
+    source = tmp_path / "build" / "layout" / CELL / f"{CELL}.sp"
+
+    outputs = []
+    for run in ("first", "second"):
+        ok, reason, _ = trial.run_lclayout(CELL, source, tmp_path / run)
+        assert ok, f"lclayout made no layout: {reason}"
+        outputs.append(tmp_path / run)
+
+    for suffix in ("gds", "lef"):
+        first, second = (folder / f"{CELL}.{suffix}" for folder in outputs)
+        assert first.read_bytes() == second.read_bytes(), f"{suffix} differs between builds"
+
+
+# ------------------------------------------------------------------
+# Record writer
+# ------------------------------------------------------------------
+
+
+def report(drc="pass", lvs="pass"):
+    return {
+        "version": "1.6c",
+        "name": "itc-trial",
+        "verdict": "FAIL",
+        "checks": {
+            "drc": {"status": drc, "items": [
+                {"name": CELL, "status": drc, "text": "difftap.3 at (1.61, 0.56)" if drc != "pass" else ""},
+            ]},
+            "lvs": {"status": lvs, "items": [
+                {"name": CELL, "status": lvs, "text": "net GN differs\nmore" if lvs != "pass" else "6 devices match"},
+                {"name": f"{CELL}/port_order", "status": "pass", "text": ""},
+            ]},
+        },
+    }
+
+
+def write(path, data):
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(trial.TrialError, match="no report"):
+        trial.record_from_report(CELL, tmp_path / "report.json")
+
+
+def test_garbled_report_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"checks": {"drc": ')
+    with pytest.raises(trial.TrialError, match="not readable"):
+        trial.record_from_report(CELL, path)
+
+
+def test_report_without_lvs_fails(tmp_path):
+    data = report()
+    del data["checks"]["lvs"]
+    with pytest.raises(trial.TrialError, match="lvs"):
+        trial.record_from_report(CELL, write(tmp_path / "report.json", data))
+
+
+def test_report_silent_on_cell_fails(tmp_path):
+    data = report()
+    data["checks"]["drc"]["items"] = [{"name": "itc_pgn_1", "status": "pass", "text": ""}]
+    with pytest.raises(trial.TrialError, match="says nothing"):
+        trial.record_from_report(CELL, write(tmp_path / "report.json", data))
+
+
+def test_lvs_failure_falls_back_to_gdstk(tmp_path):
+    data = trial.record_from_report(CELL, write(tmp_path / "report.json", report(lvs="fail")))
+    assert data["engine"] == "gdstk"
+    assert data["trial"]["outcome"] == "failed signoff"
+    assert data["trial"]["failed"] == [{"item": f"lvs:{CELL}", "reason": "net GN differs"}]
+
+
+def test_clean_trial_keeps_lclayout(tmp_path):
+    data = trial.record_from_report(CELL, write(tmp_path / "report.json", report()))
+    assert data["engine"] == "lclayout"
+    assert data["trial"] == {"outcome": "clean", "failed": []}
+    assert list(data)[0] == "generator"
+    assert data["seed"] == trial.SEED
+    assert data["effort"]["route_max_iter"] == trial.ROUTE_ITERATIONS

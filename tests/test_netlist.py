@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------
+# test_netlist.py : schematic, layout netlist and Verilog views
+# ------------------------------------------------------------------
+
+import re
+import subprocess
+
+import pytest
+
+from itty_carry import catalog, netlist
+
+CELLS = catalog.load()
+SIZED = [name for name, cell in CELLS.items() if cell.sized]
+
+
+def devices(text):
+    rows = []
+    for line in text.splitlines():
+        if line[:1] == "M":
+            name, drain, gate, source, bulk, model, width, length = line.split()
+            rows.append((name, drain, gate, source, bulk, model,
+                         float(re.sub(r"[wu=]", "", width)), length))
+    return rows
+
+
+@pytest.mark.parametrize("name", SIZED)
+def test_schematic_ports_and_models(name):
+    cell = CELLS[name]
+    text = netlist.schematic(cell)
+    assert text.splitlines()[0].startswith(f"* {name} schematic, written by python -m itty_carry.netlist")
+    header = next(line for line in text.splitlines() if line.startswith(".SUBCKT"))
+    assert header.split()[2:] == cell.inputs + ["VGND", "VNB", "VPB", "VPWR"] + cell.outputs
+    for row in devices(text):
+        assert row[5] in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
+        assert row[4] == ("VNB" if row[5].endswith("nfet_01v8") else "VPB")
+        assert row[7] == "l=0.15"
+
+
+@pytest.mark.parametrize("name", SIZED)
+def test_layout_netlist_has_one_line_a_finger(name):
+    cell = CELLS[name]
+    schematic = devices(netlist.schematic(cell))
+    layout = devices(netlist.layout_netlist(cell))
+    assert len(layout) == sum(d.fingers for d in cell.devices())
+    for _, drain, gate, source, bulk, model, width, _ in schematic:
+        fingers = [row[6] for row in layout if row[1:6] == (drain, gate, source, bulk, model)]
+        assert sum(fingers) == pytest.approx(width)
+
+
+def test_first_cell_stack_order():
+    rows = devices(netlist.layout_netlist(CELLS["itc_gryi_1"]))
+    stack = [(row[1], row[2], row[3]) for row in rows if row[0].startswith("MN")]
+    assert stack == [("GN", "GI", "VGND"), ("GN", "PI", "n1"), ("n1", "GJ", "VGND")]
+
+
+@pytest.mark.parametrize("name", SIZED)
+def test_verilog_matches_function(name, tmp_path):
+    cell = CELLS[name]
+    model = tmp_path / f"{name}.v"
+    model.write_text(netlist.verilog(cell))
+    inputs = ", ".join(cell.inputs)
+    outputs = ", ".join(cell.outputs)
+    bench = tmp_path / "bench.v"
+    bench.write_text(
+        "module bench;\n"
+        f"  reg {inputs};\n  wire {outputs};\n  integer vector;\n"
+        f"  {name} dut ({', '.join(f'.{p}({p})' for p in cell.inputs + cell.outputs)});\n"
+        f"  initial begin\n    for (vector = 0; vector < {2 ** len(cell.inputs)}; vector = vector + 1) begin\n"
+        f"      {{{inputs}}} = vector;\n      #1 $display(\"%b %b\", {{{inputs}}}, {{{outputs}}});\n"
+        "    end\n  end\nendmodule\n")
+    subprocess.run(["iverilog", "-o", tmp_path / "sim", bench, model], check=True)
+    lines = subprocess.run(["vvp", "-n", tmp_path / "sim"], check=True, capture_output=True,
+                           text=True).stdout.split("\n")
+    table = dict(line.split() for line in lines if re.fullmatch(r"[01]+ [01]+", line))
+    assert len(table) == 2 ** len(cell.inputs)
+    for vector in cell.vectors():
+        key = "".join(str(vector[p]) for p in cell.inputs)
+        want = "".join(str(catalog.parse(cell.function[p]).value(vector)) for p in cell.outputs)
+        assert table[key] == want, key
+
+
+def test_unknown_cell_fails(tmp_path):
+    with pytest.raises(SystemExit) as exit:
+        netlist.main(["nokit_inv_1", "--build", str(tmp_path)])
+    assert exit.value.code != 0
+
+
+def test_unsized_cell_fails(tmp_path):
+    unsized = next(name for name, cell in CELLS.items() if not cell.sized)
+    with pytest.raises(SystemExit) as exit:
+        netlist.main([unsized, "--build", str(tmp_path)])
+    assert exit.value.code != 0
