@@ -97,5 +97,6 @@ test:
 	@$(call timed,trials,$(MAKE) trials)
 	@$(call timed,cells,$(MAKE) cells)
 	@$(call timed,signoff,$(MAKE) signoff)
+	$(PYTHON) -m itty_carry.area build/signoff/itc/report.json
 	$(PYTHON) -m itty_carry.budget $(TIMES) signoff/pending
 	@$(MAKE) --no-print-directory pending

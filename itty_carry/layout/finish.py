@@ -45,16 +45,12 @@ LAYERS = {
     "licon1":      (66, 44),
     "li1":         (67, 20),
     "li1_label":   (67, 5),
-    "li1_pin":     (67, 16),
     "mcon":        (67, 44),
     "met1":        (68, 20),
     "met1_label":  (68, 5),
-    "met1_pin":    (68, 16),
     "nwell":       (64, 20),
     "nwell_label": (64, 5),
-    "nwell_pin":   (64, 16),
     "pwell_label": (64, 59),
-    "pwell_pin":   (122, 16),
     "nsdm":        (93, 44),
     "psdm":        (94, 20),
     "npc":         (95, 20),
@@ -219,39 +215,33 @@ def markers(regions, width):
 
 
 def pins(regions, labels, width):
-    # Signal pins are labelled on li1 with the whole li1 shape as pin
-    # geometry. The rails are labelled on met1 and the bodies on the
-    # wells.
+    # Labels alone, in the gdstk engine's form. Magic makes the ports from
+    # them, and a pin-purpose shape under a label reads as a second label.
     texts = {name: [] for name in ("li1_label", "met1_label", "nwell_label", "pwell_label")}
-    pin_shapes = {name: db.Region() for name in ("li1_pin", "met1_pin", "nwell_pin", "pwell_pin")}
     seen = set()
     for text, point in labels:
         if text in (GROUND, SUPPLY) or text in seen:
             continue
         probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        shape = regions["li1"].interacting(probe)
-        if shape.is_empty():
+        if regions["li1"].interacting(probe).is_empty():
             raise FinishError(f"pin {text} at {point} is not on li1")
         seen.add(text)
         texts["li1_label"].append(db.Text(text, db.Trans(point)))
-        pin_shapes["li1_pin"] += shape
 
     height = um(ROW_HEIGHT)
-    half = um(RAIL_WIDTH / 2)
-    tab = um(MCON_SIZE / 2)
     x = um(SITE_WIDTH / 2)
     for net, y in ((GROUND, 0), (SUPPLY, height)):
         texts["met1_label"].append(db.Text(net, db.Trans(x, y)))
-        pin_shapes["met1_pin"] += db.Region(db.Box(0, y - half, width, y + half))
 
-    # The body labels stand one site over from the rail labels, because
-    # Magic's findlabel refuses two labels under one point.
-    x += um(SITE_WIDTH)
-    texts["nwell_label"].append(db.Text(BODY_P, db.Trans(x, height)))
-    pin_shapes["nwell_pin"] += db.Region(db.Box(x - tab, height - tab, x + tab, height + tab))
-    texts["pwell_label"].append(db.Text(BODY_N, db.Trans(x, 0)))
-    pin_shapes["pwell_pin"] += db.Region(db.Box(x - tab, -tab, x + tab, tab))
-    return texts, pin_shapes
+    # VPB stands one site over from the rail labels, because Magic's
+    # findlabel refuses two labels under one point. VNB goes on the first
+    # nfet diffusion, where Magic finds the substrate under it.
+    texts["nwell_label"].append(db.Text(BODY_P, db.Trans(x + um(SITE_WIDTH), height)))
+    pulldown = (regions["diff"] - regions["nwell"]).bbox()
+    if pulldown.empty():
+        raise FinishError("no nfet diffusion for the VNB label")
+    texts["pwell_label"].append(db.Text(BODY_N, db.Trans(pulldown.left + um(0.02), pulldown.bottom + um(0.02))))
+    return texts
 
 
 # ------------------------------------------------------------------
@@ -266,7 +256,7 @@ def finish(in_path, cell_name, out_path):
     li1_end_caps(regions)
     implants(regions, width)
     markers(regions, width)
-    texts, pin_shapes = pins(regions, labels, width)
+    texts = pins(regions, labels, width)
 
     layout = db.Layout()
     layout.dbu = DBU
@@ -275,8 +265,6 @@ def finish(in_path, cell_name, out_path):
         index = layout.layer(layer, datatype)
         if name in regions:
             top.shapes(index).insert(regions[name])
-        if name in pin_shapes:
-            top.shapes(index).insert(pin_shapes[name])
         for text in texts.get(name, []):
             top.shapes(index).insert(text)
 

@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------
+# test_area.py : cell area against signoff and the kit
+# ------------------------------------------------------------------
+
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from itty_carry import area, catalog
+
+CELL = catalog.load()["itc_gryi_1"]
+LIBERTY = Path(os.environ.get("PDK_ROOT", "")) / area.KIT_LIBERTY
+
+
+def files(tmp_path, width="3.680", figure=10.0096):
+    lef = tmp_path / "lef"
+    lef.mkdir()
+    (lef / "itc_gryi_1.lef").write_text(
+        f"MACRO itc_gryi_1\n  CLASS CORE ;\n  SIZE {width} BY 2.720 ;\nEND itc_gryi_1\n")
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"figures": {"itc_gryi_1.area_um2": figure}}))
+    return lef, report
+
+
+def test_area_by_hand(tmp_path):
+    lef, report = files(tmp_path)
+    (row,) = area.table([CELL], lef, report, LIBERTY)
+    assert row[:3] == ("itc_gryi_1", 8, 10.0096)
+
+
+def test_kit_area_read_by_hand():
+    # sky130_fd_sc_hd__a21oi_1: area 5.0048 in the kit's tt Liberty, 4 sites
+    assert area.kit_area(LIBERTY, "sky130_fd_sc_hd__a21oi_1") == 5.0048
+
+
+@pytest.mark.parametrize("width", ["3.690", "3.670"])
+def test_width_off_the_site_grid_fails(tmp_path, width):
+    lef, report = files(tmp_path, width=width)
+    with pytest.raises(area.AreaError):
+        area.table([CELL], lef, report, LIBERTY)
+
+
+@pytest.mark.parametrize("figure", [10.0116, 10.0076])
+def test_signoff_area_apart_fails(tmp_path, figure):
+    lef, report = files(tmp_path, figure=figure)
+    with pytest.raises(area.AreaError):
+        area.table([CELL], lef, report, LIBERTY)
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    lef, report = files(tmp_path)
+    report.write_text("{")
+    with pytest.raises(area.AreaError):
+        area.table([CELL], lef, report, LIBERTY)
+    with pytest.raises(area.AreaError):
+        area.table([CELL], tmp_path / "none", report, LIBERTY)
+    (lef / "itc_gryi_1.lef").write_text("MACRO itc_gryi_1\n  SIZE 3.68 BY ;\nEND itc_gryi_1\n")
+    with pytest.raises(area.AreaError):
+        area.lef_size(lef / "itc_gryi_1.lef", "itc_gryi_1")
+    with pytest.raises(area.AreaError):
+        area.kit_area(LIBERTY, "sky130_fd_sc_hd__nokit_1")
