@@ -81,6 +81,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 views:
+	mkdir -p cells lef layout/records
 	for cell in $(LIBRARY); do \
 		cp build/cells/$$cell.cdl build/cells/$$cell.v cells/ && \
 		cp build/lef/$$cell.lef lef/ && \

@@ -9,9 +9,9 @@ itty-carry design review
 1 Method
 ========
 
-The plan was reviewed before any design work by reviewers who had only the
-statement of work and the plan, and each fault below was shown with a failing
-case. A second reading of the plan and the specification added cases 11 to 13.
+Before any design work, reviewers who had only the statement of work and the
+plan worked concrete cases through it, and each fault below was shown with a
+failing case. A second reading of the plan and the specification added cases 11 to 13.
 Each row gives the fix or the reason for none, and the test or run that covers
 it. Where that cover is not built yet, the row says so and a row of
 signoff/pending stands for it.

@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------
 
 import argparse
+import itertools
 import math
 import re
 import sys
 from collections import Counter
+from datetime import datetime
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -78,9 +80,14 @@ RAIL   = {"n": "VGND", "p": "VPWR"}
 SUPPLY = ["VGND", "VNB", "VPB", "VPWR"]
 
 # search bounds
-COVER_LIMIT     = 24
+COVER_LIMIT     = 2000
+COVER_KEEP      = 12
+STAGE_LIMIT     = 3
 ALIGNMENT_LIMIT = 4
-SPACER_LIMIT    = 2
+ALIGNMENT_TRIES = 200
+SPACER_LIMIT    = 1
+PUSH_LIMIT      = 40
+ROUTE_LIMIT     = 400
 
 
 class LayoutError(Exception):
@@ -106,14 +113,6 @@ class Netlist:
     cell: str
     ports: list
     fingers: list
-
-    @property
-    def inputs(self):
-        return self.ports[:self.ports.index("VGND")]
-
-    @property
-    def outputs(self):
-        return self.ports[self.ports.index("VPWR") + 1:]
 
 
 DEVICE = re.compile(
@@ -181,11 +180,63 @@ def read_netlist(path, cell):
 # placement: Euler trails of each row, then columns
 # ------------------------------------------------------------------
 
-def trail_covers(fingers, limit=COVER_LIMIT):
-    """Covers of one row by diffusion strips, fewest strips first.
+def trail_covers(fingers, limit=COVER_LIMIT, keep=COVER_KEEP):
+    """Covers of one row by diffusion strips, the fewest cuts first.
 
-    A strip is [node, finger, node, finger, ..., node].
+    A strip is [node, finger, node, finger, ..., node]. Besides the
+    covers of the whole row, each stage is covered on its own and the
+    stages are set side by side, which keeps a shared input at the seam.
     """
+    found = _euler_covers(fingers, limit)
+    stages = _stages(fingers)
+    if 1 < len(stages) <= STAGE_LIMIT:
+        each = [sorted(_euler_covers(stage, limit), key=_runs)[:keep] for stage in stages]
+        for order in itertools.permutations(range(len(stages))):
+            for covers in itertools.product(*(each[k] for k in order)):
+                found.append(_join(covers))
+    unique = {}
+    for cover in found:
+        unique.setdefault(_signature(cover), cover)
+    return sorted(unique.values(), key=_runs)[:keep]
+
+
+def _signature(cover):
+    return tuple(tuple(x if isinstance(x, str) else x.name for x in strip) for strip in cover)
+
+
+def _stages(fingers):
+    """Fingers joined through diffusion other than a rail."""
+    parent = {}
+
+    def root(n):
+        while parent.setdefault(n, n) != n:
+            n = parent[n]
+        return n
+
+    rails = set(RAIL.values())
+    for f in fingers:
+        ends = [n for n in (f.drain, f.source) if n not in rails]
+        for n in ends[1:]:
+            parent[root(n)] = root(ends[0])
+    parts = {}
+    for f in fingers:
+        ends = [n for n in (f.drain, f.source) if n not in rails]
+        parts.setdefault(root(ends[0]) if ends else f.name, []).append(f)
+    return list(parts.values())
+
+
+def _join(covers):
+    strips = []
+    for cover in covers:
+        for strip in cover:
+            if strips and strips[-1][-1] == strip[0]:
+                strips[-1] = strips[-1] + strip[1:]
+            else:
+                strips.append(list(strip))
+    return strips
+
+
+def _euler_covers(fingers, limit):
     found, seen = [], set()
     fewest = _fewest_strips(fingers)
 
@@ -226,6 +277,15 @@ def trail_covers(fingers, limit=COVER_LIMIT):
     return found
 
 
+def _runs(cover):
+    """Gate nets cut into separate runs, and nets met at more than one
+    place; each costs a bar or a jumper."""
+    gates = [f.gate if f else None for f in _items(cover)]
+    runs = sum(1 for k, g in enumerate(gates) if g and (k == 0 or gates[k - 1] != g))
+    places = Counter(n for strip in cover for n in strip[0::2] if n not in RAIL.values())
+    return runs + sum(count - 1 for count in places.values()) + len(cover)
+
+
 def _fewest_strips(fingers):
     """Half the odd nodes of each connected part, and at least one."""
     parent = {}
@@ -251,7 +311,7 @@ def _items(cover):
     return items
 
 
-def alignments(cover_n, cover_p, limit=ALIGNMENT_LIMIT):
+def alignments(cover_n, cover_p, limit=ALIGNMENT_LIMIT, tries=ALIGNMENT_TRIES):
     """Merge the gate sequences of both rows into columns.
 
     A shared column needs the same gate net in both rows. A break
@@ -285,7 +345,7 @@ def alignments(cover_n, cover_p, limit=ALIGNMENT_LIMIT):
     found = []
 
     def walk(i, j, columns):
-        if len(found) >= limit:
+        if len(found) >= tries:
             return
         if i == len(a) and j == len(b):
             found.append(list(columns))
@@ -297,7 +357,14 @@ def alignments(cover_n, cover_p, limit=ALIGNMENT_LIMIT):
                 columns.pop()
 
     walk(0, 0, [])
-    return found
+    return sorted(found, key=_splits)[:limit]
+
+
+def _splits(columns):
+    """Poly groups beyond one a gate net; each needs a jumper."""
+    nets = [(n or p).gate if (n or p) else None for n, p in columns]
+    runs = [g for k, g in enumerate(nets) if g and (k == 0 or nets[k - 1] != g)]
+    return len(runs) - len(set(runs))
 
 
 @dataclass
@@ -350,15 +417,15 @@ def make_plan(columns, covers):
 
 @dataclass
 class Route:
-    x0: int
     width: int
     column_x: list
-    modes: dict            # (kind, net) -> "li" | "met1" | "band"
+    modes: dict            # (kind, net) -> "li" | "met1" | "band" | "one"
     straps: dict           # net -> [(kind, x)]
-    band: dict             # net -> (lo, hi)
-    pads: list             # (net, x, stem_lo, stem_hi)
-    pins: dict             # net -> x of the first pin track
-    under_bar: set         # ids of nodes with a bar of another net above
+    pieces: list           # (net, lo, hi) of li1 in the band
+    pads: list             # (net, x, group)
+    pins: dict             # net -> x of its first pin track
+    jumpers: list          # (net, layer, kind, risers)
+    under_bar: set         # ids of nodes below a bar of another net
 
 
 def _needs_contact(netlist, plan):
@@ -426,149 +493,248 @@ def _product(choices):
             yield [head] + tail
 
 
+def _disjoint(spans, gap):
+    reach = -math.inf
+    for lo, hi in sorted(spans):
+        if lo - reach < gap:
+            return False
+        reach = max(reach, hi)
+    return True
+
+
 def _check_rows(plan, contacts, banded, modes):
-    """Bars of one row may not cross; returns the half-strap choices."""
-    strap_options = {}
-    under_bar = set()
+    """Bars of one row may not meet; gives the places for half straps."""
+    strap_options, under_bar = {}, set()
     for kind in "np":
-        bars = []
+        bars = {"li": [], "met1": []}
         for (k, net), nodes in contacts.items():
-            if k == kind and modes[k, net] in ("li", "met1"):
+            if k == kind and modes[k, net] in bars:
                 xs = [n.x for n in nodes]
-                bars.append((modes[k, net], net, min(xs), max(xs)))
-        for layer, gap in (("li", 170 + 2 * 85), ("met1", 140 + 2 * 145)):
-            reach = -math.inf
-            for _, net, lo, hi in sorted((b for b in bars if b[0] == layer), key=lambda b: b[2]):
-                if lo - reach < gap:
-                    return None
-                reach = max(reach, hi)
+                bars[modes[k, net]].append((net, min(xs), max(xs)))
+        if not _disjoint([(lo - 85, hi + 85) for _, lo, hi in bars["li"]], 170):
+            return None
+        if not _disjoint([(lo - 145, hi + 145) for _, lo, hi in bars["met1"]], 140):
+            return None
         for node in plan.nodes[kind]:
-            if not node.contact:
-                continue
-            for layer, net, lo, hi in bars:
-                if layer != "li" or net == node.net:
-                    continue
-                if lo - 340 < node.x < hi + 340:
-                    if node.net != RAIL[kind] and kind == "n":
+            for net, lo, hi in bars["li"]:
+                if node.contact and net != node.net and lo - 340 < node.x < hi + 340:
+                    if kind == "n" and node.net != RAIL[kind]:
                         return None
                     under_bar.add(id(node))
         for (k, net), nodes in contacts.items():
             if k != kind or net not in banded:
                 continue
+            free = [n for n in nodes if id(n) not in under_bar]
             if modes[k, net] == "band":
-                if any(id(n) in under_bar for n in nodes):
+                if len(free) < len(nodes):
                     return None
-                strap_options[k, net] = [[n.x for n in nodes]]
+                strap_options[k, net] = [free]
+            elif free:
+                strap_options[k, net] = [[x] for x in free]
             else:
-                strap_options[k, net] = [[n.x] for n in nodes if id(n) not in under_bar]
-                if not strap_options[k, net]:
-                    return None
+                return None
     return strap_options, under_bar
 
 
-def _band_pack(netlist, plan, column_x, groups, straps, x0):
-    """Places every net's li1 in the band from left to right."""
-    stems = []
-    for net, first, last in groups:
-        stems.append([column_x[first] - GATE_HALF, column_x[last] + GATE_HALF])
-    anchors = {}
-    for g, (net, first, last) in enumerate(groups):
-        anchors.setdefault(net, []).append(("pad", g, column_x[first]))
-    for net, xs in straps.items():
-        for x in xs:
-            anchors.setdefault(net, []).append(("strap", x, x))
-    order = sorted(anchors, key=lambda net: (min(a[2] for a in anchors[net]), net))
-    pins = set(netlist.ports) - set(SUPPLY)
+def _pieces(groups, column_x, straps):
+    """Anchors in the band, cut into runs that belong to one net."""
+    anchors = [(column_x[first], net, "pad", g) for g, (net, first, _) in enumerate(groups)]
+    anchors += [(node.x, net, "strap", node) for net, nodes in straps.items() for node in nodes]
+    pieces = []
+    for anchor in sorted(anchors, key=lambda a: (a[0], a[1])):
+        if pieces and pieces[-1][0] == anchor[1]:
+            pieces[-1][1].append(anchor)
+        else:
+            pieces.append((anchor[1], [anchor]))
+    return pieces
+
+
+class Push(Exception):
+    """A column, and those right of it, must move right."""
+
+    def __init__(self, column, amount):
+        super().__init__(column, amount)
+        self.column, self.amount = column, max(5, -(-amount // 5) * 5)
+
+
+def _push_node(node, amount):
+    if node.left is None:
+        raise Push(node.right, amount)
+    if node.right is None:
+        raise Push(node.left, amount)
+    raise Push(node.right, 2 * amount)
+
+
+def _band_pack(netlist, plan, column_x, groups, pieces, met1, rows):
+    """Places the li1 of the band from left to right, then joins the
+    pieces of one net by met1 jumpers on a row track."""
+    stems = [[column_x[first] - GATE_HALF, column_x[last] + GATE_HALF] for _, first, last in groups]
+    ports = set(netlist.ports) - set(SUPPLY)
+    split = {net for net, count in Counter(net for net, _ in pieces).items() if count > 1}
     cursor = EDGE["li1"]
-    band, pads, pin_x = {}, [], {}
-    for net in order:
+    placed, pads, pin_x, risers = [], [], {}, {}
+    squares = []        # (x, net) of every pin track crossing
+    for net, anchors in pieces:
         lo, hi = math.inf, -math.inf
-        for what, ref, key in sorted(anchors[net], key=lambda a: a[2]):
+        for _, _, what, ref in anchors:
             if what == "strap":
-                lo, hi = min(lo, ref - 85), max(hi, ref + 85)
+                if ref.x - 85 < cursor:
+                    _push_node(ref, cursor - ref.x + 85)
+                lo, hi = min(lo, ref.x - 85), max(hi, ref.x + 85)
                 continue
             g = ref
-            _, first, last = groups[g]
             left = stems[g - 1][1] + 210 + 135 if g > 0 else EDGE["poly"] + 135
-            right = stems[g + 1][0] - 210 - 135 if g + 1 < len(stems) else math.inf
-            reach_left = 60 if first > 0 and any(plan.columns[first - 1]) else 420
-            reach_right = 60 if last + 1 < len(plan.columns) and any(plan.columns[last + 1]) else 420
-            x = max(left, cursor + 85, column_x[first] - reach_left)
-            if x > min(right, column_x[last] + reach_right):
-                return None
+            x = max(left, cursor + 85)
+            if g + 1 < len(stems) and x > stems[g + 1][0] - 210 - 135:
+                raise Push(groups[g + 1][1], x - stems[g + 1][0] + 210 + 135)
             stems[g] = [min(stems[g][0], x - 135), max(stems[g][1], x + 135)]
             pads.append((net, x, g))
             lo, hi = min(lo, x - 85), max(hi, x + 85)
-        if lo < cursor:
-            return None
-        if net in pins:
-            track = max(0, math.ceil((cursor + 85 - TRACK_OFFSET) / TRACK))
-            first_track = TRACK_OFFSET + track * TRACK
-            # take the pair of tracks nearest to the anchors without moving left of them
-            while first_track + TRACK + 85 < lo:
-                first_track += TRACK
-            lo, hi = min(lo, first_track - 85), max(hi, first_track + TRACK + 85)
-            pin_x[net] = first_track
-        if lo < cursor:
-            return None
-        band[net] = (lo, hi)
+
+        # a jumper riser keeps clear of the pin tracks of other nets
+        if net in split:
+            x = max([lo + 85, EDGE["met1"] + 115] + [t + 370 for t, n in squares if n != net])
+            risers.setdefault(net, []).append(x)
+            hi = max(hi, x + 85)
+        if net in ports and net not in pin_x:
+            clear = [x for n, xs in risers.items() if n != net for x in xs]
+            track = TRACK_OFFSET + max(0, math.ceil((cursor + 85 - TRACK_OFFSET) / TRACK)) * TRACK
+            while any(abs(t - x) < 370 for t in (track, track + TRACK) for x in clear):
+                track += TRACK
+            lo, hi = min(lo, track - 85), max(hi, track + TRACK + 85)
+            pin_x[net] = track
+            squares += [(track, net), (track + TRACK, net)]
+        placed.append((net, lo, hi))
         cursor = hi + 170
-    return band, pads, pin_x, stems
+
+    # jumpers, on a free li1 bar track first, then on met1
+    everyone = sorted(x for xs in risers.values() for x in xs)
+    if any(b - a < 370 for a, b in zip(everyone, everyone[1:])):
+        return None
+    busy = {("met1", kind): list(spans) for kind, spans in met1.items()}
+    busy.update({("li", kind): list(spans) for kind, spans in rows.li.items()})
+    jumpers, under = [], set()
+    for net in sorted(risers):
+        xs = risers[net]
+        for layer, kind in (("li", "n"), ("li", "p"), ("met1", "n"), ("met1", "p")):
+            if layer == "li":
+                span, gap = (min(xs) - 85, max(xs) + 85), 170
+                below = rows.below(kind, net, min(xs), max(xs))
+                if below is None:
+                    continue
+            else:
+                span, gap, below = (min(xs) - 115, max(xs) + 115), 140, set()
+            if _disjoint(busy[layer, kind] + [span], gap):
+                busy[layer, kind].append(span)
+                jumpers.append((net, layer, kind, xs))
+                under |= below
+                break
+        else:
+            return None
+    return placed, pads, pin_x, stems, jumpers, under
 
 
-def _right_edge(plan, column_x, band, stems, modes, contacts):
-    right = 0
-    for kind in "np":
-        for node in plan.nodes[kind]:
-            if node.right is None:
-                right = max(right, node.x + 125 + EDGE["diff"], node.x + 165 + EDGE["li1"])
-    for lo, hi in band.values():
+class Rows:
+    """What a li1 jumper along a row bar track must keep clear of."""
+
+    def __init__(self, plan, contacts, modes, straps):
+        self.plan = plan
+        self.li = {"n": [], "p": []}
+        for (kind, net), nodes in contacts.items():
+            if modes[kind, net] == "li":
+                xs = [n.x for n in nodes]
+                self.li[kind].append((min(xs) - 85, max(xs) + 85))
+        self.strapped = {id(node) for nodes in straps.values() for node in nodes}
+
+    def below(self, kind, net, lo, hi):
+        """Contacts of other nets under a jumper from lo to hi, or None
+        where one of them cannot move out of the way."""
+        under = set()
+        for node in self.plan.nodes[kind]:
+            if not node.contact or node.net == net or not lo - 340 < node.x < hi + 340:
+                continue
+            if id(node) in self.strapped or (kind == "n" and node.net != RAIL[kind]):
+                return None
+            under.add(id(node))
+        return under
+
+
+def _right_edge(diff, pieces, stems, met1, jumpers):
+    right = diff + EDGE["diff"]
+    for _, _, _, risers in jumpers:
+        right = max(right, max(risers) + 115 + EDGE["met1"])
+    for _, lo, hi in pieces:
         right = max(right, hi + EDGE["li1"])
     for lo, hi in stems:
         right = max(right, hi + EDGE["poly"])
-    for (kind, net), mode in modes.items():
-        if mode == "met1":
-            right = max(right, max(n.x for n in contacts[kind, net]) + 145 + EDGE["met1"])
+    for spans in met1.values():
+        for lo, hi in spans:
+            right = max(right, hi + EDGE["met1"])
     return right
 
 
+def _least_width(columns):
+    return math.ceil(((len(columns) - 1) * PITCH + 2 * (END_CONTACT + 125 + EDGE["diff"])) / SITE) * SITE
+
+
+def _met1_spans(contacts, modes):
+    spans = {"n": [], "p": []}
+    for (kind, net), nodes in contacts.items():
+        if modes[kind, net] == "met1":
+            xs = [n.x for n in nodes]
+            spans[kind].append((min(xs) - 145, max(xs) + 145))
+    return spans
+
+
 def route(netlist, plan):
-    """Cheapest routing of one plan, or None."""
+    """The narrowest routing of one plan, or None."""
     _needs_contact(netlist, plan)
     groups = _groups(plan)
     relative = [c * PITCH for c in range(len(plan.columns))]
     _place_nodes(plan, relative)
     left_most = min(n.x for kind in "np" for n in plan.nodes[kind]) - 125
     contacts, banded, choices = _row_options(netlist, plan)
+    floor = _least_width(plan.columns)
     best = None
     for combination in _product(choices):
         modes = dict(combination)
+        _place_nodes(plan, relative)
         checked = _check_rows(plan, contacts, banded, modes)
         if checked is None:
             continue
         strap_options, under_bar = checked
         keys = sorted(strap_options)
-        for picks in _product([[(k, xs) for xs in strap_options[k]] for k in keys]):
-            start = EDGE["diff"] - left_most
-            for shift in range(0, TRACK, 5):
-                x0 = start + shift
-                column_x = [x0 + x for x in relative]
-                straps = {}
-                for (kind, net), xs in picks:
-                    straps.setdefault(net, []).extend((kind, x0 + x) for x in xs)
-                packed = _band_pack(netlist, plan, column_x, groups,
-                                    {n: [x for _, x in s] for n, s in straps.items()}, x0)
+        for picks in _product([[(k, nodes) for nodes in strap_options[k]] for k in keys]):
+            straps = {}
+            for (kind, net), nodes in picks:
+                straps.setdefault(net, []).extend(nodes)
+            for shift in range(0, TRACK, 10):
+                column_x = [EDGE["diff"] - left_most + shift + x for x in relative]
+                for _ in range(PUSH_LIMIT):
+                    _place_nodes(plan, column_x)
+                    met1 = _met1_spans(contacts, modes)
+                    rows = Rows(plan, contacts, modes, straps)
+                    try:
+                        packed = _band_pack(netlist, plan, column_x, groups,
+                                            _pieces(groups, column_x, straps), met1, rows)
+                        break
+                    except Push as push:
+                        column_x = column_x[:push.column] + [x + push.amount for x in column_x[push.column:]]
+                else:
+                    packed = None
                 if packed is None:
                     continue
-                band, pads, pin_x, stems = packed
-                _place_nodes(plan, column_x)
-                right = _right_edge(plan, column_x, band, stems, modes, contacts)
-                _place_nodes(plan, relative)
-                width = math.ceil(right / SITE) * SITE
-                score = (width, sum(m == "met1" for m in modes.values()), shift)
+                placed, pads, pin_x, stems, jumpers, under = packed
+                diff = max(n.x for kind in "np" for n in plan.nodes[kind]) + 125
+                width = math.ceil(_right_edge(diff, placed, stems, met1, jumpers) / SITE) * SITE
+                score = (width, len(jumpers), sum(m == "met1" for m in modes.values()), shift)
                 if best is None or score < best[0]:
-                    best = (score, Route(x0, width, column_x, dict(modes), straps, band,
-                                         pads, pin_x, set(under_bar)))
+                    best = (score, Route(width, column_x, dict(modes),
+                                         {n: [(v.kind, v.x) for v in vs] for n, vs in straps.items()},
+                                         placed, pads, pin_x, jumpers, set(under_bar) | under))
+                if best[0][:2] == (floor, 0):
+                    _place_nodes(plan, best[1].column_x)
+                    return best[1]
     if best is None:
         return None
     result = best[1]
@@ -589,20 +755,29 @@ def with_spacers(columns, count):
 def place(netlist):
     rows = {kind: [f for f in netlist.fingers if f.kind == kind] for kind in "np"}
     covers = {kind: trail_covers(rows[kind]) for kind in "np"}
+    routed = 0
     for spacers in range(SPACER_LIMIT + 1):
-        best = None
+        plans = []
         for cover_n in covers["n"]:
             for cover_p in covers["p"]:
                 for columns in alignments(cover_n, cover_p):
                     for spaced in with_spacers(columns, spacers):
-                        plan = make_plan(spaced, {"n": cover_n, "p": cover_p})
-                        found = route(netlist, plan)
-                        if found and (best is None or found.width < best[1].width):
-                            best = (plan, found)
+                        plans.append((_least_width(spaced), _splits(spaced), len(plans),
+                                      spaced, cover_n, cover_p))
+        plans.sort(key=lambda p: p[:3])
+        best = None
+        for floor, _, _, columns, cover_n, cover_p in plans:
+            if best and best[1].width <= floor or routed == ROUTE_LIMIT:
+                break
+            routed += 1
+            plan = make_plan(columns, {"n": cover_n, "p": cover_p})
+            found = route(netlist, plan)
+            if found and (best is None or found.width < best[1].width):
+                best = (plan, found)
         if best:
             return best
-    raise LayoutError(f"{netlist.cell}: no arrangement found within "
-                      f"{SPACER_LIMIT} spacer columns")
+    raise LayoutError(f"{netlist.cell}: no arrangement found in {routed} plans "
+                      f"with up to {SPACER_LIMIT} spacer columns")
 
 
 # ------------------------------------------------------------------
@@ -724,11 +899,24 @@ def draw(netlist, plan, route):
         elif mode == "met1":
             shapes.add("met1", min(xs) - 145, MET1_Y[kind][0], max(xs) + 145, MET1_Y[kind][1])
 
-    # band li1, one piece a net
-    for net, (lo, hi) in route.band.items():
+    # band li1, and met1 jumpers between the pieces of one net
+    for net, lo, hi in route.pieces:
         shapes.add("li1", lo, BAND[0], hi, BAND[1])
     for net, x in route.pins.items():
         shapes.label("li1", net, x, PIN_Y)
+    for net, layer, kind, risers in route.jumpers:
+        if layer == "li":
+            for x in risers:
+                shapes.add("li1", x - 85, min(BAR[kind][0], BAND[0]), x + 85, max(BAR[kind][1], BAND[1]))
+            shapes.add("li1", min(risers) - 85, BAR[kind][0], max(risers) + 85, BAR[kind][1])
+            continue
+        for x in risers:
+            shapes.add("mcon", x - 85, BAND_CONTACT[0], x + 85, BAND_CONTACT[1])
+            if kind == "n":
+                shapes.add("met1", x - 115, MET1_Y["n"][0], x + 115, BAND_CONTACT[1] + 60)
+            else:
+                shapes.add("met1", x - 115, BAND_CONTACT[0] - 60, x + 115, MET1_Y["p"][1])
+        shapes.add("met1", min(risers) - 115, MET1_Y[kind][0], max(risers) + 115, MET1_Y[kind][1])
 
     # rails
     for y, net in ((0, "VGND"), (ROW_HEIGHT, "VPWR")):
@@ -769,7 +957,8 @@ def write_gds(shapes, cell, path):
         layer, texttype = LABELS[name]
         top.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer, texttype=texttype))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
+    # a fixed stamp keeps two builds of one netlist byte for byte equal
+    library.write_gds(path, timestamp=datetime(1970, 1, 1))
 
 
 # ------------------------------------------------------------------

@@ -13,7 +13,7 @@ XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends
 
 * Y = !((A | B) & X)
-.subckt oai21 A B X Y VDD VSS
+.subckt pnstage A B X Y VDD VSS
 XN1 Y X n1 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN2 n1 A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN3 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
@@ -26,10 +26,10 @@ XP3 p1 B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 * shared: PN reads the GN pin; separate: PN has its own NAND
 * ------------------------------------------------------------------
 XG1 a vdd gn1 vdd1 0 nand2
-XO1 a vdd gn1 pn1 vdd1 0 oai21
+XO1 a vdd gn1 pn1 vdd1 0 pnstage
 XG2 a vdd gn2 vdd2 0 nand2
 XX2 a vdd x2 vdd2 0 nand2
-XO2 a vdd x2 pn2 vdd2 0 oai21
+XO2 a vdd x2 pn2 vdd2 0 pnstage
 Cg1 gn1 0 {cgn}
 Cg2 gn2 0 {cgn}
 Cp1 pn1 0 6.08965f
