@@ -93,7 +93,7 @@ views:
 # ------------------------------------------------------------------
 
 test:
-	mkdir -p reports && echo "step,seconds,cores" > $(TIMES)
+	mkdir -p reports && printf "# CI step times, written by make test\nstep,seconds,cores\n" > $(TIMES)
 	@$(call timed,setup_unit,$(MAKE) unit)
 	@$(call timed,trials,$(MAKE) trials)
 	@$(call timed,cells,$(MAKE) cells)

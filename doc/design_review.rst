@@ -72,9 +72,13 @@ The table lists every finding with its severity and cover.
        ``rebuilt`` could fail on some runs only.
      - high
      - A fixed PYTHONHASHSEED, recorded in the layout record, and effort
-       bounded by count.
+       bounded by count. The seed alone proved not enough, because lclayout
+       also orders some objects by address, so it runs with address
+       randomisation off (setarch), in its own folder, with a fixed
+       environment.
      - tests/test_lclayout.py builds itc_gryi_1 twice and compares GDS and
-       LEF byte for byte.
+       LEF byte for byte, and signoff ``rebuilt`` compares the layout record
+       that CI's trial writes, failing items and places included.
    * - 6
      - c4 entered the tree at the wrong polarity, which put a kit inverter
        between the ripple and level 1 on the a0 to s15 path.

@@ -22,7 +22,8 @@ class BudgetError(ValueError):
 
 def read_times(path):
     try:
-        rows = list(csv.DictReader(Path(path).open()))
+        lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+        rows = list(csv.DictReader(lines))
     except OSError as error:
         raise BudgetError(f"cannot read {path}: {error}") from error
     times, cores = {}, set()

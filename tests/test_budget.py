@@ -9,7 +9,7 @@ from itty_carry import budget
 
 def write_times(tmp_path, rows, cores=2):
     path = tmp_path / "times.csv"
-    path.write_text("step,seconds,cores\n" + "".join(f"{s},{t},{cores}\n" for s, t in rows))
+    path.write_text("# CI step times, written by make test\nstep,seconds,cores\n" + "".join(f"{s},{t},{cores}\n" for s, t in rows))
     return path
 
 

@@ -27,9 +27,9 @@ The table below is printed by `python -m itty_carry.area` at the end of `make te
 |---|---|---|---|---|---|
 | itc_gryi_1 | 8 sites (3.68 um) | 10.0096 um2 | sky130_fd_sc_hd__a21oi_1 | 5.0048 um2 (4 sites) | gdstk generator |
 
-itc_gryi_1 takes twice the area of a21oi_1 because each of its three pfets is 2.00 um wide in two fingers, against 1.00 um in the kit cell. The wider pfets bring the rise/fall ratio towards the 0.85 to 1.15 target, which the sizing bench of the next release sets exactly.
+itc_gryi_1 takes twice the area of a21oi_1 because each of its three pfets is 2.00 um wide in two fingers, against 1.00 um in the kit cell, and its gate pitch is 0.48 um. The wider pfets bring the rise/fall ratio towards the 0.85 to 1.15 target, and the sizing bench sets the final widths.
 
-The layout record (layout/records/itc_gryi_1.json) names the engine. lclayout 0.0.18 makes itc_gryi_1 on the 2.72 um row with the project's technology file in about 4 s, and its result matches the schematic in LVS. It fails DRC in difftap.3, li.3 and poly.4, so the cell is drawn by the gdstk generator.
+The layout record (layout/records/itc_gryi_1.json) names the engine. lclayout 0.0.18 makes itc_gryi_1 on the 2.72 um row with the project's technology file (5.6 s of wall time in the 2-core run of section 6), and its result matches the schematic in LVS. It fails DRC in difftap.3, li.3 and poly.4, so the cell is drawn by the gdstk generator, which the record names with those items.
 
 ## 3 Set-up
 
