@@ -42,11 +42,17 @@ def test_width_off_the_site_grid_fails(tmp_path, width):
         area.table([CELL], lef, report, LIBERTY)
 
 
-@pytest.mark.parametrize("figure", [10.0116, 10.0076])
-def test_signoff_area_apart_fails(tmp_path, figure):
+@pytest.mark.parametrize("figure", [10.0107, 10.0085])
+def test_signoff_area_just_apart_fails(tmp_path, figure):
     lef, report = files(tmp_path, figure=figure)
     with pytest.raises(area.AreaError):
         area.table([CELL], lef, report, LIBERTY)
+
+
+@pytest.mark.parametrize("figure", [10.0105, 10.0087])
+def test_signoff_area_just_within_passes(tmp_path, figure):
+    lef, report = files(tmp_path, figure=figure)
+    assert area.table([CELL], lef, report, LIBERTY)[0][1] == 8
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):

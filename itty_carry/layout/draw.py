@@ -204,8 +204,7 @@ def _signature(cover):
     return tuple(tuple(x if isinstance(x, str) else x.name for x in strip) for strip in cover)
 
 
-def _stages(fingers):
-    """Fingers joined through diffusion other than a rail."""
+def _disjoint_sets():
     parent = {}
 
     def root(n):
@@ -213,11 +212,20 @@ def _stages(fingers):
             n = parent[n]
         return n
 
+    def join(a, b):
+        parent[root(a)] = root(b)
+
+    return root, join
+
+
+def _stages(fingers):
+    """Fingers joined through diffusion other than a rail."""
+    root, join = _disjoint_sets()
     rails = set(RAIL.values())
     for f in fingers:
         ends = [n for n in (f.drain, f.source) if n not in rails]
         for n in ends[1:]:
-            parent[root(n)] = root(ends[0])
+            join(n, ends[0])
     parts = {}
     for f in fingers:
         ends = [n for n in (f.drain, f.source) if n not in rails]
@@ -288,15 +296,9 @@ def _runs(cover):
 
 def _fewest_strips(fingers):
     """Half the odd nodes of each connected part, and at least one."""
-    parent = {}
-
-    def root(n):
-        while parent.setdefault(n, n) != n:
-            n = parent[n]
-        return n
-
+    root, join = _disjoint_sets()
     for f in fingers:
-        parent[root(f.drain)] = root(f.source)
+        join(f.drain, f.source)
     degree = Counter(n for f in fingers for n in (f.drain, f.source))
     odd = Counter(root(n) for n in degree if degree[n] % 2)
     return sum(max(1, odd[part] // 2) for part in {root(n) for n in degree})
