@@ -214,7 +214,7 @@ def markers(regions, width):
     regions["boundary"] = outline.dup()
 
 
-def pins(regions, labels, width):
+def pins(regions, labels):
     # Labels alone, in the gdstk engine's form. Magic makes the ports from
     # them, and a pin-purpose shape under a label reads as a second label.
     texts = {name: [] for name in ("li1_label", "met1_label", "nwell_label", "pwell_label")}
@@ -237,10 +237,11 @@ def pins(regions, labels, width):
     # findlabel refuses two labels under one point. VNB goes on the first
     # nfet diffusion, where Magic finds the substrate under it.
     texts["nwell_label"].append(db.Text(BODY_P, db.Trans(x + um(SITE_WIDTH), height)))
-    pulldown = (regions["diff"] - regions["nwell"]).bbox()
-    if pulldown.empty():
+    pulldown = [polygon.bbox() for polygon in (regions["diff"] - regions["nwell"]).each()]
+    if not pulldown:
         raise FinishError("no nfet diffusion for the VNB label")
-    texts["pwell_label"].append(db.Text(BODY_N, db.Trans(pulldown.left + um(0.02), pulldown.bottom + um(0.02))))
+    first = min(pulldown, key=lambda box: (box.left, box.bottom))
+    texts["pwell_label"].append(db.Text(BODY_N, db.Trans(first.left + um(0.02), first.bottom + um(0.02))))
     return texts
 
 
@@ -256,7 +257,7 @@ def finish(in_path, cell_name, out_path):
     li1_end_caps(regions)
     implants(regions, width)
     markers(regions, width)
-    texts = pins(regions, labels, width)
+    texts = pins(regions, labels)
 
     layout = db.Layout()
     layout.dbu = DBU
