@@ -29,7 +29,7 @@ The table below is printed by `python -m itty_carry.area` at the end of `make te
 
 itc_gryi_1 takes twice the area of a21oi_1 because each of its three pfets is 2.00 um wide in two fingers, against 1.00 um in the kit cell, and its gate pitch is 0.48 um. The wider pfets bring the rise/fall ratio towards the 0.85 to 1.15 target, and the sizing bench sets the final widths.
 
-The layout record (layout/records/itc_gryi_1.json) names the engine. lclayout 0.0.18 makes itc_gryi_1 on the 2.72 um row with the project's technology file (5.8 s of wall time in the 2-core run of section 6), and its result matches the schematic in LVS. It fails DRC in difftap.3, li.3 and poly.4, so the cell is drawn by the gdstk generator, which the record names with those items.
+The layout record (layout/records/itc_gryi_1.json) names the engine. lclayout 0.0.18 makes itc_gryi_1 on the 2.72 um row with the project's technology file (4.9 s of wall time in the 2-core run of section 6), and its result matches the schematic in LVS. It fails DRC in difftap.3, li.3 and poly.4, so the cell is drawn by the gdstk generator, which the record names with those items.
 
 ## 3 Set-up
 
@@ -73,8 +73,8 @@ signoff/pending is the one list of what is not built or not met, a row each with
 
 | step | budget on 2 cores | measured on 2 cores |
 |---|---|---|
-| setup and unit tests (setup_unit) | 4 min | 55 s |
-| layout trials and `make cells` (trials, cells) | 8 min | 14 s |
-| `signoff run`, whole, with its faults (signoff) | 16 min | 14 s |
+| setup and unit tests (setup_unit) | 4 min | 54 s |
+| layout trials and `make cells` (trials, cells) | 8 min | 12 s |
+| `signoff run`, whole, with its faults (signoff) | 16 min | 13 s |
 
-The measured column is reports/ci_times.csv, from `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, 84 s in all. Characterisation, the blocks and the proofs of the later steps are not built yet, so their budgets are not measured.
+The measured column is reports/ci_times.csv, from `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME. Characterisation, the blocks and the proofs of the later steps are not built yet, so their budgets are not measured.
