@@ -15,7 +15,7 @@ TIMES   := reports/ci_times.csv
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1),$$(( $$(date +%s) - start )),$$(nproc)" >> $(TIMES); exit $$status
 
-.PHONY: all setup unit netlist cell cells trial trials check signoff views test pending
+.PHONY: all setup unit netlist size cell cells trial trials check signoff views test pending
 
 all: cells
 
@@ -48,6 +48,10 @@ netlist: setup
 	$(need_cell)
 	$(PYTHON) -m itty_carry.netlist $(CELL)
 
+size: setup
+	$(need_cell)
+	$(PYTHON) -m itty_carry.size $(CELL)
+
 cell: netlist
 	$(PYTHON) -m itty_carry.layout $(CELL)
 	mkdir -p build/mag build/gds build/lef
@@ -63,9 +67,12 @@ cell-%:
 trial: netlist
 	$(PYTHON) -m itty_carry.layout.trial $(CELL)
 
-# each trial ends in a signoff run, and runs share build/signoff/itc-trial
+# each trial has its own views and signoff run folder, so trials run side by side
 trials: setup
-	for cell in $(LIBRARY); do $(MAKE) trial CELL=$$cell || exit 1; done
+	$(MAKE) -j$(JOBS) $(addprefix trial-,$(LIBRARY))
+
+trial-%:
+	$(MAKE) trial CELL=$*
 
 # ------------------------------------------------------------------
 # sign-off

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------
-# test_draw.py : gdstk layout generator
+# test_draw.py : gdstk layout generator, netlist to GDS
 # ------------------------------------------------------------------
 
 import gdstk
 import pytest
 
-from itty_carry.layout import draw
+from itty_carry.layout import draw, place, route
+from itty_carry.layout.read import read_netlist
+from itty_carry.layout.template import LayoutError
 
 GRYI = """\
 * itc_gryi_1 layout netlist, one device a finger, stacks from output to rail
@@ -17,22 +19,40 @@ MP0 GN GI p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
 MP1 GN GI p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
 MP2 p1 PI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
 MP3 p1 PI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
-MP4 p1 GJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
-MP5 p1 GJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
+MP4 p1 GJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.835u l=0.15u
+MP5 p1 GJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.835u l=0.15u
+.ends
+"""
+
+# two stages that share PI, as in itc_blki_1
+BLKI = """\
+* itc_blki_1 layout netlist
+.subckt itc_blki_1 GI PI GJ PJ VGND VNB VPB VPWR GN PN
+MN0 GN GI VGND VNB sky130_fd_pr__nfet_01v8 w=0.42u l=0.15u
+MN1 GN PI n1 VNB sky130_fd_pr__nfet_01v8 w=0.65u l=0.15u
+MN2 n1 GJ VGND VNB sky130_fd_pr__nfet_01v8 w=0.65u l=0.15u
+MN3 PN PI n2 VNB sky130_fd_pr__nfet_01v8 w=0.65u l=0.15u
+MN4 n2 PJ VGND VNB sky130_fd_pr__nfet_01v8 w=0.65u l=0.15u
+MP0 GN GI p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
+MP1 GN GI p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
+MP2 p1 PI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
+MP3 p1 GJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
+MP4 PN PI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
+MP5 PN PJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
 .ends
 """
 
 
-def write(tmp_path, text):
-    path = tmp_path / "cell.sp"
+def write(tmp_path, text, name="cell.sp"):
+    path = tmp_path / name
     path.write_text(text)
     return path
 
 
-def built(tmp_path, text=GRYI):
+def built(tmp_path, text=GRYI, cell="itc_gryi_1"):
     out = tmp_path / "cell.gds"
-    netlist, plan, found = draw.build(write(tmp_path, text), "itc_gryi_1", out)
-    return plan, found, gdstk.read_gds(str(out)).cells[0]
+    _, layout = draw.build(write(tmp_path, text), cell, out)
+    return layout, gdstk.read_gds(str(out)).cells[0]
 
 
 def polygons(cell, layer, datatype):
@@ -40,23 +60,25 @@ def polygons(cell, layer, datatype):
 
 
 # ------------------------------------------------------------------
-# netlist checks
+# layout netlist
 # ------------------------------------------------------------------
 
 def test_garbled_line_fails(tmp_path):
     text = GRYI.replace("MN2 n1 GJ VGND VNB", "MN2 n1 GJ VGND")
-    with pytest.raises(draw.LayoutError, match=r"cell.sp:5: cannot read device line"):
-        draw.read_netlist(write(tmp_path, text), "itc_gryi_1")
+    with pytest.raises(LayoutError, match=r"cell.sp:5: cannot read device line"):
+        read_netlist(write(tmp_path, text), "itc_gryi_1")
 
 
 @pytest.mark.parametrize("old, new", [
-    ("w=0.42u", "w=0.36u"),
-    ("MP5 p1 GJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1u",
-     "MP5 p1 GJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.2u"),
+    ("w=0.42u", "w=0.415u"),
+    ("MP5 p1 GJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.835u",
+     "MP5 p1 GJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.005u"),
+    ("MN1 GN PI n1 VNB sky130_fd_pr__nfet_01v8 w=0.65u",
+     "MN1 GN PI n1 VNB sky130_fd_pr__nfet_01v8 w=0.655u"),
 ])
-def test_finger_outside_bounds_fails(tmp_path, old, new):
-    with pytest.raises(draw.LayoutError, match="outside"):
-        draw.read_netlist(write(tmp_path, GRYI.replace(old, new)), "itc_gryi_1")
+def test_finger_just_outside_bounds_fails(tmp_path, old, new):
+    with pytest.raises(LayoutError, match="outside"):
+        read_netlist(write(tmp_path, GRYI.replace(old, new)), "itc_gryi_1")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -64,10 +86,17 @@ def test_finger_outside_bounds_fails(tmp_path, old, new):
     ("VGND VNB VPB VPWR GN", "VGND VPB VNB VPWR GN", "VGND VNB VPB VPWR"),
     ("MN0 GN GI VGND", "MN0 GN GI VPWR", "wrong rail"),
     ("sky130_fd_pr__nfet_01v8 w=0.42u", "nokit_nfet w=0.42u", "unknown model"),
+    ("w=0.42u l=0.15u", "w=0.42u l=0.18u", "not 0.15u"),
+    ("w=0.42u", "w=0.4225u", "off the 5 nm grid"),
 ])
 def test_bad_netlist_fails(tmp_path, old, new, message):
-    with pytest.raises(draw.LayoutError, match=message):
-        draw.read_netlist(write(tmp_path, GRYI.replace(old, new)), "itc_gryi_1")
+    with pytest.raises(LayoutError, match=message):
+        read_netlist(write(tmp_path, GRYI.replace(old, new)), "itc_gryi_1")
+
+
+def test_missing_netlist_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_netlist(tmp_path / "absent.sp", "itc_gryi_1")
 
 
 # ------------------------------------------------------------------
@@ -75,45 +104,49 @@ def test_bad_netlist_fails(tmp_path, old, new, message):
 # ------------------------------------------------------------------
 
 def test_width_is_whole_sites(tmp_path):
-    _, found, cell = built(tmp_path)
+    layout, cell = built(tmp_path)
     (x0, y0), (x1, y1) = polygons(cell, 235, 4)[0].bounding_box()
     assert (x0, y0, round(y1, 3)) == (0, 0, 2.72)
     sites = x1 / 0.46
     assert abs(sites - round(sites)) < 1e-6
-    assert round(x1 * 1000) == found.width
+    assert round(x1 * 1000) == layout.width
 
 
-def test_every_finger_is_drawn_from_its_netlist_line(tmp_path):
-    swapped = (GRYI.replace("MN1 GN PI n1", "MN1 GN GJ n1")
-                   .replace("MN2 n1 GJ VGND", "MN2 n1 PI VGND"))
-    for text in (GRYI, swapped):
-        netlist = draw.read_netlist(write(tmp_path, text), "itc_gryi_1")
-        plan, _ = draw.place(netlist)
-        for kind in "np":
-            for node in plan.nodes[kind]:
-                for column in (node.left, node.right):
-                    if column is not None:
-                        finger = plan.gates[kind][column]
-                        assert node.net in (finger.drain, finger.source)
-            drawn = sorted((f.name, f.gate) for f in plan.gates[kind].values())
-            assert drawn == sorted((f.name, f.gate) for f in netlist.fingers if f.kind == kind)
+def test_every_finger_is_drawn_once(tmp_path):
+    netlist = read_netlist(write(tmp_path, BLKI), "itc_blki_1")
+    layout = draw.arrange(netlist)
+    drawn = sorted(f.name for column in layout.placement.columns for f in (column.n, column.p) if f)
+    assert drawn == sorted(f.name for f in netlist.fingers)
 
 
 def test_pins_cover_two_track_crossings(tmp_path):
-    _, _, cell = built(tmp_path)
-    li1 = polygons(cell, 67, 20)
-    labels = [label for label in cell.labels if (label.layer, label.texttype) == (67, 5)]
-    assert sorted(label.text for label in labels) == ["GI", "GJ", "GN", "PI"]
-    for label in labels:
-        x, y = label.origin
-        for track in (x, x + 0.34):
-            corners = [(track - 0.085, y - 0.085), (track + 0.085, y + 0.085)]
-            assert any(all(gdstk.inside(corners, p)) for p in li1), (label.text, track)
+    for text, name in ((GRYI, "itc_gryi_1"), (BLKI, "itc_blki_1")):
+        layout, cell = built(tmp_path, text, name)
+        li1 = polygons(cell, 67, 20)
+        labels = {label.text: label for label in cell.labels if (label.layer, label.texttype) == (67, 5)}
+        assert sorted(labels) == sorted(layout.placement.netlist.signals)
+        for net, label in labels.items():
+            piece = [p for p in li1 if gdstk.inside([label.origin], p)[0]]
+            assert len(piece) == 1, net
+            covered = 0
+            for x in range(1, 200, 2):
+                for y in range(1, 16, 2):
+                    corners = [(0.17 * x - 0.085, 0.17 * y - 0.085), (0.17 * x + 0.085, 0.17 * y + 0.085)]
+                    covered += all(gdstk.inside(corners, piece[0]))
+            assert covered >= 2, net
+
+
+def test_met1_is_kept_to_the_rails(tmp_path):
+    for text, name in ((GRYI, "itc_gryi_1"), (BLKI, "itc_blki_1")):
+        _, cell = built(tmp_path, text, name)
+        for polygon in polygons(cell, 68, 20):
+            (_, y0), (_, y1) = polygon.bounding_box()
+            assert (round(y0, 3), round(y1, 3)) in ((-0.24, 0.24), (2.48, 2.96))
 
 
 def test_rails_and_markers_span_the_cell(tmp_path):
-    _, found, cell = built(tmp_path)
-    width = found.width / 1000
+    layout, cell = built(tmp_path)
+    width = layout.width / 1000
     met1 = [p.bounding_box() for p in polygons(cell, 68, 20)]
     for y in (0, 2.72):
         assert any(abs(b[0][0]) < 1e-9 and abs(b[1][0] - width) < 1e-9
@@ -130,3 +163,10 @@ def test_two_builds_are_equal(tmp_path):
     built(first)
     built(second)
     assert (first / "cell.gds").read_bytes() == (second / "cell.gds").read_bytes()
+
+
+def test_no_arrangement_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(route, "route", lambda placement, columns, rounds=0: None)
+    netlist = read_netlist(write(tmp_path, GRYI), "itc_gryi_1")
+    with pytest.raises(LayoutError, match="no placement"):
+        draw.arrange(netlist, limit=3)

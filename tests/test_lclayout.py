@@ -102,3 +102,33 @@ def test_clean_trial_keeps_lclayout(tmp_path):
     assert list(data)[0] == "generator"
     assert data["seed"] == trial.SEED
     assert data["effort"]["route_max_iter"] == trial.ROUTE_ITERATIONS
+
+
+# ------------------------------------------------------------------
+# Failure reasons
+# ------------------------------------------------------------------
+
+
+class Finished:
+    def __init__(self, stderr, returncode=1):
+        self.stderr, self.returncode = stderr, returncode
+
+
+def test_placer_bound_is_named_with_its_widths(tmp_path):
+    (tmp_path / "lclayout.log").write_text(
+        "smt_placer INFO: Try cell width 13\nsmt_placer INFO: Try cell width 14\n"
+        "standalone ERROR: failed to create layout: Out of placement candidates.\n")
+    reason = trial.lclayout_failure(tmp_path, Finished("Exception: Out of placement candidates.\n"))
+    assert reason == ("no placement at cell widths 13 to 14 within the SMT placer's "
+                      f"resource limit of {trial.PLACE_RLIMIT:,}")
+
+
+def test_other_errors_keep_lclayout_words(tmp_path):
+    (tmp_path / "lclayout.log").write_text("drc_cleaner ERROR: UNSAT: Constraints not satisfiable.\n")
+    reason = trial.lclayout_failure(tmp_path, Finished("Exception: LVS check failed!\n"))
+    assert reason == "UNSAT: Constraints not satisfiable."
+
+
+def test_no_log_gives_the_last_line_or_the_exit(tmp_path):
+    assert trial.lclayout_failure(tmp_path, Finished("a\nLVS check failed!\n")) == "LVS check failed!"
+    assert trial.lclayout_failure(tmp_path, Finished("", 3)) == "lclayout exited with 3 and wrote no GDS"

@@ -27,15 +27,12 @@ PLACE_CANDIDATES   = 4
 ROUTE_ITERATIONS   = 250
 SIGNAL_ROUTER      = "dijkstra"
 PLACER             = "smt"
+PLACE_RLIMIT       = 30_000_000   # Z3 resource count for each cell width tried
 
 TECH        = "tech/sky130_lclayout.py"
 MAGIC       = "magic/cell.tcl"
 CONFIG      = "signoff/itc.toml"
-RUN         = "-trial"
 TRIAL_BUILD = "build/trial"
-GDS_DIR     = "build/trial/gds"
-LEF_DIR     = "build/trial/lef"
-REPORT      = "build/signoff/itc-trial/report.json"
 RECORDS     = "build/records"
 GENERATOR   = "python -m itty_carry.layout.trial"
 CHECKS      = ("drc", "lvs")
@@ -86,8 +83,23 @@ def effort():
         "place_max_candidates": PLACE_CANDIDATES,
         "route_max_iter":       ROUTE_ITERATIONS,
         "placer":               PLACER,
+        "place_rlimit":         PLACE_RLIMIT,
         "signal_router":        SIGNAL_ROUTER,
     }
+
+
+# lclayout's SMT placer runs Z3 to its optimum at each cell width, which
+# took minutes on the two-stage cells. Z3's resource limit bounds each
+# width by a count of solver steps, so a trial ends the same way on any
+# machine. Z3 answers unknown at the limit, and lclayout takes that as no
+# placement at that width.
+LAUNCH = """
+import sys, z3
+z3.set_param("rlimit", int(sys.argv[1]))
+from lclayout.standalone import main
+sys.argv = ["lclayout"] + sys.argv[2:]
+main()
+"""
 
 
 def run_lclayout(cell, netlist, out_dir, seed=SEED):
@@ -106,7 +118,7 @@ def run_lclayout(cell, netlist, out_dir, seed=SEED):
     # fixed environment, so that every run allocates the same way.
     command = [
         "setarch", platform.machine(), "--addr-no-randomize",
-        str(Path(sys.executable).parent / "lclayout"),
+        sys.executable, "-c", LAUNCH, str(PLACE_RLIMIT),
         "--cell", cell,
         "--netlist", mapped,
         "--tech", Path(TECH).name,
@@ -141,6 +153,10 @@ def lclayout_failure(out_dir, result):
     warnings = re.findall(r"WARNING: (Failed to route.*|Routing failed.*)", text)
     if warnings:
         return f"{warnings[-1]}; {errors[-1]}" if errors else warnings[-1]
+    widths = [int(w) for w in re.findall(r"Try cell width (\d+)", text)]
+    if "Out of placement candidates" in result.stderr and widths:
+        return (f"no placement at cell widths {min(widths)} to {max(widths)} "
+                f"within the SMT placer's resource limit of {PLACE_RLIMIT:,}")
     if errors:
         return errors[-1]
     tail = result.stderr.strip().splitlines()
@@ -235,30 +251,47 @@ def write_record(data, path):
 # ------------------------------------------------------------------
 
 
-def signoff(report):
+def folders(cell):
+    work = ROOT / TRIAL_BUILD / cell
+    return work, work / "gds", work / "lef"
+
+
+def report_path(cell):
+    return ROOT / "build" / "signoff" / f"itc-trial-{cell}" / "report.json"
+
+
+def signoff(cell):
+    """signoff's drc and lvs on the trial views of one cell. Each trial has
+    its own views and run folder, so trials can run side by side; the
+    other cells of the library list have no trial views there and fail,
+    which the record leaves out."""
+    report = report_path(cell)
     if report.exists():
         report.unlink()
+    work, gds_dir, lef_dir = folders(cell)
     command = [
         "signoff", "run", CONFIG, "--only", ",".join(CHECKS),
-        "-D", f"run={RUN}", "-D", f"gds={GDS_DIR}", "-D", f"lef={LEF_DIR}",
+        "-D", f"run=-trial-{cell}",
+        "-D", f"gds={gds_dir.relative_to(ROOT)}", "-D", f"lef={lef_dir.relative_to(ROOT)}",
     ]
     print("trial: " + " ".join(command))
-    result = subprocess.run(command, cwd=ROOT)
+    with open(work / "signoff.log", "w") as handle:
+        result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     # A failing verdict exits 1 and is read from the report. Any other
     # exit is a run that could not be judged.
     if result.returncode not in (0, 1):
-        raise TrialError(f"signoff exited with {result.returncode}")
+        raise TrialError(f"signoff exited with {result.returncode} (see {work / 'signoff.log'})")
+    return report
 
 
 def trial(cell):
     netlist = ROOT / "build" / "layout" / cell / f"{cell}.sp"
     if not netlist.is_file():
         raise TrialError(f"no layout netlist at {netlist.relative_to(ROOT)}")
-    work = ROOT / "build" / "trial" / cell
-    gds_dir = ROOT / GDS_DIR
-    finished = gds_dir / f"{cell}.gds"
-    if finished.exists():
-        finished.unlink()
+    work, gds_dir, _ = folders(cell)
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
 
     ok, reason, seconds = run_lclayout(cell, netlist, work / "lclayout")
     print(f"trial: lclayout {'made' if ok else 'did not make'} {cell} in {seconds:.1f} s")
@@ -267,37 +300,33 @@ def trial(cell):
         failed = [{"item": "lclayout", "reason": reason}]
         return record(cell, "no layout", failed)
 
-    gds_dir.mkdir(parents=True, exist_ok=True)
-    if (ROOT / MAGIC).is_file():
-        raw_dir = ROOT / TRIAL_BUILD / "layout" / cell
-        raw_dir.mkdir(parents=True, exist_ok=True)
-        finish.finish(str(work / "lclayout" / f"{cell}.gds"), cell, str(raw_dir / f"{cell}.gds"))
-        shutil.copyfile(netlist, raw_dir / f"{cell}.sp")
-        magic_views(cell, work / "magic.log")
-    else:
-        print("trial: no Magic view script, signoff reads the finished GDS")
-        finish.finish(str(work / "lclayout" / f"{cell}.gds"), cell, str(finished))
+    raw_dir = work / "layout" / cell
+    raw_dir.mkdir(parents=True)
+    finish.finish(str(work / "lclayout" / f"{cell}.gds"), cell, str(raw_dir / f"{cell}.gds"))
+    shutil.copyfile(netlist, raw_dir / f"{cell}.sp")
+    magic_views(cell, work)
+    finished = gds_dir / f"{cell}.gds"
     if not finished.is_file():
         raise TrialError(f"no trial GDS at {finished.relative_to(ROOT)}")
-    signoff(ROOT / REPORT)
-    return record_from_report(cell, ROOT / REPORT)
+    return record_from_report(cell, signoff(cell))
 
 
-def magic_views(cell, log):
-    # Magic writes the .mag, GDS and LEF of the trial under build/trial,
+def magic_views(cell, work):
+    # Magic writes the .mag, GDS and LEF of the trial in its own folder,
     # as it does for a built cell under build.
     command = [
         "magic", "-dnull", "-noconsole",
         "-rcfile", os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"),
         MAGIC,
     ]
-    environment = dict(os.environ, CELL=cell, BUILD=TRIAL_BUILD)
+    environment = dict(os.environ, CELL=cell, BUILD=str(work.relative_to(ROOT)))
+    log = work / "magic.log"
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
                                 stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise TrialError(f"Magic failed on {cell} (see {Path(log).relative_to(ROOT)})")
-    print(f"trial: Magic wrote the views of {cell} under {TRIAL_BUILD}")
+        raise TrialError(f"Magic failed on {cell} (see {log.relative_to(ROOT)})")
+    print(f"trial: Magic wrote the views of {cell} under {work.relative_to(ROOT)}")
 
 
 def draw(cell, out):
