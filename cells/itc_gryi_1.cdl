@@ -4,7 +4,7 @@
 MN0 GN GI VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MN1 GN PI n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 MN2 n1 GJ VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-MP0 GN GI p1 VPB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
+MP0 GN GI p1 VPB sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
 MP1 p1 PI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
-MP2 p1 GJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
+MP2 p1 GJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.505 l=0.15
 .ENDS

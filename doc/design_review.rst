@@ -11,7 +11,10 @@ itty-carry design review
 
 Before any design work, reviewers who had only the statement of work and the
 plan worked concrete cases through it, and each fault below was shown with a
-failing case. A second reading of the plan and the specification added cases 11 to 13.
+failing case. A second reading of the plan and the specification added cases
+11 to 13. The change of the carry network to a true rail and a complement rail
+was reviewed once more in the same way, with Python models of both rails and
+the kit's Liberty tables as stand-ins, and that review added cases 14 to 17.
 Each row gives the fix or the reason for none, and the test or run that covers
 it. Where that cover is not built yet, the row says so and a row of
 signoff/pending stands for it.
@@ -72,7 +75,8 @@ The table lists every finding with its severity and cover.
        ``rebuilt`` could fail on some runs only.
      - high
      - A fixed PYTHONHASHSEED, recorded in the layout record, and effort
-       bounded by count. The seed alone proved not enough, because lclayout
+       bounded by count, its SMT placer included (a Z3 resource count at
+       each cell width). The seed alone proved not enough, because lclayout
        also orders some objects by address, so it runs with address
        randomisation off (setarch), in its own folder, with a fixed
        environment.
@@ -134,10 +138,55 @@ The table lists every finding with its severity and cover.
        reads of c4 to c7, so the no-inverter target can never be met and no
        release can be cut.
      - high
-     - The generator must also produce c4 to c7 at the other polarity, from a
-       complement rail of the ripple slice and prefix nodes fed by inverters
-       at the operand inputs only.
-     - Not built yet. Pending: ``itty:target:polarity/ks16``.
+     - A complement rail of the ripple slice and prefix nodes 4 to 6, on
+       operands inverted at the block's inputs only, serves every read of the
+       other polarity.
+     - Not built yet: the generator's cross-read report and its unit test
+       over the three input sets, and ``python -m itty_carry.targets``.
+       Pending: ``itty:target:polarity/ks16``, ``itty:proof:icarus``.
+   * - 14
+     - The complement rail inverts carries, not black nodes. Brent-Kung 16
+       reads node 5 of level 0 at level 6 across the rails, and a = 0x0020,
+       b = 0 sums to 0x0060 (2,138 of 3,027 vectors wrong).
+     - high
+     - The generator refuses a cross-rail read of a black node, naming the
+       node and level. Kogge-Stone reads only finished carries across the
+       rails, so it is exact. The remedy for Brent-Kung and Han-Carlson is
+       chosen in the next release.
+     - Not built yet: a generator unit test that refuses such a graph by
+       name. Pending: ``itty:proof:icarus``, ``itty:release:brent_kung``,
+       ``itty:release:han_carlson``.
+   * - 15
+     - The polarity target counted no inverter inside a stand-in, while
+       sky130_fd_sc_hd__maj3_1 is an inverting majority and an inverter, so
+       each rail's stand-in ripple holds four restoring stages (3.37 ns of
+       the 5.17 ns from a0 to s15 at ss in a Liberty estimate).
+     - medium
+     - The target counts every restoring stage between carry cells, a
+       stand-in with its inner stages from the kit's CDL, and the row stays
+       until itc_majn is drawn.
+     - Not built yet: ``python -m itty_carry.targets`` and its unit test
+       with maj3_1. Pending: ``itty:target:polarity/ks16``,
+       ``itty:cell:itc_majn_1``.
+   * - 16
+     - t_PA was set beside the path from a0, which has another shape (four
+       ripple cells, three prefix cells and the sum, about 2.19 ns against
+       1.01 ns), a factor of 2.2 that says nothing of the model.
+     - medium
+     - t_PA stands beside OpenSTA's path from a14 to s15, and the a0 path
+       beside 4 t_majn + 3 t_pg_prefix + t_XOR on a line of its own.
+     - Not built yet: the unit test that recomputes t_PA by hand from the
+       committed Liberty. Pending: ``itc:liberty``.
+   * - 17
+     - The drive pass marked c4n, c4 and c5n for itc_majn_2 and itc_gryn_2 and
+       moved two itc_gryi_1 to itc_gryi_2, none of which has a LEF or a
+       Liberty in the first release, so ``make block`` failed.
+     - medium
+     - Every drive step chooses among the library list being built, and an
+       undrawn drive-2 cell maps to maj3_2 or o21ai_2. ``make drive`` is run
+       again whenever a stand-in is replaced.
+     - Not built yet: the generator's check that every instance has a LEF
+       and a Liberty in the build. Pending: ``itc:routed``.
    * - 13
      - A two-output event such as A rising on itc_pgn_1 with B = 1 switches
        GN and PN together. Storing the event's whole energy under both arcs

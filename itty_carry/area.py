@@ -53,13 +53,24 @@ def kit_area(liberty, cell):
         text = Path(liberty).read_text()
     except OSError as error:
         raise AreaError(f"cannot read {liberty}: {error}") from error
-    found = re.search(rf'cell \("{cell}"\) \{{.*?area : ([\d.]+)', text, re.S)
+    start = re.search(rf'\bcell \("{cell}"\) \{{', text)
+    if not start:
+        raise AreaError(f"{liberty}: no cell {cell}")
+    following = re.compile(r'\bcell \("').search(text, start.end())
+    block = text[start.end():following.start() if following else len(text)]
+    found = re.search(r"^\s*area\s*:\s*([\d.]+)\s*;", block, re.M)
     if not found:
         raise AreaError(f"{liberty}: no area for {cell}")
     return float(found.group(1))
 
 
-def table(cells, lef_folder, report, liberty):
+def drive_two(cells, cell):
+    """The drive-2 cell built on a drive-1 cell, if the catalogue has one."""
+    name = cell.name.rsplit("_", 1)[0] + "_2"
+    return cells.get(name) if cell.drive == 1 else None
+
+
+def table(cells, lef_folder, report, liberty, doubles=None):
     rows = []
     for cell in cells:
         width, height = lef_size(Path(lef_folder) / f"{cell.name}.lef", cell.name)
@@ -69,7 +80,9 @@ def table(cells, lef_folder, report, liberty):
         if abs(measured - area) > 1e-3:
             raise AreaError(f"{cell.name}: signoff gives {measured} um2, the LEF {area} um2")
         kit = [(name, kit_area(liberty, name)) for name in cell.kit]
-        rows.append((cell.name, count, area, kit))
+        double = (doubles or {}).get(cell.name)
+        kit_two = [(name, kit_area(liberty, name)) for name in double.kit] if double else []
+        rows.append((cell.name, count, area, kit, kit_two))
     return rows
 
 
@@ -83,13 +96,14 @@ def main(argv=None):
     names = tomllib.loads(Path(args.config).read_text())["library"]["cells"]
     cells = catalog.load()
     liberty = Path(os.environ.get("PDK_ROOT", "")) / KIT_LIBERTY
+    doubles = {name: drive_two(cells, cells[name]) for name in names}
     try:
-        rows = table([cells[name] for name in names], args.lef, args.report, liberty)
+        rows = table([cells[name] for name in names], args.lef, args.report, liberty, doubles)
     except AreaError as error:
         sys.exit(f"area: {error}")
-    print(f"{'cell':<12} {'sites':>5} {'area um2':>9}  kit cell (area um2)")
-    for name, count, area, kit in rows:
-        beside = ", ".join(f"{kit_name} ({kit_value:.4f})" for kit_name, kit_value in kit)
+    print(f"{'cell':<12} {'sites':>5} {'area um2':>9}  kit cells, drive 1 then drive 2 (area um2)")
+    for name, count, area, kit, kit_two in rows:
+        beside = ", ".join(f"{kit_name} ({kit_value:.4f})" for kit_name, kit_value in kit + kit_two)
         print(f"{name:<12} {count:>5} {area:>9.4f}  {beside}")
 
 

@@ -31,8 +31,18 @@ def test_area_by_hand(tmp_path):
 
 
 def test_kit_area_read_by_hand():
-    # sky130_fd_sc_hd__a21oi_1: area 5.0048 in the kit's tt Liberty, 4 sites
+    # sky130_fd_sc_hd__a21oi_1: area 5.0048 in the kit's tt Liberty, 4 sites;
+    # a21oi_2 writes two spaces after its colon: 8.7584, 7 sites
     assert area.kit_area(LIBERTY, "sky130_fd_sc_hd__a21oi_1") == 5.0048
+    assert area.kit_area(LIBERTY, "sky130_fd_sc_hd__a21oi_2") == 8.7584
+
+
+def test_kit_area_stays_in_its_own_cell(tmp_path):
+    liberty = tmp_path / "kit.lib"
+    liberty.write_text('cell ("a_1") {\n  pin (A) { }\n}\ncell ("b_1") {\n  area : 2.5;\n}\n')
+    with pytest.raises(area.AreaError, match="no area for a_1"):
+        area.kit_area(liberty, "a_1")
+    assert area.kit_area(liberty, "b_1") == 2.5
 
 
 @pytest.mark.parametrize("width", ["3.690", "3.670"])
@@ -67,3 +77,13 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         area.lef_size(lef / "itc_gryi_1.lef", "itc_gryi_1")
     with pytest.raises(area.AreaError):
         area.kit_area(LIBERTY, "sky130_fd_sc_hd__nokit_1")
+
+
+def test_drive_two_kit_cells_stand_beside(tmp_path):
+    cells = catalog.load()
+    lef, report = files(tmp_path)
+    double = area.drive_two(cells, CELL)
+    assert double.name == "itc_gryi_2"
+    (row,) = area.table([CELL], lef, report, LIBERTY, {CELL.name: double})
+    assert row[4] == [("sky130_fd_sc_hd__a21oi_2", 8.7584)]
+    assert area.drive_two(cells, double) is None

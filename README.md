@@ -8,28 +8,48 @@ The catalogue (cells/catalog.toml) holds twelve cells. The five cells of release
 
 | cell | function | kit cell | release | state |
 |---|---|---|---|---|
-| itc_gryi_1 | GN = !(GI \| PI&GJ) | sky130_fd_sc_hd__a21oi_1 | 1 | drawn and signed off in drc, abutment, lvs, pex, lef, original and logic |
-| itc_pgn_1 | GN = !(A&B), PN = !(A^B) | sky130_fd_sc_hd__ha_1 | 1 | in the catalogue |
-| itc_blki_1 | GN = !(GI \| PI&GJ), PN = !(PI&PJ) | sky130_fd_sc_hd__a21oi_1 and nand2_1 | 1 | in the catalogue |
-| itc_blkn_1 | G = !(GIN&(PIN\|GJN)), P = !(PIN\|PJN) | sky130_fd_sc_hd__o21ai_1 and nor2_1 | 1 | in the catalogue |
-| itc_sumx_1 | S = P^C | sky130_fd_sc_hd__xor2_1 | 1 | in the catalogue |
+| itc_gryi_1 | GN = !(GI \| PI&GJ) | sky130_fd_sc_hd__a21oi_1 | 1 | sized, drawn and signed off in drc, abutment, lvs, pex, lef, original and logic |
+| itc_pgn_1 | GN = !(A&B), PN = !(A^B) | sky130_fd_sc_hd__ha_1 | 1 | sized |
+| itc_blki_1 | GN = !(GI \| PI&GJ), PN = !(PI&PJ) | sky130_fd_sc_hd__a21oi_1 and nand2_1 | 1 | sized, drawn and signed off as itc_gryi_1 |
+| itc_blkn_1 | G = !(GIN&(PIN\|GJN)), P = !(PIN\|PJN) | sky130_fd_sc_hd__o21ai_1 and nor2_1 | 1 | sized, drawn and signed off as itc_gryi_1 |
+| itc_sumx_1 | S = P^C | sky130_fd_sc_hd__xor2_1 | 1 | sized |
 | itc_blki_2, itc_blkn_2, itc_gryi_2 | as drive 1, twice the width | a21oi_2, nand2_2, o21ai_2, nor2_2 | 2 | in the catalogue |
 | itc_gryn_1, itc_gryn_2 | G = !(GIN&(PIN\|GJN)) | o21ai_1, o21ai_2 | 2 | in the catalogue |
 | itc_majn_1, itc_majn_2 | CON = !maj(A,B,CI) | maj3_1, maj3_2 | 2 | in the catalogue |
 
 Pins follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. nfets are sky130_fd_pr__nfet_01v8 and pfets sky130_fd_pr__pfet_01v8_hvt, both 0.15 um long, and every finger lies between 0.42 um and the row's diffusion height (0.65 um for nfets, 1.00 um for pfets).
 
+### 1.1 Sizing
+
+`make size CELL=...` sets the device widths in the catalogue. nfets follow a fixed rule. In a carry-path stage an nfet in a series stack is 0.65 um and an nfet alone on its path is 0.42 um, and every nfet of a sum-path stage (itc_sumx_1, and the X and PN stages of itc_pgn_1) is 0.42 um. The pfet widths are then searched on the 0.005 um grid, with one ngspice run of the whole schematic at tt for each step, until the rise/fall ratio of every arc at mid-table (0.122474 ns input, 0.0060897 pF load) lies near 1.0. A last step drops a pfet finger wherever every ratio stays within 0.90 to 1.10, which leaves room for extraction and the ss corner. The table below gives the range of the arcs' ratios that the bench reached, from reports/sizing.csv.
+
+| cell | pfet widths (fingers) | ratios at tt |
+|---|---|---|
+| itc_gryi_1 | GI 4.00 (4), PI 2.00 (2), GJ 2.505 (3) | 0.978 to 1.038 |
+| itc_blki_1 | GN as itc_gryi_1; PN: PI 2.00 (2), PJ 2.00 (2) | 0.975 to 1.055 |
+| itc_blkn_1 | G: GIN 1.00 (1), PIN 4.00 (4), GJN 2.57 (3); P: PIN 4.00 (4), PJN 2.00 (2) | 0.962 to 1.064 |
+| itc_pgn_1 | GN: A 2.00 (2), B 2.00 (2); X: 0.42, 0.42; PN: A 0.87, B 0.89, X 0.525 | 0.975 to 1.055 |
+| itc_sumx_1 | N: P 0.43, C 0.42; S: P 0.425, C 0.55, N 1.00 | 1.002 to 1.023 |
+
+The ratios are those of the schematic. The ratio after extraction, at tt and ss, is judged by the ratio benches of section 8.3 of the architecture, which are not built yet.
+
 ## 2 Physical data
 
-The table below is printed by `python -m itty_carry.area` at the end of `make test`, from the built LEF and the figures of the whole `signoff run`. The area is the width in sites times 0.46 um times 2.72 um, and it must equal signoff's CELL.area_um2.
+The table below is printed by `python -m itty_carry.area` at the end of `make test`, from the built LEF and the figures of the whole `signoff run` of section 6, with the kit's own areas from its tt Liberty. The area is the width in sites times 0.46 um times 2.72 um, and it must equal signoff's CELL.area_um2.
 
-| cell | width | area | kit cell | kit area | engine |
+| cell | width | area | kit cells, drive 1 | kit cells, drive 2 | engine |
 |---|---|---|---|---|---|
-| itc_gryi_1 | 8 sites (3.68 um) | 10.0096 um2 | sky130_fd_sc_hd__a21oi_1 | 5.0048 um2 (4 sites) | gdstk generator |
+| itc_gryi_1 | 12 sites (5.52 um) | 15.0144 um2 | a21oi_1, 5.0048 um2 | a21oi_2, 8.7584 um2 | gdstk generator |
+| itc_blki_1 | 16 sites (7.36 um) | 20.0192 um2 | a21oi_1 and nand2_1, 8.7584 um2 | a21oi_2 and nand2_2, 15.0144 um2 | gdstk generator |
+| itc_blkn_1 | 19 sites (8.74 um) | 23.7728 um2 | o21ai_1 and nor2_1, 8.7584 um2 | o21ai_2 and nor2_2, 15.0144 um2 | gdstk generator |
 
-itc_gryi_1 takes twice the area of a21oi_1 because each of its three pfets is 2.00 um wide in two fingers, against 1.00 um in the kit cell, and its gate pitch is 0.48 um. The wider pfets bring the rise/fall ratio towards the 0.85 to 1.15 target, and the sizing bench sets the final widths.
+The cells are two to three times the area of the kit's drive-1 cells because their rise and fall are balanced. Two hvt pfets in series must match one nfet, so the series pfets of itc_gryi_1 and itc_blkn_1 reach 4.00 um in four fingers, against 1.00 um in the kit's cells, and every finger takes a gate column of 0.51 um. No met1 is drawn inside any cell except the two rails, so the LEF obstructs only li1 and a router sees every met1 track free.
 
-The layout record (layout/records/itc_gryi_1.json) names the engine. lclayout 0.0.18 makes itc_gryi_1 on the 2.72 um row with the project's technology file (4.9 s of wall time in the 2-core run of section 6), and its result matches the schematic in LVS. It fails DRC in difftap.3, li.3 and poly.4, so the cell is drawn by the gdstk generator, which the record names with those items.
+The layout record (layout/records/CELL.json) names the engine. Every cell was first given to lclayout 0.0.18 with the project's technology file, its SMT placer bounded by a Z3 resource count of 30,000,000 at each cell width. It placed and routed itc_gryi_1, whose result fails DRC in li.3 and poly.4, and it found no placement of itc_blki_1 or itc_blkn_1 within that bound. The gdstk generator draws all three.
+
+### 2.1 Layout generator
+
+The gdstk generator (`itty_carry/layout`) works in four steps with a narrow type between each. `read` turns the layout netlist into fingers. `place` covers each diffusion row with Euler trails, stage by stage and whole, and merges both rows into gate columns, so that an input shared by two stages can meet at the seam. `route` joins every net on li1 over a grid of 0.17 um cells centred on the met1 track crossings, with one empty cell between two nets (li.3), by negotiated rip-up and reroute, and grows each pin until it covers two track crossings. `draw` and `write` turn the placement and the routing into GDS. Gates stand 0.51 um apart, and a diffusion break between two strips costs 1.19 um from gate to gate.
 
 ## 3 Set-up
 
@@ -50,7 +70,9 @@ The other commands serve these two.
 |---|---|
 | `make setup` | makes .venv with Python 3.11 and checks every tool above |
 | `make cell CELL=itc_gryi_1` | writes the schematic CDL, the layout netlist and the Verilog model, draws the cell with the engine its layout record names, and has Magic write the .mag, GDS and LEF |
+| `make size CELL=itc_gryi_1` | sizes the cell's devices with ngspice at tt and writes the widths into cells/catalog.toml and the ratios into reports/sizing.csv |
 | `make trial CELL=itc_gryi_1` | runs lclayout on the cell and signoff's drc and lvs on its result, and writes build/records/CELL.json |
+| `make trials` | `make trial` for every cell of the library list, one job a core |
 | `make cells` | `make cell` for every cell of the library list, one job a core |
 | `make check CELL=itc_gryi_1` | builds the cell, then `signoff run signoff/itc.toml --only drc,abutment,lvs,lef,original` |
 | `make views` | copies the built CDL, Verilog, LEF and layout records over the committed ones |
