@@ -60,6 +60,7 @@ cell: netlist
 
 cells: setup
 	$(MAKE) -j$(JOBS) $(addprefix cell-,$(LIBRARY))
+	$(PYTHON) -m itty_carry.layout.access $(foreach cell,$(LIBRARY),build/gds/$(cell).gds)
 
 cell-%:
 	$(MAKE) cell CELL=$*

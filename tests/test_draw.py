@@ -5,7 +5,7 @@
 import gdstk
 import pytest
 
-from itty_carry.layout import draw, place, route
+from itty_carry.layout import access, draw, route
 from itty_carry.layout.read import read_netlist
 from itty_carry.layout.template import LayoutError
 
@@ -121,27 +121,17 @@ def test_every_finger_is_drawn_once(tmp_path):
 
 def test_pins_cover_two_track_crossings(tmp_path):
     for text, name in ((GRYI, "itc_gryi_1"), (BLKI, "itc_blki_1")):
-        layout, cell = built(tmp_path, text, name)
-        li1 = polygons(cell, 67, 20)
-        labels = {label.text: label for label in cell.labels if (label.layer, label.texttype) == (67, 5)}
-        assert sorted(labels) == sorted(layout.placement.netlist.signals)
-        for net, label in labels.items():
-            piece = [p for p in li1 if gdstk.inside([label.origin], p)[0]]
-            assert len(piece) == 1, net
-            covered = 0
-            for x in range(1, 200, 2):
-                for y in range(1, 16, 2):
-                    corners = [(0.17 * x - 0.085, 0.17 * y - 0.085), (0.17 * x + 0.085, 0.17 * y + 0.085)]
-                    covered += all(gdstk.inside(corners, piece[0]))
-            assert covered >= 2, net
+        layout, _ = built(tmp_path, text, name)
+        found = access.pins(access.top_cell(tmp_path / "cell.gds"))
+        assert sorted(found) == sorted(layout.placement.netlist.signals)
+        for net, points in found.items():
+            assert points is not None and len(points) >= 2, net
 
 
 def test_met1_is_kept_to_the_rails(tmp_path):
     for text, name in ((GRYI, "itc_gryi_1"), (BLKI, "itc_blki_1")):
-        _, cell = built(tmp_path, text, name)
-        for polygon in polygons(cell, 68, 20):
-            (_, y0), (_, y1) = polygon.bounding_box()
-            assert (round(y0, 3), round(y1, 3)) in ((-0.24, 0.24), (2.48, 2.96))
+        built(tmp_path, text, name)
+        assert access.problems(tmp_path / "cell.gds") == []
 
 
 def test_rails_and_markers_span_the_cell(tmp_path):

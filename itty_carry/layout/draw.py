@@ -15,6 +15,7 @@ from itty_carry.layout.template import (BAND_LICON, BAND_ROW, DIFF_PAST, END_CAP
 from itty_carry.layout.write import Shapes, write_gds
 
 PLACEMENT_LIMIT = 400
+PER_WIDTH       = 16     # placements of one width given to the router
 EXTRA_SITES     = 2      # room the router may add on the right
 
 
@@ -33,16 +34,16 @@ class Layout:
 # search
 # ------------------------------------------------------------------
 
-def arrange(netlist, limit=PLACEMENT_LIMIT):
-    """The narrowest placement that routes on li1 alone."""
+def arrange(netlist, limit=PLACEMENT_LIMIT, per_width=PER_WIDTH):
+    """The narrowest placement that routes on li1 alone. Placements of
+    one width are tried in the order place gives, the fewest split gate
+    nets first, and only the first few of each width."""
     candidates = place.placements(netlist)[:limit]
     widths = sorted({p.width for p in candidates})
     tried = 0
     for extra in range(EXTRA_SITES + 1):
         for width in widths:
-            for placement in candidates:
-                if placement.width != width:
-                    continue
+            for placement in [p for p in candidates if p.width == width][:per_width]:
                 tried += 1
                 total = width + extra * SITE
                 found = route.route(placement, route.columns_for(total))

@@ -7,6 +7,8 @@ import sys
 
 import klayout.db as db
 
+from itty_carry.layout import template
+
 DBU = 0.001
 
 # ------------------------------------------------------------------
@@ -39,25 +41,10 @@ HVTP_ENCLOSE    = 0.18     # hvtp.3
 # GDS layers
 # ------------------------------------------------------------------
 
-LAYERS = {
-    "diff":        (65, 20),
-    "poly":        (66, 20),
-    "licon1":      (66, 44),
-    "li1":         (67, 20),
-    "li1_label":   (67, 5),
-    "mcon":        (67, 44),
-    "met1":        (68, 20),
-    "met1_label":  (68, 5),
-    "nwell":       (64, 20),
-    "nwell_label": (64, 5),
-    "pwell_label": (64, 59),
-    "nsdm":        (93, 44),
-    "psdm":        (94, 20),
-    "npc":         (95, 20),
-    "hvtp":        (78, 44),
-    "standardc":   (81, 4),
-    "boundary":    (235, 4),
-}
+# the generator's layers, under the names used here
+LAYERS = {name: layer for name, layer in template.LAYERS.items() if name != "licon"}
+LAYERS |= {f"{name}_label": layer for name, layer in template.LABELS.items()}
+LAYERS["licon1"] = template.LAYERS["licon"]
 
 # The raw cell keeps these; every other layer is drawn again here.
 DRAWN = ("diff", "poly", "licon1", "li1", "mcon", "met1")

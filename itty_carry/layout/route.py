@@ -162,11 +162,12 @@ class Negotiation:
     def usable(self, cell, net):
         return self.grid.free(cell, net)
 
-    def pad_clash(self, net, terminal, option):
-        for other, pairs in self.chosen.items():
-            for placed, column in pairs:
+    def pad_clash(self, terminal, option):
+        """Whether a poly pad here would come within poly.2 of another."""
+        for pairs in self.chosen.values():
+            for placed, where in pairs:
                 if (placed.kind == "pad" and placed.group != terminal.group
-                        and abs(column[0] - option[0]) < PAD_SPACING):
+                        and abs(where[0] - option[0]) < PAD_SPACING):
                     return True
         return False
 
@@ -206,7 +207,7 @@ class Negotiation:
                 cells = terminal.cells(option)
                 if not all(self.usable(c, net) for c in cells):
                     continue
-                if terminal.kind == "pad" and self.pad_clash(net, terminal, option):
+                if terminal.kind == "pad" and self.pad_clash(terminal, option):
                     continue
                 targets.setdefault(option, (terminal, option))
         return targets
@@ -225,7 +226,7 @@ class Negotiation:
             first = waiting.pop(0)
             options = [o for o in first.options
                        if all(self.usable(c, net) for c in first.cells(o))
-                       and not (first.kind == "pad" and self.pad_clash(net, first, o))]
+                       and not (first.kind == "pad" and self.pad_clash(first, o))]
             if not options:
                 return False
             option = min(options, key=lambda o: sum(self.cost(c, net) for c in first.cells(o)))

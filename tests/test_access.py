@@ -1,0 +1,73 @@
+# ------------------------------------------------------------------
+# test_access.py : pin access and met1 check of drawn cells
+# ------------------------------------------------------------------
+
+import gdstk
+import pytest
+
+from itty_carry.layout import access
+
+
+def cell_file(tmp_path, li1, met1=(), label=(0.17, 1.19), name="PIN"):
+    library = gdstk.Library()
+    cell = library.new_cell("itc_test_1")
+    for corner, far in li1:
+        cell.add(gdstk.rectangle(corner, far, layer=67, datatype=20))
+    for corner, far in met1:
+        cell.add(gdstk.rectangle(corner, far, layer=68, datatype=20))
+    cell.add(gdstk.Label(name, label, layer=67, texttype=5))
+    path = tmp_path / "cell.gds"
+    library.write_gds(str(path))
+    return path
+
+
+RAILS = [((0, -0.24), (1.84, 0.24)), ((0, 2.48), (1.84, 2.96))]
+
+
+def test_two_crossings_pass(tmp_path):
+    # from the crossing at x = 0.17 to the one at x = 0.51, y = 1.19
+    path = cell_file(tmp_path, [((0.085, 1.105), (0.595, 1.275))], RAILS)
+    assert access.problems(path) == []
+    assert access.pins(access.top_cell(path))["PIN"] == [(0.17, 1.19), (0.51, 1.19)]
+
+
+@pytest.mark.parametrize("right", [0.594, 0.425])
+def test_one_crossing_just_short_fails(tmp_path, right):
+    path = cell_file(tmp_path, [((0.085, 1.105), (right, 1.275))], RAILS)
+    assert access.problems(path) == ["pin PIN: 1 met1 track crossing, fewer than 2"]
+
+
+def test_two_shapes_of_one_net_count_together(tmp_path):
+    # a vertical stripe joined to a pad: crossings at y = 0.85 and 1.19
+    path = cell_file(tmp_path, [((0.085, 1.105), (0.255, 1.275)), ((0.085, 0.765), (0.255, 1.105))], RAILS)
+    assert access.problems(path) == []
+
+
+def test_met1_off_the_rails_fails(tmp_path):
+    strap = ((0.1, 2.095), (1.7, 2.325))
+    path = cell_file(tmp_path, [((0.085, 1.105), (0.595, 1.275))], RAILS + [strap])
+    assert access.problems(path) == ["met1 off the rails at (0.100, 2.095) to (1.700, 2.325)"]
+
+
+def test_label_off_li1_fails(tmp_path):
+    path = cell_file(tmp_path, [((0.085, 1.105), (0.595, 1.275))], RAILS, label=(1.0, 2.0))
+    assert access.problems(path) == ["pin PIN: its label lies on no li1"]
+
+
+def test_no_pin_label_fails(tmp_path):
+    path = cell_file(tmp_path, [((0.085, 1.105), (0.595, 1.275))], RAILS)
+    library = gdstk.read_gds(str(path))
+    cell = library.top_level()[0]
+    cell.remove(*cell.labels)
+    library.write_gds(str(path))
+    assert access.problems(path) == ["no pin label on li1"]
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(access.AccessError, match="cannot read"):
+        access.problems(tmp_path / "absent.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02")
+    with pytest.raises(access.AccessError, match="cannot read"):
+        access.problems(garbled)
+    assert access.main([str(tmp_path / "absent.gds")]) == 1

@@ -73,7 +73,7 @@ The other commands serve these two.
 | `make size CELL=itc_gryi_1` | sizes the cell's devices with ngspice at tt and writes the widths into cells/catalog.toml and the ratios into reports/sizing.csv |
 | `make trial CELL=itc_gryi_1` | runs lclayout on the cell and signoff's drc and lvs on its result, and writes build/records/CELL.json |
 | `make trials` | `make trial` for every cell of the library list, one job a core |
-| `make cells` | `make cell` for every cell of the library list, one job a core |
+| `make cells` | `make cell` for every cell of the library list, one job a core, then `python -m itty_carry.layout.access`, which fails where a pin covers fewer than two met1 track crossings or met1 lies off the rails |
 | `make check CELL=itc_gryi_1` | builds the cell, then `signoff run signoff/itc.toml --only drc,abutment,lvs,lef,original` |
 | `make views` | copies the built CDL, Verilog, LEF and layout records over the committed ones |
 
