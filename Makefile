@@ -15,7 +15,7 @@ TIMES   := reports/ci_times.csv
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1),$$(( $$(date +%s) - start )),$$(nproc)" >> $(TIMES); exit $$status
 
-.PHONY: all setup unit netlist size cell cells trial trials check signoff views test pending
+.PHONY: all setup unit netlist size ratios cell cells trial trials check signoff views test pending
 
 all: cells
 
@@ -51,6 +51,11 @@ netlist: setup
 size: setup
 	$(need_cell)
 	$(PYTHON) -m itty_carry.size $(CELL)
+
+# design time, like size: the ratios of the cells as extracted, at every corner
+ratios: cells
+	signoff extract $(CONFIG) $(LIBRARY)
+	$(PYTHON) -m itty_carry.ratios $(LIBRARY)
 
 cell: netlist
 	$(PYTHON) -m itty_carry.layout $(CELL)

@@ -126,16 +126,29 @@ def subcircuit(cell):
             for line in netlist.schematic(cell).splitlines()]
 
 
-def deck(cell, found, model_path, load=LOAD, transition=TRANSITION, window=WINDOW):
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+TT = Corner("tt", "tt", SUPPLY, TEMPERATURE)
+
+
+def deck(cell, found, model_path, load=LOAD, transition=TRANSITION, window=WINDOW,
+         corner=TT, circuit=None):
     ramp = transition / 0.6
     stop = EDGE_START + ramp + window
-    half = SUPPLY / 2
+    supply = corner.vdd
+    half = supply / 2
     lines = [f"* {cell.name} sizing bench, written by {GENERATOR}",
-             f".lib {model_path} tt",
-             f".temp {TEMPERATURE}",
+             f".lib {model_path} {corner.process}",
+             f".temp {corner.temp}",
              ""]
-    lines += subcircuit(cell)
-    lines += ["", f"Vdd vdd 0 {SUPPLY}"]
+    lines += circuit if circuit is not None else subcircuit(cell)
+    lines += ["", f"Vdd vdd 0 {supply}"]
 
     # one instance an event
     for index, event in enumerate(found):
@@ -143,7 +156,7 @@ def deck(cell, found, model_path, load=LOAD, transition=TRANSITION, window=WINDO
         nets |= {pin: ("vdd" if value else "0") for pin, value in event.state}
         nets[event.pin] = f"in{index}"
         outputs = [f"out{index}_{pin}" for pin in cell.outputs]
-        first, last = (0, SUPPLY) if event.edge == "rise" else (SUPPLY, 0)
+        first, last = (0, supply) if event.edge == "rise" else (supply, 0)
         lines.append(f"X{index} {' '.join(nets[p] for p in cell.inputs)} 0 0 vdd vdd "
                      f"{' '.join(outputs)} {cell.name}")
         lines.append(f"V{index} in{index} 0 PWL(0 {first} {EDGE_START:.6g} {first} "
@@ -197,9 +210,9 @@ def arcs(found, values):
     return table
 
 
-def simulate(cell, folder, load=LOAD, transition=TRANSITION, window=WINDOW):
+def simulate(cell, folder, load=LOAD, transition=TRANSITION, window=WINDOW, corner=TT, circuit=None):
     found = events(cell)
-    text = deck(cell, found, models(), load, transition, window)
+    text = deck(cell, found, models(), load, transition, window, corner, circuit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")

@@ -31,7 +31,7 @@ Pins follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. nfets
 | itc_pgn_1 | GN: A 2.00 (2), B 2.00 (2); X: 0.42, 0.42; PN: A 0.87, B 0.89, X 0.525 | 0.975 to 1.055 |
 | itc_sumx_1 | N: P 0.43, C 0.42; S: P 0.425, C 0.55, N 1.00 | 1.002 to 1.023 |
 
-The ratios are those of the schematic. The ratio after extraction, at tt and ss, is judged by the ratio benches of section 8.3 of the architecture, which are not built yet.
+The ratios above are those of the schematic at tt. `make ratios` runs the same measurement on the netlists that `signoff extract` writes, at both corners of the specification, into reports/ratios_extracted.csv. After extraction the drawn cells lie between 0.920 and 1.135 at tt and between 0.812 and 0.999 at ss, where every ratio falls by about 12%. Five arcs of itc_blki_1 and itc_blkn_1 miss 0.85 at ss, and they stand in signoff/pending. The ratio benches that signoff itself runs at every corner are not built yet.
 
 ## 2 Physical data
 
@@ -71,6 +71,7 @@ The other commands serve these two.
 | `make setup` | makes .venv with Python 3.11 and checks every tool above |
 | `make cell CELL=itc_gryi_1` | writes the schematic CDL, the layout netlist and the Verilog model, draws the cell with the engine its layout record names, and has Magic write the .mag, GDS and LEF |
 | `make size CELL=itc_gryi_1` | sizes the cell's devices with ngspice at tt and writes the widths into cells/catalog.toml and the ratios into reports/sizing.csv |
+| `make ratios` | extracts every cell of the library list and writes its ratios at tt and ss into reports/ratios_extracted.csv |
 | `make trial CELL=itc_gryi_1` | runs lclayout on the cell and signoff's drc and lvs on its result, and writes build/records/CELL.json |
 | `make trials` | `make trial` for every cell of the library list, one job a core |
 | `make cells` | `make cell` for every cell of the library list, one job a core, then `python -m itty_carry.layout.access`, which fails where a pin covers fewer than two met1 track crossings or met1 lies off the rails |
