@@ -31,7 +31,7 @@ Pins follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. nfets
 | itc_pgn_1 | GN: A 2.00 (2), B 2.00 (2); X: 0.42, 0.42; PN: A 0.87, B 0.89, X 0.525 | 0.975 to 1.055 |
 | itc_sumx_1 | N: P 0.43, C 0.42; S: P 0.425, C 0.55, N 1.00 | 1.002 to 1.023 |
 
-The ratios above are those of the schematic at tt. `make ratios` runs the same measurement on the netlists that `signoff extract` writes, at both corners of the specification, into reports/ratios_extracted.csv. After extraction the drawn cells lie between 0.920 and 1.135 at tt and between 0.812 and 0.999 at ss, where every ratio falls by about 12%. Five arcs of itc_blki_1 and itc_blkn_1 miss 0.85 at ss, and they stand in signoff/pending. The ratio benches that signoff itself runs at every corner are not built yet.
+The ratios above are those of the schematic at tt. `make ratios` runs the same measurement on the netlists that `signoff extract` writes, at both corners of the specification, into reports/ratios_extracted.csv. After extraction the drawn cells lie between 0.920 and 1.135 at tt and between 0.812 and 0.999 at ss, where each ratio is 9% to 18% lower than at tt. Five arcs of itc_blki_1 and itc_blkn_1 miss 0.85 at ss, and they stand in signoff/pending. The ratio benches that signoff itself runs at every corner are not built yet.
 
 ## 2 Physical data
 
@@ -43,7 +43,7 @@ The table below is printed by `python -m itty_carry.area` at the end of `make te
 | itc_blki_1 | 16 sites (7.36 um) | 20.0192 um2 | a21oi_1 and nand2_1, 8.7584 um2 | a21oi_2 and nand2_2, 15.0144 um2 | gdstk generator |
 | itc_blkn_1 | 19 sites (8.74 um) | 23.7728 um2 | o21ai_1 and nor2_1, 8.7584 um2 | o21ai_2 and nor2_2, 15.0144 um2 | gdstk generator |
 
-The cells are two to three times the area of the kit's drive-1 cells because their rise and fall are balanced. Two hvt pfets in series must match one nfet, so the series pfets of itc_gryi_1 and itc_blkn_1 reach 4.00 um in four fingers, against 1.00 um in the kit's cells, and every finger takes a gate column of 0.51 um. No met1 is drawn inside any cell except the two rails, so the LEF obstructs only li1 and a router sees every met1 track free.
+The cells are two to three times the area of the kit's drive-1 cells because their rise and fall are balanced. Where two hvt pfets in series must match a single nfet, as on the GI arc of itc_gryi_1, the series pfets reach 4.00 um in four fingers, against 1.00 um in the kit's cells, and every finger takes a gate column of 0.51 um. No met1 is drawn inside any cell except the two rails, so the LEF obstructs only li1 and a router sees every met1 track free.
 
 The layout record (layout/records/CELL.json) names the engine. Every cell was first given to lclayout 0.0.18 with the project's technology file, its SMT placer bounded by a Z3 resource count of 30,000,000 at each cell width. It placed and routed itc_gryi_1, whose result fails DRC in li.3 and poly.4, and it found no placement of itc_blki_1 or itc_blkn_1 within that bound. The gdstk generator draws all three.
 
