@@ -70,9 +70,6 @@ class Placement:
     groups: tuple
     width: int
 
-    def gate_columns(self, group):
-        return [self.columns[c].gate for c in range(group.first, group.last + 1)]
-
 
 # ------------------------------------------------------------------
 # Euler trails of each row

@@ -32,6 +32,10 @@ class Routing:
     rounds: int          # negotiation rounds it took
 
 
+class NoRoom(Exception):
+    """Two placed contacts leave no room for each other."""
+
+
 class Grid:
     """Owners of li1 cells. Two nets keep one empty cell between them
     on every side and corner, which is li.3's 0.17 um."""
@@ -124,7 +128,7 @@ class Negotiation:
             if rail or len(terminal.options) == 1:
                 option = self._fixed_option(terminal)
                 if option is None:
-                    raise ValueError(f"{terminal.net}: no room for its contact")
+                    raise NoRoom(f"{terminal.net}: no room for its contact")
                 self.grid.take(terminal.cells(option), terminal.net)
                 if not rail:
                     self.start.setdefault(terminal.net, set()).update(terminal.cells(option))
@@ -360,7 +364,7 @@ def route(placement, columns, rounds=ROUNDS):
     """A legal li1 routing of the placement, or None."""
     try:
         negotiation = Negotiation(placement, columns)
-    except ValueError:
+    except NoRoom:
         return None
     count = negotiation.run(rounds)
     if count is None:

@@ -15,7 +15,6 @@ RAIL_MET1   = 240      # half height of the met1 rails
 # (170 i, 170 j), so odd cells sit on the met1 track crossings
 GRID        = 170
 ROWS        = 16       # row 0 is VGND, row 16 is VPWR
-TRACK_PHASE = 1        # odd columns and rows are met1 tracks
 
 # ------------------------------------------------------------------
 # devices
@@ -103,10 +102,6 @@ def contact_rows(kind, height):
         low, high = P_TOP - height + DIFF_ENCLOSE, P_TOP - DIFF_ENCLOSE
         rows = range(CONTACT_ROW["p"], ROWS // 2, -1)
     return [row for row in rows if low <= GRID * row - LICON_HALF and GRID * row + LICON_HALF <= high]
-
-
-def centre(index):
-    return GRID * index
 
 
 def square(i, j):
