@@ -96,8 +96,8 @@ signoff/pending is the one list of what is not built or not met, a row each with
 
 | step | budget on 2 cores | measured on 2 cores |
 |---|---|---|
-| setup and unit tests (setup_unit) | 4 min | 68 s |
-| layout trials and `make cells` (trials, cells) | 8 min | 113 s (98 s and 15 s) |
-| `signoff run`, whole, with its faults (signoff) | 16 min | 22 s |
+| setup and unit tests (setup_unit) | 4 min | 73 s |
+| layout trials and `make cells` (trials, cells) | 8 min | 118 s (103 s and 15 s) |
+| `signoff run`, whole, with its faults (signoff) | 16 min | 23 s |
 
-The measured column is reports/ci_times.csv, from `taskset -c 0,1 bash .ci/run` on a clean clone of commit eda0949 with an empty HOME. The trials take most of their step in lclayout's SMT placer, which gave up on itc_blki_1 and itc_blkn_1 at its resource bound after 83 s and 82 s, side by side on the two cores. Characterisation, the blocks and the proofs of the later steps are not built yet, so their budgets are not measured.
+The measured column is reports/ci_times.csv, from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 41aff5e with an empty HOME. The trials take most of their step in lclayout's SMT placer, which gave up on itc_blki_1 and itc_blkn_1 at its resource bound after 85 s and 88 s, side by side on the two cores. Characterisation, the blocks and the proofs of the later steps are not built yet, so their budgets are not measured.
