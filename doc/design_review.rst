@@ -131,8 +131,11 @@ The table lists every finding with its severity and cover.
        load no longer reaches it. The same run gives 124.6 ps at every GN
        load.
      - tests/test_cases.py runs tests/cases/pgn_gn_load.sp and asserts both
-       the case and the fix. The drawn cell is not built yet (pending:
-       ``itty:cell:itc_pgn_1``).
+       the case and the fix. On the drawn cell, the signoff row
+       ``pgn_gn_load`` runs benches/pgn_gn_load.sp on the extracted netlist
+       at tt and ss in every whole ``signoff run``, and
+       tests/test_pgn_gn_load.py shows that the same bench fails the row on
+       a cell whose PN stage reads GN.
    * - 12
      - A single-rail Kogge-Stone tree of this width has five wrong-polarity
        reads of c4 to c7, so the no-inverter target can never be met and no

@@ -46,7 +46,51 @@ def test_two_shapes_of_one_net_count_together(tmp_path):
 def test_met1_off_the_rails_fails(tmp_path):
     strap = ((0.1, 2.095), (1.7, 2.325))
     path = cell_file(tmp_path, [((0.085, 1.105), (0.595, 1.275))], RAILS + [strap])
-    assert access.problems(path) == ["met1 off the rails at (0.100, 2.095) to (1.700, 2.325)"]
+    assert access.problems(path) == ["met1 off the rails at (0.100, 2.095) to (1.700, 2.325) is no jumper (0 mcon)"]
+
+
+def with_mcons(path, *centres):
+    library = gdstk.read_gds(str(path))
+    cell = library.top_level()[0]
+    for x, y in centres:
+        cell.add(gdstk.rectangle((x - 0.085, y - 0.085), (x + 0.085, y + 0.085), layer=67, datatype=44))
+    library.write_gds(str(path))
+    return path
+
+
+@pytest.mark.parametrize("mcons, fault", [
+    (((0.34, 2.21), (1.36, 2.21)), []),
+    (((0.34, 2.21),), ["met1 off the rails at (0.100, 2.095) to (1.700, 2.325) is no jumper (1 mcon)"]),
+])
+def test_a_jumper_joins_two_mcons(tmp_path, mcons, fault):
+    strap = ((0.1, 2.095), (1.7, 2.325))
+    path = with_mcons(cell_file(tmp_path, [((0.085, 1.105), (0.595, 1.275))], RAILS + [strap]), *mcons)
+    assert access.problems(path) == fault
+    if not fault:
+        assert access.summary(path) == "met1 jumpers at (0.100, 2.095) to (1.700, 2.325), clear of the pins"
+
+
+def test_a_jumper_over_a_pin_fails_and_hides_its_crossing(tmp_path):
+    strap = ((0.4, 1.0), (1.7, 1.4))
+    path = with_mcons(cell_file(tmp_path, [((0.085, 1.105), (0.595, 1.275))], RAILS + [strap]),
+                      (0.68, 1.19), (1.53, 1.19))
+    assert access.problems(path) == ["pin PIN: 1 met1 track crossing, fewer than 2",
+                                     "met1 jumper at (0.400, 1.000) to (1.700, 1.400) lies over pin PIN"]
+
+
+def test_a_jumper_that_only_abuts_a_pin_passes(tmp_path):
+    strap = ((0.595, 1.0), (1.7, 1.4))
+    path = with_mcons(cell_file(tmp_path, [((0.085, 1.105), (0.595, 1.275))], RAILS + [strap]),
+                      (0.85, 1.19), (1.53, 1.19))
+    assert access.problems(path) == []
+
+
+def test_a_crossing_across_two_abutting_shapes_counts(tmp_path):
+    # the square at (0.51, 1.53) lies half on each shape
+    shapes = [((0.085, 1.105), (0.595, 1.53)), ((0.085, 1.53), (0.595, 1.955))]
+    path = cell_file(tmp_path, shapes, RAILS)
+    assert access.pins(access.top_cell(path))["PIN"] == [(0.17, 1.19), (0.17, 1.53), (0.17, 1.87),
+                                                         (0.51, 1.19), (0.51, 1.53), (0.51, 1.87)]
 
 
 def test_label_off_li1_fails(tmp_path):

@@ -42,6 +42,23 @@ MP5 PN PJ VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
 .ends
 """
 
+# two stages, the inner net N a gate of the second, as in itc_sumx_1
+SUMX = """\
+* itc_sumx_1 layout netlist
+.subckt itc_sumx_1 P C VGND VNB VPB VPWR S
+MN0 N P VGND VNB sky130_fd_pr__nfet_01v8 w=0.42u l=0.15u
+MN1 N C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42u l=0.15u
+MN2 S N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42u l=0.15u
+MN3 S P n1 VNB sky130_fd_pr__nfet_01v8 w=0.42u l=0.15u
+MN4 n1 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42u l=0.15u
+MP0 N P p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42u l=0.15u
+MP1 p1 C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42u l=0.15u
+MP2 S N p2 VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u
+MP3 p2 P VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.53u l=0.15u
+MP4 p2 C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.54u l=0.15u
+.ends
+"""
+
 
 def write(tmp_path, text, name="cell.sp"):
     path = tmp_path / name
@@ -156,7 +173,19 @@ def test_two_builds_are_equal(tmp_path):
 
 
 def test_no_arrangement_is_an_error(tmp_path, monkeypatch):
-    monkeypatch.setattr(route, "route", lambda placement, columns, rounds=0: None)
+    monkeypatch.setattr(route, "route", lambda placement, columns, rounds=0, jumpers=False: None)
     netlist = read_netlist(write(tmp_path, GRYI), "itc_gryi_1")
     with pytest.raises(LayoutError, match="no placement"):
         draw.arrange(netlist, limit=3)
+
+
+def test_jumpers_are_tried_only_after_li1_and_only_with_inner_nets(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(route, "route", lambda placement, columns, rounds=0, jumpers=False:
+                        tried.append(jumpers))
+    for text, name in ((GRYI, "itc_gryi_1"), (SUMX, "itc_sumx_1")):
+        tried.clear()
+        with pytest.raises(LayoutError, match="nor with met1 jumpers"):
+            draw.arrange(read_netlist(write(tmp_path, text), name), limit=2, per_width=1)
+        assert tried[0] is False
+        assert (True in tried) == (name == "itc_sumx_1")

@@ -8,11 +8,13 @@ from pathlib import Path
 
 import gdstk
 
-LI1, LI1_LABEL, MET1 = (67, 20), (67, 5), (68, 20)
+LI1, LI1_LABEL, MCON, MET1 = (67, 20), (67, 5), (67, 44), (68, 20)
 TRACK, OFFSET, HALF = 0.34, 0.17, 0.085
 RAILS = ((-0.24, 0.24), (2.48, 2.96))
 CROSSINGS = 2
 PRECISION = 1e-4
+TOUCH = 1e-3             # grows shapes so that abutting ones join
+AREA = 1e-6              # um2; shapes that only abut overlap by less
 
 
 class AccessError(ValueError):
@@ -35,9 +37,16 @@ def _merged(cell, layer):
     return gdstk.boolean(shapes, [], "or", precision=PRECISION)
 
 
-def crossings(polygon):
-    """Track crossings whose 0.17 um square lies wholly on the polygon."""
-    (x0, y0), (x1, y1) = polygon.bounding_box()
+def _pieces(cell, layer):
+    """Shapes of one layer joined where they touch or overlap."""
+    shapes = [p for p in cell.polygons if (p.layer, p.datatype) == layer]
+    return gdstk.offset(shapes, TOUCH, join="miter", use_union=True, precision=PRECISION)
+
+
+def crossings(piece, li1, blocked=()):
+    """Track crossings whose 0.17 um square lies wholly on li1 within
+    the piece, with no met1 jumper over it."""
+    (x0, y0), (x1, y1) = piece.bounding_box()
     found = []
     column = round((x0 - OFFSET) / TRACK)
     while OFFSET + column * TRACK <= x1:
@@ -46,29 +55,55 @@ def crossings(polygon):
         while OFFSET + row * TRACK <= y1:
             y = OFFSET + row * TRACK
             square = gdstk.rectangle((x - HALF, y - HALF), (x + HALF, y + HALF))
-            if not gdstk.boolean(square, polygon, "not", precision=PRECISION):
+            if (not gdstk.boolean(square, li1, "not", precision=PRECISION)
+                    and not gdstk.boolean(square, piece, "not", precision=PRECISION)
+                    and not gdstk.boolean(square, list(blocked), "and", precision=PRECISION)):
                 found.append((round(x, 3), round(y, 3)))
             row += 1
         column += 1
     return found
 
 
-def pins(cell):
+def _under(cell, label):
+    return [p for p in _pieces(cell, LI1) if gdstk.inside([label.origin], p)[0]]
+
+
+def pins(cell, blocked=()):
     """Each li1 pin label with the track crossings of the shape under it."""
     li1 = _merged(cell, LI1)
     found = {}
     for label in cell.labels:
         if (label.layer, label.texttype) != LI1_LABEL:
             continue
-        under = [p for p in li1 if gdstk.inside([label.origin], p)[0]]
-        found[label.text] = crossings(under[0]) if under else None
+        under = _under(cell, label)
+        found[label.text] = crossings(under[0], li1, blocked) if under else None
     return found
+
+
+def jumpers(cell):
+    """met1 off the rails: each shape with the mcons under it."""
+    mcons = [p for p in cell.polygons if (p.layer, p.datatype) == MCON]
+    found = []
+    for polygon in _merged(cell, MET1):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if any(low - PRECISION <= y0 and y1 <= high + PRECISION for low, high in RAILS):
+            continue
+        count = sum(1 for m in mcons if gdstk.boolean(m, polygon, "and", precision=PRECISION))
+        found.append((polygon, count))
+    return found
+
+
+def _where(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return f"({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})"
 
 
 def problems(path):
     cell = top_cell(path)
     faults = []
-    found = pins(cell)
+    found_jumpers = jumpers(cell)
+    blocked = [polygon for polygon, _ in found_jumpers]
+    found = pins(cell, blocked)
     if not found:
         faults.append("no pin label on li1")
     for name, points in sorted(found.items()):
@@ -76,11 +111,27 @@ def problems(path):
             faults.append(f"pin {name}: its label lies on no li1")
         elif len(points) < CROSSINGS:
             faults.append(f"pin {name}: {len(points)} met1 track crossing, fewer than {CROSSINGS}")
-    for polygon in _merged(cell, MET1):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        if not any(low - PRECISION <= y0 and y1 <= high + PRECISION for low, high in RAILS):
-            faults.append(f"met1 off the rails at ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+
+    # a jumper joins two mcons away from every pin (section 5.3)
+    li1 = _merged(cell, LI1)
+    pin_li1 = {label.text: gdstk.boolean(li1, _under(cell, label), "and", precision=PRECISION)
+               for label in cell.labels if (label.layer, label.texttype) == LI1_LABEL}
+    for polygon, count in found_jumpers:
+        if count < 2:
+            faults.append(f"met1 off the rails at {_where(polygon)} is no jumper ({count} mcon)")
+        for name, shapes in sorted(pin_li1.items()):
+            overlap = gdstk.boolean(polygon, shapes, "and", precision=PRECISION)
+            if sum(piece.area() for piece in overlap) > AREA:
+                faults.append(f"met1 jumper at {_where(polygon)} lies over pin {name}")
     return faults
+
+
+def summary(path):
+    cell = top_cell(path)
+    found = jumpers(cell)
+    if not found:
+        return "met1 on the rails only"
+    return "met1 jumpers at " + ", ".join(_where(polygon) for polygon, _ in found) + ", clear of the pins"
 
 
 def main(argv=None):
@@ -98,7 +149,7 @@ def main(argv=None):
             print(f"access: FAIL {Path(path).stem}: {fault}")
         if not faults:
             print(f"access: {Path(path).stem}: every pin covers {CROSSINGS} or more track crossings, "
-                  f"met1 on the rails only")
+                  f"{summary(Path(path))}")
         failed |= bool(faults)
     return 1 if failed else 0
 

@@ -8,10 +8,10 @@ from dataclasses import dataclass
 
 from itty_carry.layout import place, route
 from itty_carry.layout.read import read_netlist
-from itty_carry.layout.template import (BAND_LICON, BAND_ROW, DIFF_PAST, END_CAP, GATE_HALF, GRID, HVTP,
-                                        LICON_HALF, N_BOTTOM, NPC, NSDM, NWELL, P_TOP, POLY_BAR,
+from itty_carry.layout.template import (BAND_LICON, DIFF_PAST, END_CAP, GATE_HALF, GRID, HVTP,
+                                        LICON_HALF, MCON_PAD, N_BOTTOM, NPC, NSDM, NWELL, P_TOP, POLY_BAR,
                                         POLY_PAD_X, POLY_PAD_Y, PSDM, RAIL_LI, RAIL_MET1,
-                                        ROW_HEIGHT, SITE, WELL_PAST, LayoutError, square)
+                                        ROW_HEIGHT, ROW_Y, SITE, WELL_PAST, LayoutError, square)
 from itty_carry.layout.write import Shapes, write_gds
 
 PLACEMENT_LIMIT = 400
@@ -35,21 +35,26 @@ class Layout:
 # ------------------------------------------------------------------
 
 def arrange(netlist, limit=PLACEMENT_LIMIT, per_width=PER_WIDTH):
-    """The narrowest placement that routes on li1 alone. Placements of
-    one width are tried in the order place gives, the fewest split gate
-    nets first, and only the first few of each width."""
+    """The narrowest placement that routes. Placements of one width are
+    tried in the order place gives, the fewest split gate nets first,
+    and only the first few of each width: first on li1 alone, then with
+    met1 jumpers on inner nets, as section 5.3 allows where li1 cannot
+    complete the cell."""
     candidates = place.placements(netlist)[:limit]
     widths = sorted({p.width for p in candidates})
+    inner = {f.gate for f in netlist.fingers} - set(netlist.ports)
     tried = 0
     for extra in range(EXTRA_SITES + 1):
         for width in widths:
-            for placement in [p for p in candidates if p.width == width][:per_width]:
-                tried += 1
-                total = width + extra * SITE
-                found = route.route(placement, route.columns_for(total))
-                if found is not None:
-                    return Layout(placement, found, total)
-    raise LayoutError(f"{netlist.cell}: no placement of {len(candidates)} routes on li1 "
+            for jumpers in (False, True) if inner else (False,):
+                for placement in [p for p in candidates if p.width == width][:per_width]:
+                    tried += 1
+                    total = width + extra * SITE
+                    found = route.route(placement, route.columns_for(total), jumpers=jumpers)
+                    if found is not None:
+                        return Layout(placement, found, total)
+    raise LayoutError(f"{netlist.cell}: no placement of {len(candidates)} routes on li1, "
+                      f"nor with met1 jumpers on inner nets "
                       f"({tried} routings tried, up to {EXTRA_SITES} extra sites)")
 
 
@@ -117,16 +122,18 @@ def draw(layout):
     shapes = Shapes()
     _diffusion(shapes, placement)
     _poly(shapes, placement, routing)
-    for _, i, j in routing.licons:
-        x0, y0, x1, y1 = square(i, j)
-        if j == BAND_ROW:
-            y0, y1 = BAND_LICON
-        shapes.add("licon", x0, y0, x1, y1)
+    for _, i, r in routing.licons:
+        shapes.add("licon", *square(i, r))
     for net, cells in sorted(routing.cells.items()):
-        for i, j in sorted(cells):
-            shapes.add("li1", *square(i, j))
-    for net, (i, j) in sorted(routing.labels.items()):
-        shapes.label("li1", net, GRID * i, GRID * j)
+        for cell in sorted(cells):
+            shapes.add("met1" if route.is_metal(cell) else "li1", *square(*cell[:2]))
+    for _, i, r in routing.vias:
+        x0, y0, x1, y1 = square(i, r)
+        shapes.add("mcon", x0, y0, x1, y1)
+        x, y = GRID * i, ROW_Y[r]
+        shapes.add("met1", x - MCON_PAD[0], y - MCON_PAD[1], x + MCON_PAD[0], y + MCON_PAD[1])
+    for net, (i, r) in sorted(routing.labels.items()):
+        shapes.label("li1", net, GRID * i, ROW_Y[r])
     _rails(shapes, width)
     _wells(shapes, placement, width)
     return shapes
@@ -146,7 +153,14 @@ def build(netlist_path, cell, out):
 def describe(layout):
     order = " ".join((c.n.gate if c.n else "-") + "/" + (c.p.gate if c.p else "-")
                      for c in layout.placement.columns)
-    return f"{layout.placement.netlist.cell}: {layout.sites} sites, columns {order}, met1 none"
+    return f"{layout.placement.netlist.cell}: {layout.sites} sites, columns {order}, {jumpers(layout.routing)}"
+
+
+def jumpers(routing):
+    nets = sorted({net for net, _, _ in routing.vias})
+    if not nets:
+        return "met1 none"
+    return "met1 jumpers on " + ", ".join(nets)
 
 
 def main(argv=None):

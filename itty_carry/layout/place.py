@@ -8,7 +8,7 @@ from collections import Counter
 from dataclasses import dataclass
 
 from itty_carry.layout.read import Finger, Netlist
-from itty_carry.layout.template import (BREAK_CELLS, DIFF_ENCLOSE, DIFF_PAST, EDGE, GATE_CELLS,
+from itty_carry.layout.template import (BREAK_CELLS, DIFF_END, DIFF_PAST, EDGE, GATE_CELLS,
                                         GATE_HALF, GRID, LICON_HALF, N_BOTTOM, P_TOP, POLY_PAD_X,
                                         RAIL, SITE)
 
@@ -345,9 +345,9 @@ def _nodes(netlist, rows, gates):
                 else:
                     first, last = gates[left] + 2, gates[right] - 1
                 lo = (GRID * gates[left] + GRID // 2 + GATE_HALF if left is not None
-                      else GRID * first - LICON_HALF - DIFF_ENCLOSE)
+                      else GRID * first - LICON_HALF - DIFF_END)
                 hi = (GRID * gates[right] + GRID // 2 - GATE_HALF if right is not None
-                      else GRID * last + LICON_HALF + DIFF_ENCLOSE)
+                      else GRID * last + LICON_HALF + DIFF_END)
                 needed = (net == RAIL[kind] or net in ports or net in gate_nets or count[net] > 1)
                 contacts = tuple(range(first, last + 1)) if needed else ()
                 nodes.append(Node(kind, net, left, right, (lo, hi), height, contacts))

@@ -11,10 +11,15 @@ SITE        = 460
 RAIL_LI     = 85       # half height of the li1 rails
 RAIL_MET1   = 240      # half height of the met1 rails
 
-# li1 routing grid: cell (i, j) is the 170 nm square centred on
-# (170 i, 170 j), so odd cells sit on the met1 track crossings
+# li1 routing grid. Columns are 170 nm apart and centred on 170 i, so
+# odd columns lie on the met1 x tracks. Rows are not evenly spaced: the
+# even 170 nm rows (odd ones on the met1 y tracks) are joined by the
+# rows of every licon, so that li1 can run over a diffusion beside a
+# contact as the kit's cells do. A cell (i, r) is the 170 nm square
+# centred on (170 i, ROW_Y[r]).
 GRID        = 170
-ROWS        = 16       # row 0 is VGND, row 16 is VPWR
+SPACE       = 170      # li.3
+REACH       = GRID + SPACE   # two nets' cell centres keep this far apart in y
 
 # ------------------------------------------------------------------
 # devices
@@ -28,24 +33,26 @@ END_CAP     = 130      # poly past diffusion (poly.8)
 DIFF_PAST   = 250      # diffusion past a gate edge (poly.7)
 LICON_HALF  = 85
 DIFF_ENCLOSE = 40      # licon.5a
+DIFF_END    = 60       # licon.5c: a licon near the rail has 40 nm above or below, so 60 across
 
 N_BOTTOM    = 235
 P_TOP       = 2485
 WIDTH_MIN   = 420
 WIDTH_MAX   = {"n": 650, "p": 1000}
 
-# the licon row nearest each rail
-CONTACT_ROW = {"n": 3, "p": 13}
+# licon centres over each diffusion, nearest the rail first, 170 nm
+# apart; which of them fit a finger depends on its width
+LICON_Y = {"n": (360, 530, 700), "p": (2360, 2190, 2020, 1850, 1680)}
 
-# poly contacts in the band between the rows. The licon sits 30 nm
-# below the grid row, 0.19 um above a 0.65 um nfet (licon.14) and
-# 0.24 um below a 1.00 um pfet (licon.9 with psdm.5a), so its li1
-# always takes the rows above and below as well.
-BAND_ROW    = 7
+# poly contacts in the band between the rows. The licon sits at 1075 to
+# 1245 nm, 0.19 um above a 0.65 um nfet (licon.14) and 0.24 um below a
+# 1.00 um pfet (licon.9 with psdm.5a).
 BAND_LICON  = (1075, 1245)
+BAND_Y      = 1160
 POLY_PAD_X  = 135      # licon plus licon.8
 POLY_PAD_Y  = 80       # licon.8a, above and below
 POLY_BAR    = BAND_LICON
+LI_PAST     = 80       # li.5: li1 past a licon on two opposite sides
 
 # ------------------------------------------------------------------
 # wells, implants and markers
@@ -92,17 +99,47 @@ class LayoutError(Exception):
     pass
 
 
+def _rows():
+    ys = {GRID * j for j in range(ROW_HEIGHT // GRID + 1)}
+    for y in (*LICON_Y["n"], *LICON_Y["p"], BAND_Y):
+        ys.update((y - GRID, y, y + GRID))
+    ys.update((BAND_Y + REACH, BAND_Y + REACH - 80))   # above the poly pads
+    return tuple(sorted(y for y in ys if 0 <= y <= ROW_HEIGHT))
+
+
+ROW_Y     = _rows()
+TOP       = len(ROW_Y) - 1           # the VPWR rail row; row 0 is VGND
+ROW       = {y: r for r, y in enumerate(ROW_Y)}
+BAND_ROW  = ROW[BAND_Y]
+CROSSING_ROWS = frozenset(ROW[GRID * j] for j in range(1, ROW_HEIGHT // GRID, 2))
+
+
+# met1 jumpers: a via's met1 pad (0.06 um past the mcon across, 0.03 um
+# along) keeps met1.2's 0.14 um from the met1 rails
+MET1_ROWS = (495, 2225)
+MCON_PAD  = (145, 115)
+
+# mcons stand only on every third column and at these heights, so that
+# two of them keep ct.2's 0.19 um and their pads met1.2's 0.14 um
+VIA_PITCH = 3
+VIA_Y     = (510, 1020, 1530, 2040)
+
+
+def near_rows(r):
+    """Rows whose cells come within li.3 of a cell in row r."""
+    return tuple(k for k, y in enumerate(ROW_Y) if abs(y - ROW_Y[r]) < REACH)
+
+
 def contact_rows(kind, height):
-    """Grid rows whose licon fits a diffusion of this height, nearest
-    the rail first."""
+    """Rows whose licon fits a diffusion of this height, nearest the
+    rail first."""
     if kind == "n":
         low, high = N_BOTTOM + DIFF_ENCLOSE, N_BOTTOM + height - DIFF_ENCLOSE
-        rows = range(CONTACT_ROW["n"], ROWS // 2)
     else:
         low, high = P_TOP - height + DIFF_ENCLOSE, P_TOP - DIFF_ENCLOSE
-        rows = range(CONTACT_ROW["p"], ROWS // 2, -1)
-    return [row for row in rows if low <= GRID * row - LICON_HALF and GRID * row + LICON_HALF <= high]
+    return [ROW[y] for y in LICON_Y[kind] if low <= y - LICON_HALF and y + LICON_HALF <= high]
 
 
-def square(i, j):
-    return (GRID * i - GRID // 2, GRID * j - GRID // 2, GRID * i + GRID // 2, GRID * j + GRID // 2)
+def square(i, r):
+    y = ROW_Y[r]
+    return (GRID * i - GRID // 2, y - GRID // 2, GRID * i + GRID // 2, y + GRID // 2)

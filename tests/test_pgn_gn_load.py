@@ -1,0 +1,175 @@
+# ------------------------------------------------------------------
+# test_pgn_gn_load.py : PN delay bench of itc_pgn_1 against GN load
+# ------------------------------------------------------------------
+
+import dataclasses
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from itty_carry import catalog, size
+
+DECK   = Path(__file__).parents[1] / "benches" / "pgn_gn_load.sp"
+MODELS = Path(os.environ.get("PDK_ROOT", "")) / size.MODELS
+CELL   = "itc_pgn_1"
+LIMIT  = 1.0
+
+FIGURE = re.compile(r"^pn_gn_shift = (.*)$", re.M)
+ERRORS = re.compile(r"^\s*(error|fatal)\b|failed!|no such vector|not available|invalid|interrupted|"
+                    r"could not find|unknown subckt", re.I | re.M)
+
+
+class BenchFailure(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# figure
+# ------------------------------------------------------------------
+
+def figure(returncode, output):
+    if returncode != 0:
+        raise BenchFailure(f"ngspice stopped with code {returncode}")
+    if errors := [match.group(0) for match in ERRORS.finditer(output)]:
+        raise BenchFailure(f"ngspice reported {errors[0]!r}")
+    found = FIGURE.findall(output)
+    if len(found) != 1:
+        raise BenchFailure(f"pn_gn_shift is printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchFailure(f"pn_gn_shift reads {found[0]!r}, not a number") from None
+    if not (math.isfinite(value) and value >= 0):
+        raise BenchFailure(f"pn_gn_shift is {value}")
+    return value
+
+
+GOOD = "gn load 0.5f pn delay a_rise 1.63195E-10\npn_gn_shift = 4.343409e-04\nngspice-45 done\n"
+
+
+def test_figure_read():
+    assert figure(0, GOOD) == pytest.approx(4.343409e-4)
+
+
+@pytest.mark.parametrize("returncode, output", [
+    (1, GOOD),
+    (0, GOOD.replace("pn_gn_shift = 4.343409e-04\n", "")),
+    (0, GOOD.replace("4.343409e-04", "")),
+    (0, GOOD.replace("4.343409e-04", "failed")),
+    (0, GOOD.replace("4.343409e-04", "nan")),
+    (0, GOOD.replace("4.343409e-04", "-1.0e-01")),
+    (0, GOOD.replace("4.343409e-04", "4.343409e-04 extra")),
+    (0, GOOD + "pn_gn_shift = 2.0e-04\n"),
+    (0, GOOD + "Error: no such vector b_fall\n"),
+    (0, GOOD + " meas tran a_rise trig v(a) val=0.9 rise=1 targ v(pn_a) val=0.9 rise=1 failed!\n"),
+])
+def test_missing_or_garbled_figure_fails(returncode, output):
+    with pytest.raises(BenchFailure):
+        figure(returncode, output)
+
+
+# ------------------------------------------------------------------
+# cells
+# ------------------------------------------------------------------
+
+def schematic():
+    return size.subcircuit(catalog.load()[CELL])
+
+
+def shared_gn():
+    # The old design: PN's stage reads GN, and the inner NAND is left out.
+    cell = catalog.load()[CELL]
+    stages = []
+    for stage in cell.stages:
+        if stage.output == "X":
+            continue
+        if stage.output == "PN":
+            stage = dataclasses.replace(stage, logic=stage.logic.replace("X", "GN"),
+                                        nfet=reading_gn(stage.nfet), pfet=reading_gn(stage.pfet))
+        stages.append(stage)
+    return size.subcircuit(dataclasses.replace(cell, stages=stages))
+
+
+def reading_gn(sizes):
+    return {("GN" if gate == "X" else gate): value for gate, value in sizes.items()}
+
+
+def devices(lines):
+    return [line.split()[1:] for line in lines if line.startswith("XM")]
+
+
+def test_shared_variant():
+    original, variant = devices(schematic()), devices(shared_gn())
+    assert len(original) - len(variant) == 4
+    assert not [device for device in variant if "X" in device[:3]]
+    assert sorted(device[4:] for device in variant if device[1] == "GN") == \
+           sorted(device[4:] for device in original if device[1] == "X")
+
+
+# ------------------------------------------------------------------
+# runs
+# ------------------------------------------------------------------
+
+def wrapper(cell):
+    corner = size.TT
+    lines = [f"* pgn_gn_load at {corner.name}", f".lib {MODELS} {corner.process}",
+             f".temp {corner.temp}", f".param vdd={corner.vdd}",
+             f".include {cell}", ".include pgn_gn_load.sp", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, cell_lines, deck):
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    if cell_lines is not None:
+        (folder / f"{CELL}.spice").write_text("\n".join(cell_lines) + "\n")
+    (folder / "pgn_gn_load.sp").write_text(deck)
+    (folder / "run.sp").write_text(wrapper(f"{CELL}.spice"))
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    return run
+
+
+def garbled(text):
+    return {
+        "truncated": "\n".join(text.splitlines()[: len(text.splitlines()) // 2]) + "\n",
+        "wrong_node": text.replace("targ v(pn_b)", "targ v(pn_c)"),
+    }
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    assert MODELS.is_file(), f"no combined models at {MODELS}"
+    folder = tmp_path_factory.mktemp("pgn_gn_load")
+    deck = DECK.read_text()
+    cases = {"schematic": (schematic(), deck), "shared": (shared_gn(), deck),
+             "no_cell": (None, deck)}
+    cases |= {name: (schematic(), text) for name, text in garbled(deck).items()}
+
+    # Each run takes about 20 s, so the cases run side by side.
+    with ThreadPoolExecutor(len(cases)) as pool:
+        started = {name: pool.submit(simulate, folder / name, *case) for name, case in cases.items()}
+        return {name: future.result() for name, future in started.items()}
+
+
+def value(run):
+    return figure(run.returncode, run.stdout + run.stderr)
+
+
+def test_schematic_within_row(runs):
+    assert value(runs["schematic"]) <= LIMIT
+
+
+def test_shared_gn_is_caught(runs):
+    assert value(runs["shared"]) > LIMIT
+
+
+@pytest.mark.parametrize("case", ["no_cell", "truncated", "wrong_node"])
+def test_broken_run_fails(runs, case):
+    with pytest.raises(BenchFailure):
+        value(runs[case])

@@ -9,10 +9,10 @@ The catalogue (cells/catalog.toml) holds twelve cells. The five cells of release
 | cell | function | kit cell | release | state |
 |---|---|---|---|---|
 | itc_gryi_1 | GN = !(GI \| PI&GJ) | sky130_fd_sc_hd__a21oi_1 | 1 | sized, drawn and signed off in drc, abutment, lvs, pex, lef, original and logic |
-| itc_pgn_1 | GN = !(A&B), PN = !(A^B) | sky130_fd_sc_hd__ha_1 | 1 | sized |
+| itc_pgn_1 | GN = !(A&B), PN = !(A^B) | sky130_fd_sc_hd__ha_1 | 1 | sized, drawn with one met1 jumper and signed off as itc_gryi_1, and in the pgn_gn_load row |
 | itc_blki_1 | GN = !(GI \| PI&GJ), PN = !(PI&PJ) | sky130_fd_sc_hd__a21oi_1 and nand2_1 | 1 | sized, drawn and signed off as itc_gryi_1 |
 | itc_blkn_1 | G = !(GIN&(PIN\|GJN)), P = !(PIN\|PJN) | sky130_fd_sc_hd__o21ai_1 and nor2_1 | 1 | sized, drawn and signed off as itc_gryi_1 |
-| itc_sumx_1 | S = P^C | sky130_fd_sc_hd__xor2_1 | 1 | sized |
+| itc_sumx_1 | S = P^C | sky130_fd_sc_hd__xor2_1 | 1 | sized, drawn and signed off as itc_gryi_1 |
 | itc_blki_2, itc_blkn_2, itc_gryi_2 | as drive 1, twice the width | a21oi_2, nand2_2, o21ai_2, nor2_2 | 2 | in the catalogue |
 | itc_gryn_1, itc_gryn_2 | G = !(GIN&(PIN\|GJN)) | o21ai_1, o21ai_2 | 2 | in the catalogue |
 | itc_majn_1, itc_majn_2 | CON = !maj(A,B,CI) | maj3_1, maj3_2 | 2 | in the catalogue |
@@ -28,8 +28,10 @@ Pins follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. nfets
 | itc_gryi_1 | GI 4.00 (4), PI 2.00 (2), GJ 2.505 (3) | 0.978 to 1.038 |
 | itc_blki_1 | GN as itc_gryi_1; PN: PI 2.00 (2), PJ 2.00 (2) | 0.975 to 1.055 |
 | itc_blkn_1 | G: GIN 1.00 (1), PIN 4.00 (4), GJN 2.57 (3); P: PIN 4.00 (4), PJN 2.00 (2) | 0.962 to 1.064 |
-| itc_pgn_1 | GN: A 2.00 (2), B 2.00 (2); X: 0.42, 0.42; PN: A 0.87, B 0.89, X 0.525 | 0.975 to 1.055 |
-| itc_sumx_1 | N: P 0.43, C 0.42; S: P 0.425, C 0.55, N 1.00 | 1.002 to 1.023 |
+| itc_pgn_1 | GN: A 2.00 (2), B 2.00 (2); X: 0.42, 0.42; PN: X 0.54, A 0.94, B 0.985 | 0.975 to 1.055 |
+| itc_sumx_1 | N: P 0.42, C 0.42; S: N 1.00, P 0.53, C 0.54 | 1.063 to 1.070 |
+
+In a stage whose pull-up or pull-down holds a parallel pair in series with one more device, the catalogue writes the lone device first, so the netlist writer puts it at the output and the pair at the rail (PN = !(X & (A | B)) in itc_pgn_1, S = !(N | P & C) in itc_sumx_1). The late inner net then drives the device nearest the output, and the doubled node of the pair's Euler trail is the rail, which the gdstk generator can route around on li1. A pair at the output leaves the output's contact inside a loop of the inner node, which no li1 routing can leave.
 
 The ratios above are those of the schematic at tt. `make ratios` runs the same measurement on the netlists that `signoff extract` writes, at both corners of the specification, into reports/ratios_extracted.csv. After extraction the drawn cells lie between 0.920 and 1.135 at tt and between 0.812 and 0.999 at ss, where each ratio is 9% to 18% lower than at tt. Five arcs of itc_blki_1 and itc_blkn_1 miss 0.85 at ss, and they stand in signoff/pending. The ratio benches that signoff itself runs at every corner are not built yet.
 
@@ -39,17 +41,21 @@ The table below is printed by `python -m itty_carry.area` at the end of `make te
 
 | cell | width | area | kit cells, drive 1 | kit cells, drive 2 | engine |
 |---|---|---|---|---|---|
-| itc_gryi_1 | 12 sites (5.52 um) | 15.0144 um2 | a21oi_1, 5.0048 um2 | a21oi_2, 8.7584 um2 | gdstk generator |
+| itc_pgn_1 | 15 sites (6.90 um) | 18.7680 um2 | ha_1, 12.5120 um2 | no drive-2 cell in the catalogue | gdstk generator, one met1 jumper |
 | itc_blki_1 | 16 sites (7.36 um) | 20.0192 um2 | a21oi_1 and nand2_1, 8.7584 um2 | a21oi_2 and nand2_2, 15.0144 um2 | gdstk generator |
 | itc_blkn_1 | 19 sites (8.74 um) | 23.7728 um2 | o21ai_1 and nor2_1, 8.7584 um2 | o21ai_2 and nor2_2, 15.0144 um2 | gdstk generator |
+| itc_gryi_1 | 12 sites (5.52 um) | 15.0144 um2 | a21oi_1, 5.0048 um2 | a21oi_2, 8.7584 um2 | gdstk generator |
+| itc_sumx_1 | 9 sites (4.14 um) | 11.2608 um2 | xor2_1, 8.7584 um2 | no drive-2 cell in the catalogue | gdstk generator |
 
-The cells are two to three times the area of the kit's drive-1 cells because their rise and fall are balanced. Where two hvt pfets in series must match a single nfet, as on the GI arc of itc_gryi_1, the series pfets reach 4.00 um in four fingers, against 1.00 um in the kit's cells, and every finger takes a gate column of 0.51 um. No met1 is drawn inside any cell except the two rails, so the LEF obstructs only li1 and a router sees every met1 track free.
+The carry cells are two to three times the area of the kit's drive-1 cells because their rise and fall are balanced. Where two hvt pfets in series must match a single nfet, as on the GI arc of itc_gryi_1, the series pfets reach 4.00 um in four fingers, against 1.00 um in the kit's cells, and every finger takes a gate column of 0.51 um.
 
-The layout record (layout/records/CELL.json) names the engine. Every cell was first given to lclayout 0.0.18 with the project's technology file, its SMT placer bounded by a Z3 resource count of 30,000,000 at each cell width. It placed and routed itc_gryi_1, whose result fails DRC in li.3 and poly.4, and it found no placement of itc_blki_1 or itc_blkn_1 within that bound. The gdstk generator draws all three.
+Four cells have no met1 inside except the two rails, so their LEF obstructs only li1 and a router sees every met1 track free. itc_pgn_1 holds one met1 jumper on its inner net X, from (3.315, 0.395) to (6.375, 1.135) um, which its LEF gives as a met1 obstruction. Its three stages each carry an output across the cell, and A and B drive all three, so the outputs' li1 would cut A or B in two wherever the stages stand; in `make cell` the generator's bounded search (16 placements a width) routes none of them on li1 alone at 13 or 14 sites, and a longer run of the same router over 2,000 placements at 12 to 14 sites, made while the cell was designed and not repeated in CI, found none either. The kit's sky130_fd_sc_hd__ha_1 does without met1 because it also routes on poly between its diffusion strips, which the generator does not draw.
+
+The layout record (layout/records/CELL.json) names the engine. Every cell was first given to lclayout 0.0.18 with the project's technology file, its SMT placer bounded by a Z3 resource count of 30,000,000 at each cell width. It placed and routed itc_gryi_1, whose result fails DRC in li.3 and poly.4, placed itc_sumx_1 but could not route it, and found no placement of itc_blki_1, itc_blkn_1 or itc_pgn_1 within that bound. The gdstk generator draws all five.
 
 ### 2.1 Layout generator
 
-The gdstk generator (`itty_carry/layout`) works in four steps with a narrow type between each. `read` turns the layout netlist into fingers. `place` covers each diffusion row with Euler trails, stage by stage and whole, and merges both rows into gate columns, so that an input shared by two stages can meet at the seam. `route` joins every net on li1 over a grid of 0.17 um cells centred on the met1 track crossings, with one empty cell between two nets (li.3), by negotiated rip-up and reroute, and grows each pin until it covers two track crossings. `draw` and `write` turn the placement and the routing into GDS. Gates stand 0.51 um apart, and a diffusion break between two strips costs 1.19 um from gate to gate.
+The gdstk generator (`itty_carry/layout`) works in four steps with a narrow type between each. `read` turns the layout netlist into fingers. `place` covers each diffusion row with Euler trails, stage by stage and whole, and merges both rows into gate columns, so that an input shared by two stages can meet at the seam. `route` joins every net on li1 by negotiated rip-up and reroute, and grows each pin until it covers two met1 track crossings. Its cells are 0.17 um squares on columns 0.17 um apart. Their rows are those of the met1 tracks and of every licon height, so that li1 can pass over a diffusion beside a contact near the rail, and two nets' cells keep li.3's 0.17 um apart by their true positions. A licon takes li1 on either side (li.5) where a row beside it would come too near the rail. Where no placement routes on li1 alone, inner nets may also jump on met1 through mcons on every third column at four heights, which keeps ct.2 and met1.2 by construction, and met1 never passes over a pin. `draw` and `write` turn the placement and the routing into GDS. Gates stand 0.51 um apart, and a diffusion break between two strips costs 1.19 um from gate to gate.
 
 ## 3 Set-up
 
@@ -74,7 +80,7 @@ The other commands serve these two.
 | `make ratios` | extracts every cell of the library list and writes its ratios at tt and ss into reports/ratios_extracted.csv |
 | `make trial CELL=itc_gryi_1` | runs lclayout on the cell and signoff's drc and lvs on its result, and writes build/records/CELL.json |
 | `make trials` | `make trial` for every cell of the library list, one job a core |
-| `make cells` | `make cell` for every cell of the library list, one job a core, then `python -m itty_carry.layout.access`, which fails where a pin covers fewer than two met1 track crossings or met1 lies off the rails |
+| `make cells` | `make cell` for every cell of the library list, one job a core, then `python -m itty_carry.layout.access`, which fails where a pin covers fewer than two met1 track crossings clear of met1, or met1 off the rails is not a jumper between two mcons or lies over a pin |
 | `make check CELL=itc_gryi_1` | builds the cell, then `signoff run signoff/itc.toml --only drc,abutment,lvs,lef,original` |
 | `make views` | copies the built CDL, Verilog, LEF and layout records over the committed ones |
 
@@ -87,6 +93,8 @@ signoff/itc.toml configures `signoff run` for the library, and includes the lock
 | fault | planted as | caught by |
 |---|---|---|
 | PI and GJ swapped in itc_gryi_1 | tests/faults/gryi_pi_gj_swap.patch on the netlist writer, rebuilt by `make cell CELL=itc_gryi_1` | `lvs:itc_gryi_1` |
+
+One [[spec]] row is signoff's own simulation of a project bench on the extracted cells at tt and ss. The row pgn_gn_load runs benches/pgn_gn_load.sp, which switches A with B high and B with A high into the mid-table load on PN, steps GN's load over the drive-1 index from 0.0005 to 0.0741677 pF, and prints the largest shift of PN's delay from its value at the lightest load, in units of the arcs band (5% or 2 ps, whichever is larger). The row holds it to at most 1.0. The schematic gives 0.0004 at tt, while a cell whose PN stage reads GN gives 73 (tests/test_pgn_gn_load.py).
 
 signoff/pending is the one list of what is not built or not met, a row each with its reason, and `make test` prints it at its end. No release is cut while it holds a row.
 
