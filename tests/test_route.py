@@ -208,3 +208,19 @@ def test_one_round_too_few_gives_none(layout):
 def test_via_pads_keep_to_their_wings():
     # the pad reaches 60 nm past the mcon across and 30 nm along
     assert MCON_PAD[0] <= GRID // 2 + GRID and MCON_PAD[1] - GRID // 2 == 30
+
+
+def test_a_wide_supply_node_takes_a_licon_at_each_end(layout):
+    licons = {(net, i) for net, i, _ in layout.routing.licons}
+    wide = [node for node in layout.placement.nodes
+            if node.net in ("VGND", "VPWR") and len(node.contacts) >= route.WIDE_NODE]
+    for node in wide:
+        inside = sorted(i for net, i in licons if net == node.net and i in node.contacts)
+        assert len(inside) >= 2 and inside[-1] - inside[0] >= 2, node
+
+
+def test_a_narrow_supply_node_takes_one_terminal(sumx_placement):
+    nodes = [n for n in sumx_placement.nodes if n.net in ("VGND", "VPWR") and n.contacts]
+    terminals = [t for t in route.terminals(sumx_placement) if t.kind == "contact" and t.net in ("VGND", "VPWR")]
+    expected = sum(2 if len(n.contacts) >= route.WIDE_NODE else 1 for n in nodes)
+    assert len(terminals) == expected

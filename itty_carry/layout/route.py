@@ -21,6 +21,7 @@ HISTORY_STEP  = 1.0
 BAND_COST     = 1.0
 PIN_CROSSINGS = 2
 PAD_SPACING   = 3        # poly pads of two groups, in columns (poly.2)
+WIDE_NODE     = 5        # licon columns of a supply node that gets two licons
 METAL_COST    = 6.0      # a met1 cell, against 1 for li1
 VIA_COST      = 12.0
 STEPS = ((0, 1), (0, -1), (1, 0), (-1, 0))
@@ -173,10 +174,16 @@ def terminals(placement):
             rows = contact_rows(node.kind, node.height)
             if node.net in RAIL.values():
                 rows = rows[:1]
-            options = tuple((i, r, shape) for r in rows
-                            for shape in _shapes(node.net, "contact", r, node.kind)
-                            for i in node.contacts)
-            found.append(Terminal(node.net, "contact", options, row=node.kind))
+            # A wide supply node takes a licon at each end, so that the fingers on
+            # either side do not share one path through diffusion to the rail.
+            ends = [node.contacts]
+            if node.net in RAIL.values() and len(node.contacts) >= WIDE_NODE:
+                ends = [node.contacts, node.contacts[::-1]]
+            for columns in ends:
+                options = tuple((i, r, shape) for r in rows
+                                for shape in _shapes(node.net, "contact", r, node.kind)
+                                for i in columns)
+                found.append(Terminal(node.net, "contact", options, row=node.kind))
     pad_shapes = _shapes("", "pad", BAND_ROW, "")
     for index, group in enumerate(placement.groups):
         options = tuple((i, BAND_ROW, shape) for shape in pad_shapes for i in group.pads)

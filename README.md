@@ -33,7 +33,7 @@ Pins follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. nfets
 
 In a stage whose pull-up or pull-down holds a parallel pair in series with one more device, the catalogue writes the lone device first, so the netlist writer puts it at the output and the pair at the rail (PN = !(X & (A | B)) in itc_pgn_1, S = !(N | P & C) in itc_sumx_1). The late inner net then drives the device nearest the output, and the doubled node of the pair's Euler trail is the rail, which the gdstk generator can route around on li1. A pair at the output leaves the output's contact inside a loop of the inner node, which no li1 routing can leave.
 
-The ratios above are those of the schematic at tt. `make ratios` runs the same measurement on the netlists that `signoff extract` writes, at both corners of the specification, into reports/ratios_extracted.csv. After extraction the drawn cells lie between 0.920 and 1.135 at tt and between 0.812 and 0.999 at ss, where each ratio is 9% to 18% lower than at tt. Five arcs of itc_blki_1 and itc_blkn_1 miss 0.85 at ss, and they stand in signoff/pending. The ratio benches that signoff itself runs at every corner are not built yet.
+The ratios above are those of the schematic at tt. `make ratios` runs the same measurement on the netlists that `signoff extract` writes, at both corners of the specification, into reports/ratios_extracted.csv. After extraction the five drawn cells lie between 0.875 and 1.116 at tt and between 0.810 and 0.996 at ss, where each ratio is lower than at tt. Seven arcs of itc_pgn_1, itc_blki_1 and itc_sumx_1 miss 0.85 at ss, and they stand in signoff/pending. The ratio benches that signoff itself runs at every corner are not built yet.
 
 ## 2 Physical data
 
@@ -55,7 +55,7 @@ The layout record (layout/records/CELL.json) names the engine. Every cell was fi
 
 ### 2.1 Layout generator
 
-The gdstk generator (`itty_carry/layout`) works in four steps with a narrow type between each. `read` turns the layout netlist into fingers. `place` covers each diffusion row with Euler trails, stage by stage and whole, and merges both rows into gate columns, so that an input shared by two stages can meet at the seam. `route` joins every net on li1 by negotiated rip-up and reroute, and grows each pin until it covers two met1 track crossings. Its cells are 0.17 um squares on columns 0.17 um apart. Their rows are those of the met1 tracks and of every licon height, so that li1 can pass over a diffusion beside a contact near the rail, and two nets' cells keep li.3's 0.17 um apart by their true positions. A licon takes li1 on either side (li.5) where a row beside it would come too near the rail. Where no placement routes on li1 alone, inner nets may also jump on met1 through mcons on every third column at four heights, which keeps ct.2 and met1.2 by construction, and met1 never passes over a pin. `draw` and `write` turn the placement and the routing into GDS. Gates stand 0.51 um apart, and a diffusion break between two strips costs 1.19 um from gate to gate.
+The gdstk generator (`itty_carry/layout`) works in four steps with a narrow type between each. `read` turns the layout netlist into fingers. `place` covers each diffusion row with Euler trails, stage by stage and whole, and merges both rows into gate columns, so that an input shared by two stages can meet at the seam. `route` joins every net on li1 by negotiated rip-up and reroute, and grows each pin until it covers two met1 track crossings. Its cells are 0.17 um squares on columns 0.17 um apart. Their rows are those of the met1 tracks and of every licon height, so that li1 can pass over a diffusion beside a contact near the rail, and two nets' cells keep li.3's 0.17 um apart by their true positions. A licon takes li1 on either side (li.5) where a row beside it would come too near the rail. A supply node wide enough for five licon columns, as where a diffusion break joins two stages, takes a licon at each end, so that the stages on either side do not share one path through diffusion to the rail; a single licon there let GN's load on itc_pgn_1 slow PN by 5% through the shared VPWR path. Where no placement routes on li1 alone, inner nets may also jump on met1 through mcons on every third column at four heights, which keeps ct.2 and met1.2 by construction, and met1 never passes over a pin. `draw` and `write` turn the placement and the routing into GDS. Gates stand 0.51 um apart, and a diffusion break between two strips costs 1.19 um from gate to gate.
 
 ## 3 Set-up
 
