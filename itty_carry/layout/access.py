@@ -112,7 +112,7 @@ def problems(path):
         elif len(points) < CROSSINGS:
             faults.append(f"pin {name}: {len(points)} met1 track crossing, fewer than {CROSSINGS}")
 
-    # a jumper joins two mcons away from every pin (section 5.3)
+    # a jumper joins two mcons away from every pin
     li1 = _merged(cell, LI1)
     pin_li1 = {label.text: gdstk.boolean(li1, _under(cell, label), "and", precision=PRECISION)
                for label in cell.labels if (label.layer, label.texttype) == LI1_LABEL}

@@ -38,8 +38,7 @@ def arrange(netlist, limit=PLACEMENT_LIMIT, per_width=PER_WIDTH):
     """The narrowest placement that routes. Placements of one width are
     tried in the order place gives, the fewest split gate nets first,
     and only the first few of each width: first on li1 alone, then with
-    met1 jumpers on inner nets, as section 5.3 allows where li1 cannot
-    complete the cell."""
+    met1 jumpers on inner nets."""
     candidates = place.placements(netlist)[:limit]
     widths = sorted({p.width for p in candidates})
     inner = {f.gate for f in netlist.fingers} - set(netlist.ports)
