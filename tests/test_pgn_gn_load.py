@@ -173,3 +173,44 @@ def test_shared_gn_is_caught(runs):
 def test_broken_run_fails(runs, case):
     with pytest.raises(BenchFailure):
         value(runs[case])
+
+
+# ------------------------------------------------------------------
+# the figure again, from the delays the deck prints
+# ------------------------------------------------------------------
+
+DELAYS = re.compile(r"^gn load (\S+) pn delay a_rise (\S+) a_fall (\S+) b_rise (\S+) b_fall (\S+)$", re.M)
+
+
+def shift(rows):
+    """Largest delay shift from the first load, in arcs bands of
+    5% or 2 ps, whichever is larger."""
+    reference = rows[0]
+    worst = 0.0
+    for row in rows:
+        for delay, first in zip(row, reference):
+            worst = max(worst, abs(delay - first) / max(0.05 * first, 2e-12))
+    return worst
+
+
+def printed_delays(run):
+    rows = [[float(value) for value in match[1:]] for match in DELAYS.findall(run.stdout + run.stderr)]
+    assert len(rows) == 7, "the deck prints one line a GN load"
+    return rows
+
+
+@pytest.mark.parametrize("case", ["schematic", "shared"])
+def test_figure_equals_the_printed_delays(runs, case):
+    # the echoed delays keep six digits, about 1 fs, so a shift of a few fs reads to 2e-4 of a band
+    assert value(runs[case]) == pytest.approx(shift(printed_delays(runs[case])), rel=1e-4, abs=2e-4)
+
+
+@pytest.mark.parametrize("rows, expected", [
+    ([[100e-12] * 4, [105.1e-12, 100e-12, 100e-12, 100e-12]], 1.02),     # just past 5%
+    ([[100e-12] * 4, [104.9e-12, 100e-12, 100e-12, 100e-12]], 0.98),
+    ([[20e-12] * 4, [20e-12, 22.1e-12, 20e-12, 20e-12]], 1.05),          # 2 ps floor
+    ([[100e-12] * 4, [90e-12, 100e-12, 103e-12, 100e-12]], 2.0),         # either edge, either sign
+    ([[100e-12] * 4, [100e-12, 103e-12, 90e-12, 100e-12]], 2.0),
+])
+def test_shift_by_hand(rows, expected):
+    assert shift(rows) == pytest.approx(expected)
