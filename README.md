@@ -49,7 +49,7 @@ The table below is printed by `python -m itty_carry.area` at the end of `make te
 
 The carry cells are two to three times the area of the kit's drive-1 cells because their rise and fall are balanced. Where two hvt pfets in series must match a single nfet, as on the GI arc of itc_gryi_1, the series pfets reach 4.00 um in four fingers, against 1.00 um in the kit's cells, and every finger takes a gate column of 0.51 um.
 
-Four cells have no met1 inside except the two rails, so their LEF obstructs only li1 and a router sees every met1 track free. itc_pgn_1 holds one met1 jumper on its inner net X, from (3.315, 0.395) to (6.375, 1.135) um, which its LEF gives as a met1 obstruction. Its three stages each carry an output across the cell, and A and B drive all three, so the outputs' li1 would cut A or B in two wherever the stages stand; in `make cell` the generator's bounded search (16 placements a width) routes none of them on li1 alone at 13 or 14 sites, and a longer run of the same router over 2,000 placements at 12 to 14 sites, made while the cell was designed and not repeated in CI, found none either. The kit's sky130_fd_sc_hd__ha_1 does without met1 because it also routes on poly between its diffusion strips, which the generator does not draw.
+Four cells have no met1 inside except the two rails, so their LEF obstructs only li1 and a router sees every met1 track free. itc_pgn_1 holds one met1 jumper on its inner net X, from (3.315, 0.395) to (6.375, 1.135) um, which its LEF gives as a met1 obstruction. Its three stages each carry an output from the nfets to the pfets across the cell, and A and B drive all three, which leaves A and B little room to cross the outputs' li1. In `make cell` the generator's bounded search (16 placements a width) routes none of them on li1 alone at 13, 14 or 15 sites, and two longer runs of the li1 router while the cell was designed, over about 2,000 placements at 12 to 14 sites and about 1,500 at 15 sites, found none either. Those runs are not repeated in CI. The kit's sky130_fd_sc_hd__ha_1 does without met1 because it also routes on poly between its diffusion strips, which the generator does not draw.
 
 The layout record (layout/records/CELL.json) names the engine. Every cell was first given to lclayout 0.0.18 with the project's technology file, its SMT placer bounded by a Z3 resource count of 30,000,000 at each cell width. It placed and routed itc_gryi_1, whose result fails DRC in li.3 and poly.4, placed itc_sumx_1 but could not route it, and found no placement of itc_blki_1, itc_blkn_1 or itc_pgn_1 within that bound. The gdstk generator draws all five.
 
@@ -94,7 +94,7 @@ signoff/itc.toml configures `signoff run` for the library, and includes the lock
 |---|---|---|
 | PI and GJ swapped in itc_gryi_1 | tests/faults/gryi_pi_gj_swap.patch on the netlist writer, rebuilt by `make cell CELL=itc_gryi_1` | `lvs:itc_gryi_1` |
 
-One [[spec]] row is signoff's own simulation of a project bench on the extracted cells at tt and ss. The row pgn_gn_load runs benches/pgn_gn_load.sp, which switches A with B high and B with A high into the mid-table load on PN, steps GN's load over the drive-1 index from 0.0005 to 0.0741677 pF, and prints the largest shift of PN's delay from its value at the lightest load, in units of the arcs band (5% or 2 ps, whichever is larger). The row holds it to at most 1.0. The schematic gives 0.0004 at tt, while a cell whose PN stage reads GN gives 73 (tests/test_pgn_gn_load.py).
+One [[spec]] row is signoff's own simulation of a project bench on the extracted cells at tt and ss. The row pgn_gn_load runs benches/pgn_gn_load.sp, which switches A with B high and B with A high into the mid-table load on PN, steps GN's load over the drive-1 index from 0.0005 to 0.0741677 pF, and prints the largest shift of PN's delay from its value at the lightest load, in units of the arcs band (5% or 2 ps, whichever is larger). The row holds it to at most 1.0. The extracted itc_pgn_1 gives 0.404 at tt and 0.408 at ss in the run of section 6, and its schematic 0.0004 at tt, while a cell whose PN stage reads GN gives 73 (tests/test_pgn_gn_load.py).
 
 signoff/pending is the one list of what is not built or not met, a row each with its reason, and `make test` prints it at its end. No release is cut while it holds a row.
 
@@ -104,8 +104,8 @@ signoff/pending is the one list of what is not built or not met, a row each with
 
 | step | budget on 2 cores | measured on 2 cores |
 |---|---|---|
-| setup and unit tests (setup_unit) | 4 min | 73 s |
-| layout trials and `make cells` (trials, cells) | 8 min | 118 s (103 s and 15 s) |
-| `signoff run`, whole, with its faults (signoff) | 16 min | 23 s |
+| setup and unit tests (setup_unit) | 4 min | 230 s |
+| layout trials and `make cells` (trials, cells) | 8 min | 1131 s (743 s and 388 s), over budget and in signoff/pending |
+| `signoff run`, whole, with its faults (signoff) | 16 min | 84 s |
 
-The measured column is reports/ci_times.csv, from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 41aff5e with an empty HOME. The trials take most of their step in lclayout's SMT placer, which gave up on itc_blki_1 and itc_blkn_1 at its resource bound after 85 s and 88 s, side by side on the two cores. Characterisation, the blocks and the proofs of the later steps are not built yet, so their budgets are not measured.
+The measured column is reports/ci_times.csv, from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 8ecb999 with an empty HOME; the later commits change only tests, documents and signoff/pending. The trials spend most of their step in lclayout, whose router gives up on itc_sumx_1 after about 530 s, and `make cells` spends most of its step in the gdstk generator's search for itc_pgn_1. Characterisation, the blocks and the proofs of the later steps are not built yet, so their budgets are not measured.
