@@ -64,20 +64,23 @@ def crossings(piece, li1, blocked=()):
     return found
 
 
-def _under(cell, label):
-    return [p for p in _pieces(cell, LI1) if gdstk.inside([label.origin], p)[0]]
-
-
-def pins(cell, blocked=()):
-    """Each li1 pin label with the track crossings of the shape under it."""
-    li1 = _merged(cell, LI1)
+def _labelled(cell):
+    """Each li1 pin label with the joined li1 piece under it, or None."""
+    pieces = _pieces(cell, LI1)
     found = {}
     for label in cell.labels:
-        if (label.layer, label.texttype) != LI1_LABEL:
-            continue
-        under = _under(cell, label)
-        found[label.text] = crossings(under[0], li1, blocked) if under else None
+        if (label.layer, label.texttype) == LI1_LABEL:
+            under = [p for p in pieces if gdstk.inside([label.origin], p)[0]]
+            found[label.text] = under[0] if under else None
     return found
+
+
+def pins(cell, blocked=(), labelled=None):
+    """Each li1 pin label with the track crossings of the shape under it."""
+    li1 = _merged(cell, LI1)
+    labelled = _labelled(cell) if labelled is None else labelled
+    return {name: crossings(piece, li1, blocked) if piece is not None else None
+            for name, piece in labelled.items()}
 
 
 def jumpers(cell):
@@ -103,7 +106,8 @@ def problems(path):
     faults = []
     found_jumpers = jumpers(cell)
     blocked = [polygon for polygon, _ in found_jumpers]
-    found = pins(cell, blocked)
+    labelled = _labelled(cell)
+    found = pins(cell, blocked, labelled)
     if not found:
         faults.append("no pin label on li1")
     for name, points in sorted(found.items()):
@@ -114,8 +118,8 @@ def problems(path):
 
     # a jumper joins two mcons away from every pin
     li1 = _merged(cell, LI1)
-    pin_li1 = {label.text: gdstk.boolean(li1, _under(cell, label), "and", precision=PRECISION)
-               for label in cell.labels if (label.layer, label.texttype) == LI1_LABEL}
+    pin_li1 = {name: gdstk.boolean(li1, piece, "and", precision=PRECISION)
+               for name, piece in labelled.items() if piece is not None}
     for polygon, count in found_jumpers:
         if count < 2:
             faults.append(f"met1 off the rails at {_where(polygon)} is no jumper ({count} mcon)")
