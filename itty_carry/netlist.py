@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# netlist.py : schematic, layout netlist and Verilog writer
+# netlist.py : schematic and layout netlist writer
 # ------------------------------------------------------------------
 
 import argparse
@@ -74,35 +74,6 @@ def layout_netlist(cell):
 
 
 # ------------------------------------------------------------------
-# functional Verilog
-# ------------------------------------------------------------------
-
-def verilog_expression(tree):
-    if tree.op == "var":
-        return tree.name
-    if tree.op == "not":
-        return f"~{verilog_expression(tree.args[0])}"
-    symbol = {"and": " & ", "or": " | ", "xor": " ^ "}[tree.op]
-    return "(" + symbol.join(verilog_expression(arg) for arg in tree.args) + ")"
-
-
-def verilog(cell):
-    lines = [
-        f"// {cell.name} functional model, written by {GENERATOR} from cells/catalog.toml",
-        "`timescale 1ns / 1ps",
-        "`celldefine",
-        f"module {cell.name} ({', '.join(cell.inputs + cell.outputs)});",
-    ]
-    lines += [f"  input  {pin};" for pin in cell.inputs]
-    lines += [f"  output {pin};" for pin in cell.outputs]
-    lines.append("")
-    for pin in cell.outputs:
-        lines.append(f"  assign {pin} = {verilog_expression(catalog.parse(cell.function[pin]))};")
-    lines += ["endmodule", "`endcelldefine"]
-    return "\n".join(lines) + "\n"
-
-
-# ------------------------------------------------------------------
 # command line
 # ------------------------------------------------------------------
 
@@ -111,7 +82,6 @@ def write(cell, build):
     targets = {
         build / "cells" / f"{cell.name}.cdl": schematic(cell),
         build / "layout" / cell.name / f"{cell.name}.sp": layout_netlist(cell),
-        build / "cells" / f"{cell.name}.v": verilog(cell),
     }
     for path, text in targets.items():
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,9 +1,8 @@
 # ------------------------------------------------------------------
-# test_netlist.py : schematic, layout netlist and Verilog views
+# test_netlist.py : schematic and layout netlist views
 # ------------------------------------------------------------------
 
 import re
-import subprocess
 
 import pytest
 
@@ -51,32 +50,6 @@ def test_first_cell_stack_order():
     rows = devices(netlist.layout_netlist(CELLS["itc_gryi_1"]))
     stack = [(row[1], row[2], row[3]) for row in rows if row[0].startswith("MN")]
     assert stack == [("GN", "GI", "VGND"), ("GN", "PI", "n1"), ("n1", "GJ", "VGND")]
-
-
-@pytest.mark.parametrize("name", SIZED)
-def test_verilog_matches_function(name, tmp_path):
-    cell = CELLS[name]
-    model = tmp_path / f"{name}.v"
-    model.write_text(netlist.verilog(cell))
-    inputs = ", ".join(cell.inputs)
-    outputs = ", ".join(cell.outputs)
-    bench = tmp_path / "bench.v"
-    bench.write_text(
-        "module bench;\n"
-        f"  reg {inputs};\n  wire {outputs};\n  integer vector;\n"
-        f"  {name} dut ({', '.join(f'.{p}({p})' for p in cell.inputs + cell.outputs)});\n"
-        f"  initial begin\n    for (vector = 0; vector < {2 ** len(cell.inputs)}; vector = vector + 1) begin\n"
-        f"      {{{inputs}}} = vector;\n      #1 $display(\"%b %b\", {{{inputs}}}, {{{outputs}}});\n"
-        "    end\n  end\nendmodule\n")
-    subprocess.run(["iverilog", "-o", tmp_path / "sim", bench, model], check=True)
-    lines = subprocess.run(["vvp", "-n", tmp_path / "sim"], check=True, capture_output=True,
-                           text=True).stdout.split("\n")
-    table = dict(line.split() for line in lines if re.fullmatch(r"[01]+ [01]+", line))
-    assert len(table) == 2 ** len(cell.inputs)
-    for vector in cell.vectors():
-        key = "".join(str(vector[p]) for p in cell.inputs)
-        want = "".join(str(catalog.parse(cell.function[p]).value(vector)) for p in cell.outputs)
-        assert table[key] == want, key
 
 
 def test_unknown_cell_fails(tmp_path):
