@@ -7,6 +7,7 @@ PYTHON  := .venv/bin/python
 CONFIG  := signoff/itc.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS    ?= $(shell nproc)
+CORNERS ?= tt ss
 LIBRARY := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
 TOOLS   := ngspice magic netgen klayout yosys openroad sta iverilog vvp signoff
 TIMES   := reports/ci_times.csv
@@ -15,7 +16,8 @@ TIMES   := reports/ci_times.csv
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1),$$(( $$(date +%s) - start )),$$(nproc)" >> $(TIMES); exit $$status
 
-.PHONY: all setup unit netlist size ratios cell cells trial trials check signoff views test pending
+.PHONY: all setup unit netlist size ratios cell cells trial trials char char-all lib verilog check signoff \
+	views test pending
 
 all: cells
 
@@ -81,6 +83,25 @@ trial-%:
 	$(MAKE) trial CELL=$*
 
 # ------------------------------------------------------------------
+# characterisation
+# ------------------------------------------------------------------
+
+# one ngspice session a cell and corner, on the netlists that signoff extracts
+char:
+	signoff extract $(CONFIG) $(LIBRARY)
+	$(PYTHON) -m itty_carry.char $(LIBRARY) --corners $(CORNERS) --jobs $(JOBS)
+	$(MAKE) --no-print-directory lib verilog CORNERS="$(CORNERS)"
+
+char-all:
+	$(MAKE) --no-print-directory char CORNERS=rest
+
+lib:
+	$(PYTHON) -m itty_carry.liberty $(LIBRARY) --corners $(CORNERS)
+
+verilog:
+	$(PYTHON) -m itty_carry.verilog $(LIBRARY)
+
+# ------------------------------------------------------------------
 # sign-off
 # ------------------------------------------------------------------
 
@@ -94,10 +115,12 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 views:
-	mkdir -p cells lef layout/records
+	mkdir -p cells lef layout/records lib/tt lib/ss
 	for cell in $(LIBRARY); do \
 		cp build/cells/$$cell.cdl build/cells/$$cell.v cells/ && \
 		cp build/lef/$$cell.lef lef/ && \
+		cp build/lib/tt/$$cell.lib lib/tt/ && \
+		cp build/lib/ss/$$cell.lib lib/ss/ && \
 		cp build/records/$$cell.json layout/records/$$cell.json || exit 1; \
 	done
 
@@ -110,6 +133,7 @@ test:
 	@$(call timed,setup_unit,$(MAKE) unit)
 	@$(call timed,trials,$(MAKE) trials)
 	@$(call timed,cells,$(MAKE) cells)
+	@$(call timed,char,$(MAKE) char)
 	@$(call timed,signoff,$(MAKE) signoff)
 	$(PYTHON) -m itty_carry.area build/signoff/itc/report.json
 	$(PYTHON) -m itty_carry.budget $(TIMES) signoff/pending

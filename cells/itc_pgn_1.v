@@ -1,4 +1,4 @@
-// itc_pgn_1 functional model, written by python -m itty_carry.netlist from cells/catalog.toml
+// itc_pgn_1 model, written by python -m itty_carry.verilog from cells/catalog.toml and build/lib/tt/itc_pgn_1.lib
 `timescale 1ns / 1ps
 `celldefine
 module itc_pgn_1 (A, B, GN, PN);
@@ -9,5 +9,13 @@ module itc_pgn_1 (A, B, GN, PN);
 
   assign GN = ~(A & B);
   assign PN = ~(A ^ B);
+
+  // tt, mid-table
+  specify
+    (A => GN) = (0.102, 0.107);
+    (B => GN) = (0.111, 0.112);
+    (A => PN) = (0.240, 0.272);
+    (B => PN) = (0.240, 0.271);
+  endspecify
 endmodule
 `endcelldefine

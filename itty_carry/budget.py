@@ -11,6 +11,7 @@ from pathlib import Path
 BUDGETS = {
     "setup_unit": (240, ["setup_unit"]),
     "cells":      (480, ["trials", "cells"]),
+    "char":       (840, ["char"]),
     "signoff":    (960, ["signoff"]),
 }
 BUDGET_CORES = 2

@@ -13,7 +13,7 @@ def write_times(tmp_path, rows, cores=2):
     return path
 
 
-BASE = [("setup_unit", 100), ("trials", 100), ("cells", 100), ("signoff", 500)]
+BASE = [("setup_unit", 100), ("trials", 100), ("cells", 100), ("char", 600), ("signoff", 500)]
 
 
 def test_within_budget_passes(tmp_path):
@@ -29,7 +29,7 @@ def test_limit_of_first_step(tmp_path, seconds, faults):
 
 
 def test_group_sums_its_steps(tmp_path):
-    rows = [BASE[0], ("trials", 240), ("cells", 241), BASE[3]]
+    rows = [BASE[0], ("trials", 240), ("cells", 241)] + BASE[3:]
     times, cores = budget.read_times(write_times(tmp_path, rows))
     faults, _ = budget.judge(times, cores, set())
     assert len(faults) == 1 and faults[0].startswith("cells: 481 s")
@@ -54,9 +54,17 @@ def test_unknown_budget_row_fails(tmp_path):
     assert len(budget.judge(times, cores, {"nokit"})[0]) == 1
 
 
-def test_missing_step_fails(tmp_path):
-    times, cores = budget.read_times(write_times(tmp_path, BASE[:3]))
+@pytest.mark.parametrize("dropped", ["trials", "char", "signoff"])
+def test_missing_step_fails(tmp_path, dropped):
+    times, cores = budget.read_times(write_times(tmp_path, [row for row in BASE if row[0] != dropped]))
     assert len(budget.judge(times, cores, set())[0]) == 1
+
+
+@pytest.mark.parametrize("seconds, faults", [(840, 0), (841, 1)])
+def test_limit_of_characterisation(tmp_path, seconds, faults):
+    rows = [row if row[0] != "char" else ("char", seconds) for row in BASE]
+    times, cores = budget.read_times(write_times(tmp_path, rows))
+    assert len(budget.judge(times, cores, set())[0]) == faults
 
 
 @pytest.mark.parametrize("text", ["", "step,seconds,cores\nsetup_unit,ten,2\n",

@@ -2,10 +2,14 @@
 # test_faults.py : planted faults still apply and plant what they say
 # ------------------------------------------------------------------
 
+import json
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from itty_carry import catalog, liberty
+from test_liberty import raw_tables
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -38,3 +42,21 @@ def test_swap_reaches_the_layout_netlist_only(tmp_path):
         ["MN0", "GN", "GI", "VGND"], ["MN1", "GN", "GJ", "n1"], ["MN2", "n1", "PI", "VGND"]]
     schematic = (root / "build" / "cells" / "itc_gryi_1.cdl").read_text()
     assert "MN1 GN PI n1" in schematic and "MN2 n1 GJ VGND" in schematic
+
+
+def test_exchange_reaches_one_arc_only(tmp_path):
+    root = planted_copy(tmp_path, "rise_fall_exchange.patch")
+    write = ("import json, sys\n"
+             "from itty_carry import catalog, liberty\n"
+             "cell = catalog.load()[sys.argv[1]]\n"
+             "print(liberty.write(cell, json.load(open(sys.argv[2])), 10.0, 'raw'))\n")
+    cells = catalog.load()
+    for name, pin, exchanged in (("itc_sumx_1", "C", True), ("itc_sumx_1", "P", False),
+                                 ("itc_gryi_1", "PI", False)):
+        raw = tmp_path / f"{name}.json"
+        raw.write_text(json.dumps(raw_tables(cells[name])))
+        text = subprocess.run([sys.executable, "-c", write, name, raw], cwd=root, check=True,
+                              capture_output=True, text=True).stdout
+        tables = liberty.arc_tables(liberty.read(text), name, pin, cells[name].outputs[0])
+        assert (tables["cell_rise"][0][0] > tables["cell_fall"][0][0]) is exchanged, (name, pin)
+        assert (tables["rise_transition"][0][0] > tables["fall_transition"][0][0]) is exchanged
