@@ -104,8 +104,13 @@ The table lists every finding with its severity and cover.
      - high
      - Both a0 edges are simulated, and the exchanged arc must differ by more
        than twice the arcs band at every point of one corner.
-     - Not built yet. Pending: ``itty:proof:pathsim``,
-       ``itty:fault:rise_fall_exchange``.
+     - The [[fault]] entry ``tests/faults/rise_fall_exchange.patch`` must
+       fail ``arcs`` in every ``signoff run``. No arc's delay tables differ by
+       twice the band at every point, so the patch exchanges C to S of
+       itc_sumx_1, whose transition tables do at tt and ss.
+       tests/test_liberty.py holds the committed tables to that, and
+       tests/test_faults.py checks that the patch exchanges that arc alone.
+       The pathsim half is not built yet. Pending: ``itty:proof:pathsim``.
    * - 9
      - ngspice runs 5% to 25% slower than the kit's Liberty on the kit's own
        extracted cells, so a reference timed by the kit's Liberty gains about
@@ -179,7 +184,7 @@ The table lists every finding with its severity and cover.
      - t_PA stands beside OpenSTA's path from a14 to s15, and the a0 path
        beside 4 t_majn + 3 t_pg_prefix + t_XOR on a line of its own.
      - Not built yet: the unit test that recomputes t_PA by hand from the
-       committed Liberty. Pending: ``itc:liberty``.
+       committed Liberty. Pending: ``itty:proof:delay_model``.
    * - 17
      - The drive pass marked c4n, c4 and c5n for itc_majn_2 and itc_gryn_2 and
        moved two itc_gryi_1 to itc_gryi_2, none of which has a LEF or a
@@ -196,7 +201,13 @@ The table lists every finding with its severity and cover.
        reports it twice. At tt the event draws 11.4 fC from the supply, of
        which PN's 6.09 fF load takes 11.0 fC.
      - medium
-     - The characteriser must share each event's energy among the outputs
-       that switch, so their tables sum to it once, with one-point second
-       sources for energy, pin capacitance and leakage.
-     - Not built yet. Pending: ``itty:proof:energy_second_source``.
+     - The characteriser shares each event's energy among the outputs that
+       switch, so their tables sum to it once. Where an arc's events do not
+       all switch the same outputs (PN of itc_pgn_1), its power tables are
+       given for each state of the other input under a ``when`` condition.
+     - tests/test_char_sources.py sets the GN fall_power and PN rise_power
+       entries of A beside one event of B = 1 and A rising simulated whole,
+       within 10%, and checks pin capacitance against a capacitor, leakage
+       against a DC operating point worked by hand and delay against an RC
+       worked by hand. tests/test_char.py checks the split on made-up
+       figures.

@@ -8,11 +8,11 @@ The catalogue (cells/catalog.toml) holds twelve cells. The five cells of release
 
 | cell | function | kit cell | release | state |
 |---|---|---|---|---|
-| itc_gryi_1 | GN = !(GI \| PI&GJ) | sky130_fd_sc_hd__a21oi_1 | 1 | sized, drawn and signed off in drc, abutment, lvs, pex, lef, original and logic |
-| itc_pgn_1 | GN = !(A&B), PN = !(A^B) | sky130_fd_sc_hd__ha_1 | 1 | sized, drawn with one met1 jumper and signed off as itc_gryi_1, and in the pgn_gn_load row |
-| itc_blki_1 | GN = !(GI \| PI&GJ), PN = !(PI&PJ) | sky130_fd_sc_hd__a21oi_1 and nand2_1 | 1 | sized, drawn and signed off as itc_gryi_1 |
-| itc_blkn_1 | G = !(GIN&(PIN\|GJN)), P = !(PIN\|PJN) | sky130_fd_sc_hd__o21ai_1 and nor2_1 | 1 | sized, drawn and signed off as itc_gryi_1 |
-| itc_sumx_1 | S = P^C | sky130_fd_sc_hd__xor2_1 | 1 | sized, drawn and signed off as itc_gryi_1 |
+| itc_gryi_1 | GN = !(GI \| PI&GJ) | sky130_fd_sc_hd__a21oi_1 | 1 | sized, drawn, characterised at tt and ss, and signed off in drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
+| itc_pgn_1 | GN = !(A&B), PN = !(A^B) | sky130_fd_sc_hd__ha_1 | 1 | as itc_gryi_1, drawn with one met1 jumper, and in the pgn_gn_load row |
+| itc_blki_1 | GN = !(GI \| PI&GJ), PN = !(PI&PJ) | sky130_fd_sc_hd__a21oi_1 and nand2_1 | 1 | as itc_gryi_1 |
+| itc_blkn_1 | G = !(GIN&(PIN\|GJN)), P = !(PIN\|PJN) | sky130_fd_sc_hd__o21ai_1 and nor2_1 | 1 | as itc_gryi_1 |
+| itc_sumx_1 | S = P^C | sky130_fd_sc_hd__xor2_1 | 1 | as itc_gryi_1 |
 | itc_blki_2, itc_blkn_2, itc_gryi_2 | as drive 1, twice the width | a21oi_2, nand2_2, o21ai_2, nor2_2 | 2 | in the catalogue |
 | itc_gryn_1, itc_gryn_2 | G = !(GIN&(PIN\|GJN)) | o21ai_1, o21ai_2 | 2 | in the catalogue |
 | itc_majn_1, itc_majn_2 | CON = !maj(A,B,CI) | maj3_1, maj3_2 | 2 | in the catalogue |
@@ -33,7 +33,55 @@ Pins follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. nfets
 
 In a stage whose pull-up or pull-down holds a parallel pair in series with one more device, the catalogue writes the lone device first, so the netlist writer puts it at the output and the pair at the rail (PN = !(X & (A | B)) in itc_pgn_1, S = !(N | P & C) in itc_sumx_1). The late inner net then drives the device nearest the output, and the doubled node of the pair's Euler trail is the rail, which the gdstk generator can route around on li1. A pair at the output leaves the output's contact inside a loop of the inner node, which no li1 routing can leave.
 
-The ratios above are those of the schematic at tt. `make ratios` runs the same measurement on the netlists that `signoff extract` writes, at both corners of the specification, into reports/ratios_extracted.csv. After extraction the five drawn cells lie between 0.875 and 1.116 at tt and between 0.810 and 0.996 at ss, where each ratio is lower than at tt. Seven arcs of itc_pgn_1, itc_blki_1 and itc_sumx_1 miss 0.85 at ss, and they stand in signoff/pending. The ratio benches that signoff itself runs at every corner are not built yet.
+The ratios above are those of the schematic at tt. `make ratios` runs the same measurement on the netlists that `signoff extract` writes, at both corners of the specification, into reports/ratios_extracted.csv. After extraction the five drawn cells lie between 0.875 and 1.116 at tt and between 0.810 and 0.996 at ss, where each ratio is lower than at tt. Seven arcs of itc_pgn_1, itc_blki_1 and itc_sumx_1 miss 0.85 at ss, and they stand in signoff/pending. The Liberty of section 1.2 gives the same ratios within 0.01. The ratio benches that signoff itself runs at every corner are not built yet.
+
+### 1.2 Characterisation
+
+`make char` characterises every cell of the library list at tt and ss from the netlists that `signoff extract` writes with RC parasitics, then writes one Liberty file for each cell and corner (lib/tt, lib/ss) and the Verilog models. The tables use the kit's grids and thresholds, which the table below gives.
+
+| item | value |
+|---|---|
+| input transition (index_1) | 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 ns, from 20% to 80% of a straight ramp |
+| output load (index_2) | 0.0005, 0.00115039, 0.00264678, 0.00608965, 0.0140109, 0.032236, 0.0741677 pF, the index of sky130_fd_sc_hd__a21oi_1 |
+| delay | 50% of the swing on input and output |
+| corners | tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C) |
+| units | 1 ns, 1 pF, 1 V, 1 mA, 1 nW, and energy in pJ |
+
+Each cell and corner is one ngspice session, one thread, with the kit's combined models loaded once and the KLU solver. The session holds one instance of the cell for each probe, which is one input edge in one sensitising state of the other inputs with the load on one output, and each instance has its own supply and input sources. An input outside the function of an output takes the value that keeps the other output still (PJ = 0 for GN of itc_blki_1, for example), so only itc_pgn_1 has events that switch both outputs. The session first takes the leakage of every input state from DC operating points, then runs one transient at the fastest ramp into the largest load to find how long the outputs take to settle, and then one transient for each of the 49 table points. Each delay and transition table keeps the slowest probe at every point.
+
+A table point's window runs 0.5 ns plus a settling rate for each pF of load past the end of the ramp. The rate is 1.25 times the latest time at which an output of the settling transient comes within 1% of its rail, over the largest load, and it lies between 39 ns/pF (itc_gryi_1 and itc_blki_1 at tt) and 170 ns/pF (itc_sumx_1 at ss). Every output must lie within 2% of its rail at the stop, or the session fails. The largest time step is 3% of the sum of the ramp and 20 ns/pF times the load, and never less than 1 ps or more than 20 ps. `python -m itty_carry.char CELLS --halving` runs the mid-table point with every step halved, and on the five cells at both corners no mid-table delay moved by more than 0.152 ps (itc_blkn_1 at tt, GIN to G falling).
+
+A power table holds the energy that the supply delivers in the event, less leakage and less the charge that the supply puts on a rising load. Where an event switches both outputs (itc_pgn_1 with the other input high), each output's table holds its own probe's energy less half of the event's energy at the least load, so a tool that adds the two arcs counts the event once. PN of itc_pgn_1 switches alone when the other input is low, so its power tables are given for each state of the other input under a `when` condition. Pin capacitance is the largest input charge over the swing among the pin's probes at mid-table, for each edge, and leakage is given for every input state with their mean as the cell's figure.
+
+The table below gives each arc's rise and fall delay at mid-table from the committed Liberty, and their ratio.
+
+| cell | arc | tt rise / fall (ps) | tt ratio | ss rise / fall (ps) | ss ratio |
+|---|---|---|---|---|---|
+| itc_pgn_1 | A to GN | 102.2 / 107.0 | 0.955 | 123.3 / 151.5 | 0.814 |
+| itc_pgn_1 | B to GN | 111.3 / 112.4 | 0.990 | 135.9 / 166.9 | 0.814 |
+| itc_pgn_1 | A to PN | 240.0 / 272.3 | 0.881 | 362.5 / 431.8 | 0.839 |
+| itc_pgn_1 | B to PN | 239.5 / 271.1 | 0.884 | 368.2 / 427.2 | 0.862 |
+| itc_blki_1 | GI to GN | 125.9 / 114.9 | 1.096 | 160.6 / 167.5 | 0.959 |
+| itc_blki_1 | PI to GN | 167.9 / 150.2 | 1.118 | 222.7 / 223.6 | 0.996 |
+| itc_blki_1 | GJ to GN | 163.7 / 160.1 | 1.022 | 218.1 / 247.3 | 0.882 |
+| itc_blki_1 | PI to PN | 100.8 / 103.6 | 0.973 | 121.5 / 145.4 | 0.835 |
+| itc_blki_1 | PJ to PN | 104.6 / 105.7 | 0.989 | 126.3 / 156.1 | 0.809 |
+| itc_blkn_1 | GIN to G | 147.2 / 139.9 | 1.052 | 187.9 / 209.4 | 0.897 |
+| itc_blkn_1 | PIN to G | 129.9 / 126.4 | 1.028 | 164.0 / 190.2 | 0.862 |
+| itc_blkn_1 | GJN to G | 158.2 / 150.7 | 1.050 | 209.3 / 232.7 | 0.899 |
+| itc_blkn_1 | PIN to P | 126.9 / 120.2 | 1.056 | 161.4 / 173.3 | 0.931 |
+| itc_blkn_1 | PJN to P | 161.8 / 146.3 | 1.106 | 213.2 / 220.9 | 0.965 |
+| itc_gryi_1 | GI to GN | 127.0 / 115.9 | 1.095 | 163.1 / 169.6 | 0.962 |
+| itc_gryi_1 | PI to GN | 171.1 / 154.5 | 1.107 | 227.9 / 231.3 | 0.985 |
+| itc_gryi_1 | GJ to GN | 163.2 / 160.4 | 1.018 | 217.5 / 246.7 | 0.882 |
+| itc_sumx_1 | P to S | 318.2 / 338.9 | 0.939 | 471.6 / 562.0 | 0.839 |
+| itc_sumx_1 | C to S | 335.1 / 351.8 | 0.952 | 477.1 / 584.2 | 0.817 |
+
+The sizing bench balances delays, not transitions. The rise transition of S on itc_sumx_1 is 2.2 to 4.7 times its fall transition at tt over the whole table (321 ps against 100 ps at mid-table), while its delays lie within 6% of each other there. A reader of S sees that slow edge.
+
+A session takes 34 s (itc_sumx_1) to 240 s (itc_blkn_1 at ss) when eight run side by side, and itc_blki_1 at tt takes 179 s alone on one core. Cost follows the number of probes times the devices of the extracted cell.
+
+Each kind of figure has a second source in the unit tests. tests/test_char_sources.py runs the characteriser on a linear cell (an ideal inverter and 10 kohm into the load, with 3 fF on its input and a switch from VPWR to VGND) and holds its delay and transition to the RC response of a ramp worked by hand within 1%, its pin capacitance to the capacitor within 1%, and its leakage in each state to V squared over the switch's resistance. On the schematic of itc_pgn_1 it sets the GN fall_power and the PN rise_power (when B) of A, at 1.5 ns and two unequal loads, beside one event of B = 1 and A rising simulated whole, within 10%, and the leakage of !A&!B beside the supply current of a DC operating point within 1%. tests/test_liberty.py computes one rise/fall ratio from two mid-table entries of the committed tt Liberty and holds it within 2% of reports/ratios_extracted.csv.
 
 ## 2 Physical data
 
@@ -75,24 +123,31 @@ The other commands serve these two.
 | command | what it does |
 |---|---|
 | `make setup` | makes .venv with Python 3.11 and checks every tool above |
-| `make cell CELL=itc_gryi_1` | writes the schematic CDL, the layout netlist and the Verilog model, draws the cell with the engine its layout record names, and has Magic write the .mag, GDS and LEF |
+| `make cell CELL=itc_gryi_1` | writes the schematic CDL and the layout netlist, draws the cell with the engine its layout record names, and has Magic write the .mag, GDS and LEF |
 | `make size CELL=itc_gryi_1` | sizes the cell's devices with ngspice at tt and writes the widths into cells/catalog.toml and the ratios into reports/sizing.csv |
 | `make ratios` | extracts every cell of the library list and writes its ratios at tt and ss into reports/ratios_extracted.csv |
 | `make trial CELL=itc_gryi_1` | runs lclayout on the cell and signoff's drc and lvs on its result, and writes build/records/CELL.json |
 | `make trials` | `make trial` for every cell of the library list, one job a core |
 | `make cells` | `make cell` for every cell of the library list, one job a core, then `python -m itty_carry.layout.access`, which fails where a pin covers fewer than two met1 track crossings clear of met1, or met1 off the rails is not a jumper between two mcons or lies over a pin |
+| `make char` | `signoff extract` on every cell of the library list, one ngspice session for each cell and corner of CORNERS (default tt ss), one job a core, into build/char/CORNER/CELL.json, then `make lib` and `make verilog` |
+| `make char-all` | `make char` on every other corner of the kit's hd Liberty, into folders named as the kit names the corner |
+| `make lib` | the Liberty writer alone, from the raw tables, into build/lib/CORNER/CELL.lib |
+| `make verilog` | each cell's Verilog model, with the tt delays at mid-table, rounded to 1 ps, in a specify block |
 | `make check CELL=itc_gryi_1` | builds the cell, then `signoff run signoff/itc.toml --only drc,abutment,lvs,lef,original` |
-| `make views` | copies the built CDL, Verilog, LEF and layout records over the committed ones |
+| `make views` | copies the built CDL, Verilog, LEF, Liberty and layout records over the committed ones |
 
 Committed views are written only by `make views`, and CI never runs it, so signoff's `rebuilt` check compares them with what CI has just built.
 
 ## 5 Sign-off
 
-signoff/itc.toml configures `signoff run` for the library, and includes the locked limits in signoff/itc.limits.toml. The planted faults of table 5.1 must each fail a check in every whole run.
+signoff/itc.toml configures `signoff run` for the library, and includes the locked limits in signoff/itc.limits.toml with their two corners, to which it adds the built Liberty of each. The planted faults of the table below must each fail a check in every whole run.
 
 | fault | planted as | caught by |
 |---|---|---|
 | PI and GJ swapped in itc_gryi_1 | tests/faults/gryi_pi_gj_swap.patch on the netlist writer, rebuilt by `make cell CELL=itc_gryi_1` | `lvs:itc_gryi_1` |
+| cell_rise with cell_fall and rise_transition with fall_transition exchanged on C to S of itc_sumx_1 | tests/faults/rise_fall_exchange.patch on the Liberty writer, rebuilt by `make lib` | `arcs` |
+
+An exchanged arc can hide inside the arcs band (5% or 2 ps) where rise and fall are balanced, so the fault's arc must differ by more than twice the band at every grid point of one corner. No arc's delay tables do, since the cells are balanced (the largest least margin is 0.64, on C to S of itc_sumx_1 at ss), but the transition tables of C to S differ by 5.5 times twice the band at the least point at tt, and tests/test_liberty.py holds the committed tables to that.
 
 One [[spec]] row is signoff's own simulation of a project bench on the extracted cells at tt and ss. The row pgn_gn_load runs benches/pgn_gn_load.sp, which switches A with B high and B with A high into the mid-table load on PN, steps GN's load over the drive-1 index from 0.0005 to 0.0741677 pF, and prints the largest shift of PN's delay from its value at the lightest load, in units of the arcs band (5% or 2 ps, whichever is larger). The row holds it to at most 1.0. The extracted itc_pgn_1 gives 0.404 at tt and 0.408 at ss in the run of section 6, and its schematic 0.0004 at tt, while a cell whose PN stage reads GN gives 73 (tests/test_pgn_gn_load.py).
 
