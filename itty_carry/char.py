@@ -39,17 +39,19 @@ SLEW_HIGH   = 0.8
 # transient
 # ------------------------------------------------------------------
 
-# The ramp starts after EDGE. A first transient drives the fastest ramp
-# into the largest load for a window of CALIBRATION_RATE for each pF, and
-# the latest time at which an output comes within SETTLED / 2 of its rail,
-# with SETTLE_MARGIN, sets the settling rate of the session. Each table
-# point then runs SETTLE_TIME plus that rate for each pF past the ramp's
-# end, and every output must lie within SETTLED of its rail at the stop, or
-# the session fails. The largest time step is STEP_SHARE of the ramp plus
-# STEP_RATE for each pF, so that it follows the output's edge.
+# The ramp starts after EDGE. Two transients drive the fastest ramp into the
+# least and the largest load, each for CALIBRATION_TIME plus
+# CALIBRATION_RATE for each pF past the ramp's end, and find the latest time
+# after the ramp's start at which an output comes within SETTLED / 2 of its
+# rail. Each table point then runs SETTLE_TIME plus SETTLE_MARGIN times that
+# settling time, taken on a straight line through the two loads, past its
+# own ramp's end, and every output must lie within SETTLED of its rail at
+# the stop, or the session fails. The largest time step is STEP_SHARE of
+# the ramp plus STEP_RATE for each pF, so that it follows the output's edge.
 EDGE             = 0.02          # ns
+CALIBRATION_TIME = 5.0           # ns
 CALIBRATION_RATE = 300.0         # ns/pF
-SETTLE_TIME      = 0.5           # ns
+SETTLE_TIME      = 0.1           # ns
 SETTLE_MARGIN    = 1.25
 SETTLED          = 0.02          # share of the swing
 STEP_SHARE       = 0.03
@@ -280,24 +282,29 @@ def deck(subject, corner, circuit, model_path, grid, scale=1.0):
     for k, probe in enumerate(found):
         lines += [f"alter @vp{k}_{pin}[pwl] = [ {level(vdd, value)} ]" for pin, value in probe.event.state]
 
-    # settling rate, from the fastest ramp into the largest load
+    # settling time, from the fastest ramp into the least and the largest load
     half, low, high = DELAY_SHARE * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     ramp, _, _ = window(slews[0])
-    step = time_step(slews[0], loads[-1], scale)
-    lines.append(f"* settling: slew {slews[0]:g} ns, load {loads[-1]:g} pF")
-    for k, probe in enumerate(found):
-        lines.append(f"alter @vi{k}[pwl] = [ {ramp_points(probe.event.edge, vdd, slews[0])} ]")
-        lines.append(f"alter c{k}_{probe.output} = {loads[-1] * 1e-12:.6g}")
-    lines.append(f"tran {step:g}n {EDGE + ramp + CALIBRATION_RATE * loads[-1]:.6g}n 0 {step:g}n")
-    for k, probe in enumerate(found):
-        level_ = (1 - SETTLED / 2) * vdd if probe.swing == "rise" else SETTLED / 2 * vdd
-        lines.append(f"meas tran t{k} when v(o{k}_{probe.output})={level_:g} {probe.swing}=last")
-        lines.append(f'echo "settling {k} $&t{k}"')
-    lines.append("compose settled values " + " ".join(f"$&t{k}" for k in range(len(found))))
-    lines.append(f"let rate = (vecmax(settled) - {(EDGE + ramp) * 1e-9:.6g}) * {SETTLE_MARGIN:g} "
-                 f"/ {loads[-1]:g}")
+    # The settling time needs no fine step, so these two runs take the largest.
+    step = STEP_MOST * scale
+    for name, load in (("least", loads[0]), ("largest", loads[-1])):
+        lines.append(f"* settling: slew {slews[0]:g} ns, load {load:g} pF")
+        for k, probe in enumerate(found):
+            lines.append(f"alter @vi{k}[pwl] = [ {ramp_points(probe.event.edge, vdd, slews[0])} ]")
+            lines.append(f"alter c{k}_{probe.output} = {load * 1e-12:.6g}")
+        stop = EDGE + ramp + CALIBRATION_TIME + CALIBRATION_RATE * load
+        lines.append(f"tran {step:g}n {stop:.6g}n 0 {step:g}n")
+        for k, probe in enumerate(found):
+            level_ = (1 - SETTLED / 2) * vdd if probe.swing == "rise" else SETTLED / 2 * vdd
+            lines.append(f"meas tran t{k} when v(o{k}_{probe.output})={level_:g} {probe.swing}=last")
+            lines.append(f'echo "settling {name} {k} $&t{k}"')
+        lines.append("compose settled values " + " ".join(f"$&t{k}" for k in range(len(found))))
+        lines.append(f"let latest = vecmax(settled) - {EDGE * 1e-9:.6g}")
+        lines.append(f'set {name} = "$&latest"')
+        lines.append(f'echo "settled {name} ${name}"')
+    spread = loads[-1] - loads[0]
+    lines.append(f"let rate = ($largest - $least) / {spread:.6g}" if spread > 0 else "let rate = 0")
     lines.append('set rate = "$&rate"')
-    lines.append('echo "rate $rate"')
 
     # one transient a table point
     for i, slew in enumerate(slews):
@@ -308,7 +315,7 @@ def deck(subject, corner, circuit, model_path, grid, scale=1.0):
             for k, probe in enumerate(found):
                 lines.append(f"alter @vi{k}[pwl] = [ {ramp_points(probe.event.edge, vdd, slew)} ]")
                 lines.append(f"alter c{k}_{probe.output} = {load * 1e-12:.6g}")
-            lines.append(f"let stop = {base * 1e-9:.6g} + $rate * {load:g}")
+            lines.append(f"let stop = {base * 1e-9:.6g} + {SETTLE_MARGIN:g} * ($least + $rate * {load - loads[0]:.6g})")
             lines.append(f'echo "stop {i} {j} $&stop"')
             lines.append(f"tran {step:g}n $&stop 0 {step:g}n")
             for k, probe in enumerate(found):
@@ -413,21 +420,23 @@ def measures(output, subject, corner, found, grid):
 
 
 def settling(output, count):
-    """The session's settling rate, in s/pF, after every probe has settled."""
-    found = {}
-    for match in re.finditer(r"^settling (\d+)(.*)$", output, re.M):
-        found[int(match.group(1))] = match.group(2).strip()
-    for k in range(count):
-        if k not in found:
-            raise CharError(f"probe {k} has no settling time in the ngspice output")
-        number(found[k], f"probe {k} does not settle in the first transient; its settling time")
-    rate = re.search(r"^rate (.*)$", output, re.M)
-    if not rate:
-        raise CharError("the settling rate is missing from the ngspice output")
-    value = number(rate.group(1).strip(), "the settling rate")
-    if value <= 0:
-        raise CharError(f"the settling rate is {value:g} s/pF")
-    return value
+    """Settling times of the session at the least and the largest load, in s."""
+    times = {}
+    for name in ("least", "largest"):
+        found = {}
+        for match in re.finditer(rf"^settling {name} (\d+)(.*)$", output, re.M):
+            found[int(match.group(1))] = match.group(2).strip()
+        for k in range(count):
+            if k not in found:
+                raise CharError(f"probe {k} has no settling time at the {name} load in the ngspice output")
+            number(found[k], f"probe {k} does not settle at the {name} load; its settling time")
+        latest = re.search(rf"^settled {name} (.*)$", output, re.M)
+        if not latest:
+            raise CharError(f"the settling time at the {name} load is missing from the ngspice output")
+        times[name] = number(latest.group(1).strip(), f"the settling time at the {name} load")
+        if times[name] <= 0:
+            raise CharError(f"the settling time at the {name} load is {times[name]:g} s")
+    return times
 
 
 def measure(subject, probe, fields, finals, vdd, load, rest, middle, stop, what):
@@ -484,8 +493,8 @@ def share(found, table, i, j, k):
 
 
 def arcs(subject, found, table, grid):
-    """Each arc's delay and transition tables, keeping the slowest probe at
-    every point, and its power tables.
+    """Each arc's delay and transition tables, each keeping the slowest probe
+    at every point, and its power tables.
 
     Where the arc's events do not all switch the same number of outputs, the
     power tables are given for each state of the arc's side inputs, under a
@@ -514,9 +523,10 @@ def arcs(subject, found, table, grid):
                 if not chosen:
                     raise CharError(f"{subject.name} {pin}->{output} has no {swing} event")
                 slowest[swing] = lambda i, j, chosen=chosen: max(chosen, key=lambda c: table[i, j, c].delay)
+                slowest_edge = lambda i, j, chosen=chosen: max(chosen, key=lambda c: table[i, j, c].transition)
                 arc[swing] = {
                     "delay": grid_of(slowest[swing], lambda i, j, k: table[i, j, k].delay * 1e9),
-                    "transition": grid_of(slowest[swing], lambda i, j, k: table[i, j, k].transition * 1e9),
+                    "transition": grid_of(slowest_edge, lambda i, j, k: table[i, j, k].transition * 1e9),
                     "state": grid_of(slowest[swing], lambda i, j, k: found[k].event.label(subject.inputs)),
                 }
 
@@ -597,7 +607,7 @@ def session(subject, corner, circuit, folder, grid=None, scale=1.0, model_path=N
     if run.returncode != 0:
         raise CharError(f"{subject.name} {corner.name}: ngspice stopped with code {run.returncode}, see {log}")
     try:
-        rate = settling(run.stdout, len(found))
+        settled = settling(run.stdout, len(found))
         table = measures(run.stdout, subject, corner, found, grid)
         leaks = leakages(run.stdout, len(states(subject)), corner.vdd)
         return {
@@ -607,7 +617,7 @@ def session(subject, corner, circuit, folder, grid=None, scale=1.0, model_path=N
             "slews": list(grid[0]),
             "loads": list(grid[1]),
             "step_ns": [[time_step(slew, load, scale) for load in grid[1]] for slew in grid[0]],
-            "settling_ns_per_pf": rate * 1e9,
+            "settled_ns": {name: value * 1e9 for name, value in settled.items()},
             "seconds": round(seconds, 1),
             "arcs": arcs(subject, found, table, grid),
             "capacitance": capacitances(subject, found, table, corner.vdd,
@@ -631,19 +641,29 @@ def characterise(subject, corner, netlist, build, command):
     return path, raw["seconds"]
 
 
-def halving(subject, corner, netlist, build):
+def largest_move(whole, half, point=(0, 1)):
+    """Largest change of a delay at one point between two runs' arcs, in ns."""
+    moves = []
+    for first, second in zip(whole, half, strict=True):
+        if (first["pin"], first["output"]) != (second["pin"], second["output"]):
+            raise CharError("the two runs hold different arcs")
+        for edge in ("rise", "fall"):
+            i, j = point
+            moves.append((abs(first[edge]["delay"][i][j] - second[edge]["delay"][i][j]),
+                          f"{first['pin']}->{first['output']} {edge}"))
+    if not moves:
+        raise CharError("the runs hold no arc")
+    return max(moves)
+
+
+def halving(subject, corner, netlist, build, model_path=None, circuit=None):
     """Largest move of a mid-table delay, in ns, when every time step halves."""
-    circuit = netlist_lines(netlist, subject)
+    circuit = circuit or netlist_lines(netlist, subject)
     loads = LOADS[subject.drive]
     grid = ((SLEWS[MIDDLE],), (loads[0], loads[MIDDLE]))
     runs = [session(subject, corner, circuit, Path(build) / "halving" / corner.name / subject.name / str(scale),
-                    grid=grid, scale=scale) for scale in (1.0, 0.5)]
-    moves = []
-    for whole, half in zip(runs[0]["arcs"], runs[1]["arcs"]):
-        for edge in ("rise", "fall"):
-            moves.append((abs(whole[edge]["delay"][0][1] - half[edge]["delay"][0][1]),
-                          f"{whole['pin']}->{whole['output']} {edge}"))
-    return max(moves)
+                    grid=grid, scale=scale, model_path=model_path)["arcs"] for scale in (1.0, 0.5)]
+    return largest_move(*runs)
 
 
 # ------------------------------------------------------------------

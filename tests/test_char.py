@@ -2,11 +2,13 @@
 # test_char.py : characteriser events, tables and readings
 # ------------------------------------------------------------------
 
-import math
+import os
+import re
+from pathlib import Path
 
 import pytest
 
-from itty_carry import catalog, char
+from itty_carry import area, catalog, char
 
 CELLS = catalog.load()
 
@@ -107,8 +109,20 @@ def test_slowest_state_is_kept_in_either_order(slow):
     arc = next(a for a in char.arcs(cell, found, table, GRID) if a["pin"] == "GI")
     kept = first if slow == 0 else second
     assert arc["rise"]["delay"][0] == [pytest.approx(0.2)] * 2
-    assert arc["rise"]["transition"][0] == [pytest.approx(0.07 if slow == 0 else 0.09)] * 2
     assert arc["rise"]["state"][0][0] == found[kept].event.label(cell.inputs)
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_slowest_transition_is_kept_in_either_order(slow):
+    cell = subject("itc_gryi_1")
+    found = char.probes(cell)
+    falling = [k for k, p in enumerate(found) if p.event.pin == "GI" and p.swing == "fall"]
+    table = {(0, j, k): measure() for j in range(2) for k in range(len(found))}
+    table[0, 0, falling[0]] = measure(delay=2e-10, transition=7e-11 if slow == 0 else 9e-11)
+    table[0, 0, falling[1]] = measure(delay=1e-10, transition=9e-11 if slow == 0 else 7e-11)
+    arc = next(a for a in char.arcs(cell, found, table, GRID) if a["pin"] == "GI")
+    assert arc["fall"]["delay"][0][0] == pytest.approx(0.2)
+    assert arc["fall"]["transition"][0][0] == pytest.approx(0.09)
 
 
 def test_shared_event_energy_is_split():
@@ -235,19 +249,23 @@ def test_energy_takes_off_leakage_and_the_rising_load():
     assert found.energy * 1e15 == pytest.approx((1.8 * (30e-15 - leak) - 1.8 * 0.01e-12 * 1.8) * 1e15)
 
 
-def test_settling_rate_is_read():
-    assert char.settling("settling 0 1e-9\nsettling 1 2e-9\nrate 3e-08\n", 2) == pytest.approx(3e-8)
+SETTLING = ("settling least 0 1e-10\nsettling least 1 2e-10\nsettled least 2e-10\n"
+            "settling largest 0 1e-9\nsettling largest 1 2e-9\nsettled largest 2e-09\n")
 
 
-@pytest.mark.parametrize("text, message", [
-    ("settling 0 1e-9\nrate 3e-08\n", "probe 1 has no settling time"),
-    ("settling 0 1e-9\nsettling 1 \nrate 3e-08\n", "probe 1 does not settle"),
-    ("settling 0 1e-9\nsettling 1 2e-9\n", "rate is missing"),
-    ("settling 0 1e-9\nsettling 1 2e-9\nrate -1e-9\n", "rate is -1e-09"),
+def test_settling_times_are_read():
+    assert char.settling(SETTLING, 2) == pytest.approx({"least": 2e-10, "largest": 2e-9})
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("settling largest 1 2e-9\n", "", "probe 1 has no settling time at the largest load"),
+    ("settling least 1 2e-10", "settling least 1 ", "probe 1 does not settle at the least load"),
+    ("settled largest 2e-09\n", "", "at the largest load is missing"),
+    ("settled least 2e-10", "settled least -1e-11", "at the least load is -1e-11"),
 ])
-def test_broken_settling_fails(text, message):
+def test_broken_settling_fails(old, new, message):
     with pytest.raises(char.CharError, match=message):
-        char.settling(text, 2)
+        char.settling(SETTLING.replace(old, new), 2)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -271,3 +289,42 @@ def test_netlist_with_other_ports_fails(tmp_path):
         char.netlist_lines(path, subject("itc_gryi_1"))
     with pytest.raises(char.CharError, match="cannot read"):
         char.netlist_lines(tmp_path / "absent.spice", subject("itc_gryi_1"))
+
+
+# ------------------------------------------------------------------
+# time step halving
+# ------------------------------------------------------------------
+
+def halving_arcs(rise, fall):
+    return [{"pin": "A", "output": "Y", "rise": {"delay": [[0.0, rise]]}, "fall": {"delay": [[0.0, fall]]}}]
+
+
+@pytest.mark.parametrize("rise, fall, edge", [(0.1003, 0.2001, "rise"), (0.1001, 0.2003, "fall")])
+def test_halving_keeps_the_largest_move_in_either_order(rise, fall, edge):
+    move, arc = char.largest_move(halving_arcs(0.1, 0.2), halving_arcs(rise, fall))
+    assert move * 1e3 == pytest.approx(0.3)
+    assert arc == f"A->Y {edge}"
+
+
+def test_halving_of_other_arcs_fails():
+    other = halving_arcs(0.1, 0.2)
+    other[0]["pin"] = "B"
+    with pytest.raises(char.CharError, match="different arcs"):
+        char.largest_move(halving_arcs(0.1, 0.2), other)
+    with pytest.raises(ValueError):
+        char.largest_move(halving_arcs(0.1, 0.2), [])
+
+
+# ------------------------------------------------------------------
+# grids beside the kit
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("drive", [1, 2])
+def test_grids_are_the_kits(drive):
+    text = (Path(os.environ["PDK_ROOT"]) / area.KIT_LIBERTY).read_text()
+    start = text.index(f'cell ("sky130_fd_sc_hd__a21oi_{drive}")')
+    rise = text.index('cell_rise ("del_1_7_7")', start)
+    indices = re.findall(r'index_[12]\("([^"]*)"\)', text[rise:rise + 2000])[:2]
+    slews, loads = ([float(value) for value in index.split(",")] for index in indices)
+    assert list(char.SLEWS) == pytest.approx(slews, rel=1e-5)
+    assert list(char.LOADS[drive]) == pytest.approx(loads, rel=1e-5)

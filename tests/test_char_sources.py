@@ -70,6 +70,14 @@ def test_pin_capacitance_matches_the_capacitor(linear):
         assert linear["capacitance"]["A"][edge] == pytest.approx(CAPACITANCE * 1e12, rel=0.01)
 
 
+def test_halving_the_step_hardly_moves_a_linear_delay(tmp_path):
+    models = tmp_path / "models.lib"
+    models.write_text(".lib tt\n.endl tt\n")
+    corner = char.named_corners(["tt"])[0]
+    move, _ = char.halving(RC, corner, None, tmp_path, model_path=models, circuit=RC_CIRCUIT)
+    assert move * 1e3 < 0.5
+
+
 def test_leakage_follows_its_state(linear):
     vdd = char.named_corners(["tt"])[0].vdd
     leakage = {state["when"]: state["nw"] for state in linear["leakage"]}

@@ -110,18 +110,18 @@ library ("itc_gryi_1__tt_025C_1v80") {
         }
         pin ("PI") {
             direction : "input";
-            capacitance : 0.0035599000;
-            rise_capacitance : 0.0035391333;
-            fall_capacitance : 0.0035806667;
+            capacitance : 0.0035594361;
+            rise_capacitance : 0.0035384222;
+            fall_capacitance : 0.0035804500;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("GJ") {
             direction : "input";
-            capacitance : 0.0042000389;
-            rise_capacitance : 0.0041914667;
-            fall_capacitance : 0.0042086111;
+            capacitance : 0.0041993944;
+            rise_capacitance : 0.0041906778;
+            fall_capacitance : 0.0042081111;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -139,45 +139,45 @@ library ("itc_gryi_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0439586000, 0.0488129000, 0.0596415000, 0.0834706000, 0.1409560000, 0.2778170000, 0.5920850000", \
-                        "0.0480352000, 0.0528708000, 0.0637406000, 0.0877661000, 0.1450730000, 0.2813140000, 0.5956460000", \
-                        "0.0600306000, 0.0646235000, 0.0752042000, 0.0991527000, 0.1561890000, 0.2933840000, 0.6078150000", \
-                        "0.0893487000, 0.0943963000, 0.1048270000, 0.1269810000, 0.1825780000, 0.3205200000, 0.6352540000", \
-                        "0.1344560000, 0.1421200000, 0.1577860000, 0.1886270000, 0.2456250000, 0.3823120000, 0.6971920000", \
-                        "0.2011440000, 0.2127970000, 0.2366390000, 0.2837000000, 0.3688660000, 0.5274340000, 0.8404780000", \
+                    values("0.0439586000, 0.0488129000, 0.0596415000, 0.0834706000, 0.1409560000, 0.2779030000, 0.5920850000", \
+                        "0.0480352000, 0.0528708000, 0.0637406000, 0.0877661000, 0.1450730000, 0.2816180000, 0.5956460000", \
+                        "0.0600306000, 0.0646235000, 0.0752042000, 0.0991527000, 0.1561890000, 0.2934280000, 0.6078150000", \
+                        "0.0893487000, 0.0943963000, 0.1048270000, 0.1269810000, 0.1825780000, 0.3205140000, 0.6352540000", \
+                        "0.1344320000, 0.1420760000, 0.1578170000, 0.1886330000, 0.2456280000, 0.3823120000, 0.6971920000", \
+                        "0.2011620000, 0.2127480000, 0.2366110000, 0.2837030000, 0.3688660000, 0.5274340000, 0.8404780000", \
                         "0.2999430000, 0.3168340000, 0.3525300000, 0.4233890000, 0.5536560000, 0.7889250000, 1.1739800000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0584912000, 0.0646935000, 0.0788694000, 0.1109844000, 0.2006659000, 0.3891620000, 0.8192410000", \
-                        "0.0579915000, 0.0642828000, 0.0786243000, 0.1108893000, 0.2006300000, 0.3891210000, 0.8192440000", \
-                        "0.0566540000, 0.0626170000, 0.0770060000, 0.1100690000, 0.2003650000, 0.3890950000, 0.8192280000", \
-                        "0.0659430000, 0.0707060000, 0.0823760000, 0.1110260000, 0.1982540000, 0.3890880000, 0.8192480000", \
-                        "0.0890180000, 0.0960010000, 0.1104880000, 0.1377180000, 0.2106390000, 0.3876280000, 0.8192190000", \
-                        "0.1354050000, 0.1425340000, 0.1613080000, 0.1958740000, 0.2637390000, 0.4267910000, 0.8206600000", \
-                        "0.2150300000, 0.2275300000, 0.2535300000, 0.3045300000, 0.3955500000, 0.5860800000, 0.9228300000");
+                    values("0.0584912000, 0.0646935000, 0.0788694000, 0.1163442000, 0.2006659000, 0.3891300000, 0.8192410000", \
+                        "0.0579915000, 0.0642828000, 0.0786243000, 0.1161123000, 0.2006300000, 0.3891140000, 0.8192440000", \
+                        "0.0566540000, 0.0626170000, 0.0770060000, 0.1149800000, 0.2003650000, 0.3890970000, 0.8192280000", \
+                        "0.0659430000, 0.0707060000, 0.0831040000, 0.1161680000, 0.1982540000, 0.3890890000, 0.8192480000", \
+                        "0.0891800000, 0.0961580000, 0.1114000000, 0.1437440000, 0.2105470000, 0.3876280000, 0.8192190000", \
+                        "0.1354990000, 0.1425600000, 0.1612460000, 0.2003840000, 0.2779590000, 0.4267910000, 0.8206600000", \
+                        "0.2150300000, 0.2275300000, 0.2535300000, 0.3081100000, 0.4087500000, 0.5860800000, 0.9228300000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0441004000, 0.0487398000, 0.0586292000, 0.0793406000, 0.1239320000, 0.2256810000, 0.4576070000", \
-                        "0.0471330000, 0.0517858000, 0.0619183000, 0.0833837000, 0.1290410000, 0.2310050000, 0.4634050000", \
-                        "0.0564380000, 0.0608811000, 0.0708158000, 0.0925408000, 0.1392950000, 0.2419690000, 0.4745030000", \
-                        "0.0774462000, 0.0829408000, 0.0942761000, 0.1159220000, 0.1629280000, 0.2667780000, 0.5004120000", \
-                        "0.1048210000, 0.1130410000, 0.1299690000, 0.1626640000, 0.2199940000, 0.3244300000, 0.5591200000", \
-                        "0.1364810000, 0.1485830000, 0.1745340000, 0.2241550000, 0.3116150000, 0.4552510000, 0.6963140000", \
+                    values("0.0441004000, 0.0487398000, 0.0586292000, 0.0793406000, 0.1239320000, 0.2253710000, 0.4576070000", \
+                        "0.0471330000, 0.0517858000, 0.0619183000, 0.0833837000, 0.1290410000, 0.2306370000, 0.4634050000", \
+                        "0.0564380000, 0.0608811000, 0.0708158000, 0.0925408000, 0.1392950000, 0.2418940000, 0.4745030000", \
+                        "0.0774462000, 0.0829408000, 0.0942761000, 0.1159220000, 0.1629280000, 0.2667760000, 0.5004120000", \
+                        "0.1048410000, 0.1130680000, 0.1299560000, 0.1626930000, 0.2200060000, 0.3244300000, 0.5591200000", \
+                        "0.1364960000, 0.1485480000, 0.1745710000, 0.2241430000, 0.3116150000, 0.4552510000, 0.6963140000", \
                         "0.1650650000, 0.1835120000, 0.2219320000, 0.2964180000, 0.4295530000, 0.6495690000, 0.9949080000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0385124000, 0.0435143000, 0.0549517000, 0.0810151000, 0.1402184000, 0.2751190000, 0.5839790000", \
-                        "0.0384161000, 0.0434380000, 0.0549211000, 0.0809921000, 0.1402250000, 0.2750750000, 0.5839880000", \
-                        "0.0380640000, 0.0429500000, 0.0546170000, 0.0809070000, 0.1402390000, 0.2748900000, 0.5838980000", \
-                        "0.0509020000, 0.0540610000, 0.0527690000, 0.0737120000, 0.1401080000, 0.2750940000, 0.5840170000", \
-                        "0.0857180000, 0.0901770000, 0.0996340000, 0.1196270000, 0.1611830000, 0.2784960000, 0.5839650000", \
-                        "0.1427690000, 0.1494680000, 0.1638360000, 0.1923870000, 0.2453120000, 0.3412960000, 0.5987990000", \
+                    values("0.0385124000, 0.0435143000, 0.0549517000, 0.0810151000, 0.1402184000, 0.2748570000, 0.5839790000", \
+                        "0.0384161000, 0.0434380000, 0.0549211000, 0.0809921000, 0.1402250000, 0.2750840000, 0.5839880000", \
+                        "0.0380640000, 0.0429500000, 0.0546170000, 0.0809070000, 0.1402390000, 0.2748860000, 0.5838980000", \
+                        "0.0509020000, 0.0540610000, 0.0624550000, 0.0841730000, 0.1401080000, 0.2750940000, 0.5840170000", \
+                        "0.0856830000, 0.0901710000, 0.0995990000, 0.1195570000, 0.1611750000, 0.2784960000, 0.5839650000", \
+                        "0.1428510000, 0.1494510000, 0.1638830000, 0.1924130000, 0.2453120000, 0.3412960000, 0.5987990000", \
                         "0.2372000000, 0.2473000000, 0.2688600000, 0.3125100000, 0.3930400000, 0.5297900000, 0.7596400000");
                 }
             }
@@ -188,45 +188,45 @@ library ("itc_gryi_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0770893000, 0.0826993000, 0.0950342000, 0.1220340000, 0.1820760000, 0.3189450000, 0.6331410000", \
-                        "0.0823894000, 0.0880523000, 0.1005260000, 0.1277760000, 0.1880490000, 0.3241450000, 0.6384670000", \
-                        "0.0954850000, 0.1011350000, 0.1136290000, 0.1410740000, 0.2018410000, 0.3388510000, 0.6530900000", \
-                        "0.1258010000, 0.1313380000, 0.1436990000, 0.1711120000, 0.2320740000, 0.3697340000, 0.6842840000", \
-                        "0.1837630000, 0.1909010000, 0.2056980000, 0.2362560000, 0.2980370000, 0.4359480000, 0.7508330000", \
-                        "0.2766630000, 0.2870620000, 0.3095890000, 0.3539090000, 0.4358560000, 0.5856160000, 0.9012970000", \
+                    values("0.0770893000, 0.0826993000, 0.0950342000, 0.1220340000, 0.1820760000, 0.3189140000, 0.6331410000", \
+                        "0.0823894000, 0.0880523000, 0.1005260000, 0.1277760000, 0.1880490000, 0.3243660000, 0.6384670000", \
+                        "0.0954850000, 0.1011350000, 0.1136290000, 0.1410740000, 0.2018410000, 0.3389000000, 0.6530900000", \
+                        "0.1258010000, 0.1313380000, 0.1436990000, 0.1711120000, 0.2320740000, 0.3697150000, 0.6842840000", \
+                        "0.1837390000, 0.1908820000, 0.2056830000, 0.2362520000, 0.2980400000, 0.4359480000, 0.7508330000", \
+                        "0.2766540000, 0.2870530000, 0.3095930000, 0.3539280000, 0.4358560000, 0.5856160000, 0.9012970000", \
                         "0.4124700000, 0.4304270000, 0.4678230000, 0.5402650000, 0.6690210000, 0.8836550000, 1.2454800000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0626964000, 0.0692065000, 0.0844102000, 0.1198240000, 0.2015720000, 0.3891570000, 0.8192330000", \
-                        "0.0627680000, 0.0692650000, 0.0844430000, 0.1198500000, 0.2015720000, 0.3890580000, 0.8192460000", \
+                    values("0.0626964000, 0.0692065000, 0.0844102000, 0.1198240000, 0.2015720000, 0.3891820000, 0.8192330000", \
+                        "0.0627680000, 0.0692650000, 0.0844430000, 0.1198500000, 0.2015720000, 0.3890500000, 0.8192460000", \
                         "0.0627630000, 0.0692720000, 0.0844690000, 0.1198650000, 0.2016070000, 0.3892290000, 0.8192530000", \
                         "0.0633660000, 0.0697630000, 0.0846240000, 0.1199200000, 0.2016830000, 0.3890850000, 0.8191660000", \
-                        "0.0807560000, 0.0858130000, 0.0985640000, 0.1292680000, 0.2051620000, 0.3892290000, 0.8191700000", \
-                        "0.1256930000, 0.1323210000, 0.1469270000, 0.1787510000, 0.2468300000, 0.4075900000, 0.8195700000", \
+                        "0.0807330000, 0.0858430000, 0.0985950000, 0.1293060000, 0.2050990000, 0.3892290000, 0.8191700000", \
+                        "0.1256620000, 0.1322990000, 0.1469420000, 0.1786920000, 0.2468300000, 0.4075900000, 0.8195700000", \
                         "0.2202500000, 0.2288300000, 0.2479900000, 0.2885000000, 0.3691900000, 0.5270900000, 0.8789400000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0789007000, 0.0835935000, 0.0940383000, 0.1169490000, 0.1671560000, 0.2792450000, 0.5327910000", \
-                        "0.0829131000, 0.0876191000, 0.0981100000, 0.1211340000, 0.1714260000, 0.2830450000, 0.5366650000", \
-                        "0.0926385000, 0.0973586000, 0.1079010000, 0.1310680000, 0.1816570000, 0.2935430000, 0.5469850000", \
-                        "0.1161580000, 0.1208200000, 0.1312790000, 0.1545040000, 0.2052720000, 0.3177230000, 0.5713960000", \
-                        "0.1655300000, 0.1717640000, 0.1840740000, 0.2099950000, 0.2611240000, 0.3735440000, 0.6273960000", \
-                        "0.2305460000, 0.2383570000, 0.2572210000, 0.2959750000, 0.3699500000, 0.5034600000, 0.7574490000", \
+                    values("0.0789007000, 0.0835935000, 0.0940383000, 0.1169490000, 0.1671560000, 0.2792290000, 0.5327910000", \
+                        "0.0829131000, 0.0876191000, 0.0981100000, 0.1211340000, 0.1714260000, 0.2829500000, 0.5366650000", \
+                        "0.0926385000, 0.0973586000, 0.1079010000, 0.1310680000, 0.1816570000, 0.2935070000, 0.5469850000", \
+                        "0.1161580000, 0.1208200000, 0.1312790000, 0.1545040000, 0.2052720000, 0.3177200000, 0.5713960000", \
+                        "0.1655140000, 0.1716870000, 0.1840380000, 0.2100670000, 0.2611240000, 0.3735440000, 0.6273960000", \
+                        "0.2304490000, 0.2383250000, 0.2571690000, 0.2958920000, 0.3699500000, 0.5034600000, 0.7574490000", \
                         "0.2968940000, 0.3094760000, 0.3373720000, 0.3951550000, 0.5070080000, 0.7086290000, 1.0476000000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0727507000, 0.0783411000, 0.0910389000, 0.1197744000, 0.1853930000, 0.3365280000, 0.6849540000", \
+                    values("0.0727507000, 0.0783411000, 0.0910389000, 0.1197744000, 0.1853930000, 0.3364340000, 0.6849540000", \
                         "0.0726815000, 0.0782835000, 0.0909855000, 0.1197802000, 0.1853070000, 0.3365490000, 0.6848830000", \
-                        "0.0719610000, 0.0776870000, 0.0905350000, 0.1195440000, 0.1853470000, 0.3364900000, 0.6848990000", \
-                        "0.0727430000, 0.0779930000, 0.0902860000, 0.1185420000, 0.1847250000, 0.3363270000, 0.6849390000", \
-                        "0.0979820000, 0.1037830000, 0.1145780000, 0.1385110000, 0.1951090000, 0.3368540000, 0.6848850000", \
-                        "0.1492600000, 0.1561500000, 0.1721390000, 0.2036620000, 0.2644020000, 0.3850280000, 0.6941790000", \
+                        "0.0719610000, 0.0776870000, 0.0905350000, 0.1195440000, 0.1853470000, 0.3364910000, 0.6848990000", \
+                        "0.0727430000, 0.0779930000, 0.0902860000, 0.1185420000, 0.1847250000, 0.3363260000, 0.6849390000", \
+                        "0.0979170000, 0.1037230000, 0.1146320000, 0.1385380000, 0.1950770000, 0.3368540000, 0.6848850000", \
+                        "0.1492850000, 0.1560990000, 0.1722300000, 0.2035560000, 0.2644020000, 0.3850280000, 0.6941790000", \
                         "0.2358700000, 0.2471300000, 0.2709900000, 0.3182000000, 0.4047400000, 0.5573400000, 0.8353400000");
                 }
             }
@@ -237,45 +237,45 @@ library ("itc_gryi_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0755927000, 0.0804562000, 0.0912246000, 0.1148210000, 0.1668960000, 0.2847540000, 0.5553290000", \
-                        "0.0812038000, 0.0860865000, 0.0969199000, 0.1206490000, 0.1729140000, 0.2899040000, 0.5604560000", \
-                        "0.0945854000, 0.0994780000, 0.1103460000, 0.1342040000, 0.1868060000, 0.3048460000, 0.5751710000", \
-                        "0.1237240000, 0.1285760000, 0.1393880000, 0.1632360000, 0.2159980000, 0.3345300000, 0.6049890000", \
-                        "0.1781000000, 0.1840390000, 0.1969510000, 0.2237380000, 0.2779890000, 0.3967450000, 0.6673720000", \
-                        "0.2668210000, 0.2756540000, 0.2941350000, 0.3312150000, 0.4021070000, 0.5354340000, 0.8075410000", \
+                    values("0.0755927000, 0.0804562000, 0.0912246000, 0.1148210000, 0.1668960000, 0.2847950000, 0.5553290000", \
+                        "0.0812038000, 0.0860865000, 0.0969199000, 0.1206490000, 0.1729140000, 0.2902160000, 0.5604560000", \
+                        "0.0945854000, 0.0994780000, 0.1103460000, 0.1342040000, 0.1868060000, 0.3048920000, 0.5751710000", \
+                        "0.1237240000, 0.1285760000, 0.1393880000, 0.1632360000, 0.2159980000, 0.3345190000, 0.6049890000", \
+                        "0.1780750000, 0.1840700000, 0.1969410000, 0.2237310000, 0.2779920000, 0.3967450000, 0.6673720000", \
+                        "0.2668540000, 0.2756270000, 0.2941200000, 0.3312410000, 0.4021070000, 0.5354340000, 0.8075410000", \
                         "0.3988620000, 0.4129240000, 0.4427110000, 0.5022010000, 0.6113140000, 0.7983810000, 1.1219600000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0635481000, 0.0691714000, 0.0822913000, 0.1128620000, 0.1836650000, 0.3467740000, 0.7212920000", \
-                        "0.0635331000, 0.0691607000, 0.0822850000, 0.1128870000, 0.1837000000, 0.3466800000, 0.7212150000", \
-                        "0.0634200000, 0.0690730000, 0.0822350000, 0.1128610000, 0.1836320000, 0.3468170000, 0.7212730000", \
-                        "0.0643660000, 0.0698420000, 0.0826000000, 0.1129600000, 0.1838140000, 0.3466130000, 0.7212800000", \
-                        "0.0806130000, 0.0855620000, 0.0969690000, 0.1237080000, 0.1887540000, 0.3470000000, 0.7212130000", \
-                        "0.1206990000, 0.1266090000, 0.1392640000, 0.1680950000, 0.2298750000, 0.3700730000, 0.7242700000", \
+                    values("0.0635481000, 0.0691714000, 0.0822913000, 0.1128620000, 0.1836650000, 0.3467540000, 0.7212920000", \
+                        "0.0635331000, 0.0691607000, 0.0822850000, 0.1128870000, 0.1837000000, 0.3466700000, 0.7212150000", \
+                        "0.0634200000, 0.0690730000, 0.0822350000, 0.1128610000, 0.1836320000, 0.3468180000, 0.7212730000", \
+                        "0.0643660000, 0.0698420000, 0.0826000000, 0.1129600000, 0.1838140000, 0.3466140000, 0.7212800000", \
+                        "0.0805980000, 0.0855710000, 0.0969720000, 0.1237180000, 0.1887080000, 0.3470000000, 0.7212130000", \
+                        "0.1207820000, 0.1265790000, 0.1391460000, 0.1681090000, 0.2298750000, 0.3700730000, 0.7242700000", \
                         "0.2066400000, 0.2140600000, 0.2309800000, 0.2665700000, 0.3386500000, 0.4825900000, 0.7937500000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0895646000, 0.0942579000, 0.1047170000, 0.1276400000, 0.1779520000, 0.2899300000, 0.5434010000", \
-                        "0.0935580000, 0.0982655000, 0.1087660000, 0.1318030000, 0.1820450000, 0.2931150000, 0.5465640000", \
-                        "0.1022320000, 0.1069650000, 0.1175250000, 0.1407120000, 0.1913540000, 0.3034140000, 0.5571360000", \
-                        "0.1216430000, 0.1264950000, 0.1371260000, 0.1603760000, 0.2114480000, 0.3240040000, 0.5777490000", \
-                        "0.1620180000, 0.1673640000, 0.1794360000, 0.2043740000, 0.2568700000, 0.3701040000, 0.6244240000", \
-                        "0.2231570000, 0.2314630000, 0.2471300000, 0.2806620000, 0.3465120000, 0.4736370000, 0.7314630000", \
+                    values("0.0895646000, 0.0942579000, 0.1047170000, 0.1276400000, 0.1779520000, 0.2898910000, 0.5434010000", \
+                        "0.0935580000, 0.0982655000, 0.1087660000, 0.1318030000, 0.1820450000, 0.2935860000, 0.5465640000", \
+                        "0.1022320000, 0.1069650000, 0.1175250000, 0.1407120000, 0.1913540000, 0.3032870000, 0.5571360000", \
+                        "0.1216430000, 0.1264950000, 0.1371260000, 0.1603760000, 0.2114480000, 0.3239800000, 0.5777490000", \
+                        "0.1619540000, 0.1674750000, 0.1793770000, 0.2043500000, 0.2568700000, 0.3701040000, 0.6244240000", \
+                        "0.2232050000, 0.2313940000, 0.2472210000, 0.2806180000, 0.3465120000, 0.4736370000, 0.7314630000", \
                         "0.2945450000, 0.3050940000, 0.3296080000, 0.3799640000, 0.4774890000, 0.6531320000, 0.9633030000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0730731000, 0.0786315000, 0.0912580000, 0.1199218000, 0.1853820000, 0.3363960000, 0.6848350000", \
-                        "0.0730704000, 0.0786320000, 0.0912600000, 0.1199350000, 0.1853850000, 0.3363170000, 0.6849480000", \
-                        "0.0728870000, 0.0784660000, 0.0911540000, 0.1199030000, 0.1853780000, 0.3364860000, 0.6849420000", \
+                    values("0.0730731000, 0.0786315000, 0.0912580000, 0.1199218000, 0.1853820000, 0.3365330000, 0.6848350000", \
+                        "0.0730704000, 0.0786320000, 0.0912600000, 0.1199350000, 0.1853850000, 0.3363040000, 0.6849480000", \
+                        "0.0728870000, 0.0784660000, 0.0911540000, 0.1199030000, 0.1853780000, 0.3364830000, 0.6849420000", \
                         "0.0733870000, 0.0787120000, 0.0912610000, 0.1196110000, 0.1853750000, 0.3365210000, 0.6848440000", \
-                        "0.0883550000, 0.0933150000, 0.1048820000, 0.1303620000, 0.1913230000, 0.3371300000, 0.6848310000", \
-                        "0.1274550000, 0.1341020000, 0.1473160000, 0.1751560000, 0.2343390000, 0.3654400000, 0.6916330000", \
+                        "0.0883290000, 0.0933990000, 0.1048300000, 0.1303790000, 0.1912900000, 0.3371300000, 0.6848310000", \
+                        "0.1273570000, 0.1340970000, 0.1473420000, 0.1751180000, 0.2343390000, 0.3654400000, 0.6916330000", \
                         "0.2032200000, 0.2117400000, 0.2305800000, 0.2685600000, 0.3417300000, 0.4832100000, 0.7774800000");
                 }
             }
@@ -284,24 +284,24 @@ library ("itc_gryi_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0247058317, 0.0247719158, 0.0248699941, 0.0249613181, 0.0212351115, 0.0209890164, 0.0200853603", \
-                        "0.0244682950, 0.0245395206, 0.0246632112, 0.0248071451, 0.0210816259, 0.0209414033, 0.0201518685", \
-                        "0.0242226594, 0.0242842018, 0.0244007292, 0.0245796296, 0.0209428382, 0.0207154583, 0.0199134408", \
-                        "0.0240488442, 0.0240798941, 0.0241627455, 0.0243167428, 0.0207334339, 0.0207193145, 0.0200872815", \
-                        "0.0240980949, 0.0241105677, 0.0241564558, 0.0241915763, 0.0205538487, 0.0206171444, 0.0201276228", \
-                        "0.0246904764, 0.0246553060, 0.0246267996, 0.0245570382, 0.0245014719, 0.0206806683, 0.0202773142", \
-                        "0.0267004484, 0.0266050211, 0.0264248610, 0.0261310097, 0.0257314977, 0.0215425932, 0.0209633403");
+                    values("0.0246795311, 0.0247435543, 0.0248358393, 0.0249098669, 0.0210754223, 0.0204189052, 0.0183137031", \
+                        "0.0244433109, 0.0245132158, 0.0246306025, 0.0247594205, 0.0209220918, 0.0204137901, 0.0184030450", \
+                        "0.0241999852, 0.0242597556, 0.0243723350, 0.0245372244, 0.0207972276, 0.0201876302, 0.0182077474", \
+                        "0.0240296766, 0.0240598886, 0.0241385623, 0.0242822895, 0.0206166912, 0.0202527554, 0.0184780094", \
+                        "0.0240863145, 0.0240979099, 0.0241404002, 0.0241664260, 0.0204803100, 0.0202732829, 0.0187293366", \
+                        "0.0246829229, 0.0246474175, 0.0246173594, 0.0245458951, 0.0244790996, 0.0205013576, 0.0192712520", \
+                        "0.0266970622, 0.0266011333, 0.0264201961, 0.0261248395, 0.0257205519, 0.0215102729, 0.0205004182");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("-0.0044978950, -0.0042476317, -0.0038693070, -0.0034502563, -0.0031891832, -0.0030187263, -0.0028601645", \
-                        "-0.0050851810, -0.0048247538, -0.0043602276, -0.0037456037, -0.0032192375, -0.0027176182, -0.0024834136", \
-                        "-0.0058046569, -0.0055960107, -0.0051450332, -0.0044239063, -0.0035678910, -0.0029924995, -0.0025944103", \
-                        "-0.0065049067, -0.0063624880, -0.0059375589, -0.0052884211, -0.0044432505, -0.0034277856, -0.0027145242", \
-                        "-0.0068896117, -0.0068256046, -0.0066682491, -0.0063360226, -0.0055754215, -0.0044378116, -0.0033331416", \
-                        "-0.0065716794, -0.0065740913, -0.0065610970, -0.0065093987, -0.0062470129, -0.0055275970, -0.0043546899", \
-                        "-0.0046344462, -0.0047297824, -0.0049151869, -0.0051892822, -0.0054785019, -0.0055650102, -0.0051142932");
+                    values("-0.0044980857, -0.0042475255, -0.0038623928, -0.0034717931, -0.0032019251, -0.0031004105, -0.0028551160", \
+                        "-0.0050850512, -0.0048258684, -0.0043591048, -0.0037450021, -0.0032193593, -0.0027870980, -0.0024840484", \
+                        "-0.0058047032, -0.0055959664, -0.0051634595, -0.0044211669, -0.0035678758, -0.0029876394, -0.0025949173", \
+                        "-0.0065048055, -0.0063626645, -0.0059375576, -0.0052884330, -0.0044428935, -0.0034319099, -0.0027151975", \
+                        "-0.0068922867, -0.0068277839, -0.0066685334, -0.0063364872, -0.0055717532, -0.0044378009, -0.0033337490", \
+                        "-0.0065717254, -0.0065733851, -0.0065618348, -0.0065054278, -0.0062478779, -0.0055266131, -0.0043621145", \
+                        "-0.0046342889, -0.0047297905, -0.0049152073, -0.0051866374, -0.0054802382, -0.0055652388, -0.0051156922");
                 }
             }
             internal_power () {
@@ -309,24 +309,24 @@ library ("itc_gryi_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0234909987, 0.0235274850, 0.0235656102, 0.0236096471, 0.0235563059, 0.0233601501, 0.0224976659", \
-                        "0.0233145457, 0.0233633389, 0.0234411143, 0.0235077601, 0.0235343899, 0.0234235658, 0.0225751814", \
-                        "0.0231079565, 0.0231541897, 0.0232362916, 0.0233464930, 0.0234151198, 0.0232956456, 0.0224013594", \
-                        "0.0229470535, 0.0229728378, 0.0230317677, 0.0231210573, 0.0231975678, 0.0230292195, 0.0222889333", \
-                        "0.0228715531, 0.0228858542, 0.0228993936, 0.0229439979, 0.0230347761, 0.0230092179, 0.0224058695", \
-                        "0.0228377069, 0.0228434341, 0.0228610577, 0.0228952830, 0.0229325133, 0.0229515388, 0.0225279804", \
-                        "0.0230044474, 0.0229867065, 0.0229796482, 0.0229628735, 0.0229756637, 0.0229958065, 0.0227826646");
+                    values("0.0234524280, 0.0234833135, 0.0235061047, 0.0235074315, 0.0233014711, 0.0227331239, 0.0205324163", \
+                        "0.0232784268, 0.0233215899, 0.0233849065, 0.0234065937, 0.0233029022, 0.0227524137, 0.0206179221", \
+                        "0.0230769681, 0.0231183092, 0.0231911987, 0.0232678473, 0.0231988494, 0.0226255157, 0.0204814974", \
+                        "0.0229250693, 0.0229471572, 0.0229965302, 0.0230539244, 0.0230185514, 0.0224620954, 0.0204617854", \
+                        "0.0228655994, 0.0228817388, 0.0228823988, 0.0229091170, 0.0229216468, 0.0225569641, 0.0207977931", \
+                        "0.0228376636, 0.0228419231, 0.0228578286, 0.0228957436, 0.0229044570, 0.0227083565, 0.0213489471", \
+                        "0.0230046987, 0.0229860897, 0.0229794138, 0.0229681114, 0.0229695050, 0.0229494858, 0.0222254886");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0078542260, 0.0078783769, 0.0079164372, 0.0079386204, 0.0082432314, 0.0084104390, 0.0086696259", \
-                        "0.0076920885, 0.0077217826, 0.0077777538, 0.0079155206, 0.0079898694, 0.0082342595, 0.0085063877", \
-                        "0.0074286139, 0.0074671173, 0.0075475341, 0.0076916718, 0.0079124979, 0.0081039320, 0.0083572192", \
-                        "0.0070603712, 0.0071073404, 0.0071949934, 0.0073661778, 0.0076361525, 0.0079404687, 0.0082662032", \
-                        "0.0067613048, 0.0067913778, 0.0068694771, 0.0070135766, 0.0072772217, 0.0076816002, 0.0080958130", \
-                        "0.0068513176, 0.0068769704, 0.0068983874, 0.0069648000, 0.0071270189, 0.0074411155, 0.0078885010", \
-                        "0.0080832854, 0.0080607116, 0.0080053124, 0.0079176030, 0.0078004166, 0.0077659778, 0.0079289849");
+                    values("0.0078035726, 0.0078276178, 0.0078730593, 0.0078905518, 0.0082009887, 0.0083341296, 0.0085931888", \
+                        "0.0076400872, 0.0076720777, 0.0077294926, 0.0078675522, 0.0079273124, 0.0081814837, 0.0084334980", \
+                        "0.0073814526, 0.0074185024, 0.0074949363, 0.0076334191, 0.0078516050, 0.0080057726, 0.0082842784", \
+                        "0.0070167306, 0.0070621116, 0.0071467561, 0.0073136414, 0.0075771020, 0.0078866846, 0.0081943805", \
+                        "0.0067226796, 0.0067485624, 0.0068278859, 0.0069650814, 0.0072278457, 0.0076194556, 0.0080263325", \
+                        "0.0068271531, 0.0068498964, 0.0068678129, 0.0069232853, 0.0070739358, 0.0073896947, 0.0078229232", \
+                        "0.0080686771, 0.0080440727, 0.0079867892, 0.0078900019, 0.0077718639, 0.0077196551, 0.0078731248");
                 }
             }
             internal_power () {
@@ -334,24 +334,24 @@ library ("itc_gryi_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0289159296, 0.0289294760, 0.0289359584, 0.0289646417, 0.0289700709, 0.0289291997, 0.0287295731", \
-                        "0.0288002643, 0.0288209503, 0.0288586460, 0.0288927920, 0.0289510649, 0.0290075337, 0.0287493716", \
-                        "0.0286766200, 0.0286978315, 0.0287456100, 0.0288104353, 0.0288677055, 0.0289157705, 0.0285551008", \
-                        "0.0285752073, 0.0285929774, 0.0286362152, 0.0286885836, 0.0287586494, 0.0287124447, 0.0284904068", \
-                        "0.0285439871, 0.0285547332, 0.0285656260, 0.0285893849, 0.0287009549, 0.0287487975, 0.0285892626", \
-                        "0.0285361737, 0.0285325447, 0.0285872678, 0.0285977130, 0.0286444265, 0.0287205921, 0.0286495927", \
-                        "0.0288500869, 0.0288236262, 0.0288196220, 0.0287829646, 0.0287911344, 0.0288131447, 0.0287932305");
+                    values("0.0288784352, 0.0288890815, 0.0288893201, 0.0289074097, 0.0287546311, 0.0287013787, 0.0278195374", \
+                        "0.0287641537, 0.0287815711, 0.0288139601, 0.0288125751, 0.0288290685, 0.0287181053, 0.0278311419", \
+                        "0.0286436400, 0.0286626136, 0.0287009596, 0.0287476568, 0.0287523575, 0.0285787500, 0.0276572005", \
+                        "0.0285481440, 0.0285642507, 0.0286027855, 0.0286404743, 0.0286638178, 0.0285023922, 0.0276455092", \
+                        "0.0285323081, 0.0285485751, 0.0285418512, 0.0285602805, 0.0286387047, 0.0285438501, 0.0278668760", \
+                        "0.0285263734, 0.0285216926, 0.0285736499, 0.0286003143, 0.0286354420, 0.0286079485, 0.0281545673", \
+                        "0.0288416887, 0.0288136568, 0.0288090470, 0.0287830072, 0.0287665762, 0.0287890630, 0.0285854509");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0062349921, 0.0062587548, 0.0063299979, 0.0063155056, 0.0066534049, 0.0067741039, 0.0070480032", \
-                        "0.0060046811, 0.0060364748, 0.0060972640, 0.0062334906, 0.0063516106, 0.0064872830, 0.0067594905", \
-                        "0.0056938610, 0.0057337026, 0.0058132687, 0.0059659239, 0.0061713721, 0.0063947130, 0.0066383012", \
-                        "0.0053029141, 0.0053426811, 0.0054390980, 0.0056198263, 0.0058741132, 0.0062034339, 0.0065317600", \
-                        "0.0049328741, 0.0049802447, 0.0050700370, 0.0052278054, 0.0054961517, 0.0059171037, 0.0063405183", \
-                        "0.0048638735, 0.0048982854, 0.0049333278, 0.0050343550, 0.0052468529, 0.0055966485, 0.0060837919", \
-                        "0.0057458476, 0.0057467823, 0.0057171724, 0.0056937350, 0.0056775250, 0.0057699328, 0.0060318356");
+                    values("0.0061844530, 0.0062045326, 0.0062370553, 0.0063302833, 0.0066317806, 0.0067150185, 0.0069670322", \
+                        "0.0059570710, 0.0059831952, 0.0060403342, 0.0061779537, 0.0062866670, 0.0064493074, 0.0066904922", \
+                        "0.0056442765, 0.0056827647, 0.0057588741, 0.0059076824, 0.0061088972, 0.0063051951, 0.0065652104", \
+                        "0.0052579450, 0.0052960317, 0.0053895654, 0.0055663462, 0.0058135742, 0.0061228484, 0.0064597390", \
+                        "0.0048905181, 0.0049337278, 0.0050307301, 0.0051790904, 0.0054471575, 0.0058552452, 0.0062713426", \
+                        "0.0048381838, 0.0048702627, 0.0049025678, 0.0049860554, 0.0051883466, 0.0055524788, 0.0060166804", \
+                        "0.0057299427, 0.0057294069, 0.0056977740, 0.0056616371, 0.0056521803, 0.0057230324, 0.0059796783");
                 }
             }
         }

@@ -85,8 +85,8 @@ library ("itc_sumx_1__tt_025C_1v80") {
         }
         pin ("P") {
             direction : "input";
-            capacitance : 0.0031246389;
-            rise_capacitance : 0.0031083444;
+            capacitance : 0.0031245028;
+            rise_capacitance : 0.0031080722;
             fall_capacitance : 0.0031409333;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
@@ -94,9 +94,9 @@ library ("itc_sumx_1__tt_025C_1v80") {
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0029241167;
-            rise_capacitance : 0.0029267333;
-            fall_capacitance : 0.0029215000;
+            capacitance : 0.0029241361;
+            rise_capacitance : 0.0029267667;
+            fall_capacitance : 0.0029215056;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,19 +118,19 @@ library ("itc_sumx_1__tt_025C_1v80") {
                         "0.1461850000, 0.1634080000, 0.2019670000, 0.2889950000, 0.4890960000, 0.9545190000, 2.0411600000", \
                         "0.1550230000, 0.1723110000, 0.2112910000, 0.2993570000, 0.5006230000, 0.9686910000, 2.0555800000", \
                         "0.1715440000, 0.1891080000, 0.2287700000, 0.3181760000, 0.5242660000, 0.9986320000, 2.0861700000", \
-                        "0.2286380000, 0.2471650000, 0.2875490000, 0.3786420000, 0.5864650000, 1.0615800000, 2.1500900000", \
-                        "0.3375390000, 0.3635270000, 0.4166890000, 0.5206260000, 0.7298470000, 1.2050200000, 2.2944100000", \
+                        "0.2286480000, 0.2471660000, 0.2875490000, 0.3786420000, 0.5864650000, 1.0615800000, 2.1500900000", \
+                        "0.3375500000, 0.3635350000, 0.4166850000, 0.5206260000, 0.7298470000, 1.2050200000, 2.2944100000", \
                         "0.5086010000, 0.5500090000, 0.6321300000, 0.7826100000, 1.0473300000, 1.5373300000, 2.6276600000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.1235650000, 0.1467560000, 0.1997820000, 0.3211880000, 0.5997910000, 1.2335300000, 2.7210660000", \
-                        "0.1235940000, 0.1467600000, 0.1997890000, 0.3211920000, 0.5998060000, 1.2335550000, 2.7210570000", \
-                        "0.1234960000, 0.1467040000, 0.1997780000, 0.3211930000, 0.5998060000, 1.2335660000, 2.7210580000", \
-                        "0.1230070000, 0.1464250000, 0.1997370000, 0.3212300000, 0.5868210000, 1.2335100000, 2.7210800000", \
-                        "0.1161590000, 0.1370930000, 0.1868290000, 0.3059090000, 0.5868740000, 1.2335500000, 2.7210800000", \
-                        "0.1632810000, 0.1841390000, 0.2297710000, 0.3322350000, 0.5928300000, 1.2335900000, 2.7210900000", \
+                    values("0.1235650000, 0.1467560000, 0.1997820000, 0.3211880000, 0.5997910000, 1.2400100000, 2.7210660000", \
+                        "0.1235940000, 0.1467600000, 0.1997890000, 0.3211920000, 0.5998060000, 1.2400510000, 2.7210570000", \
+                        "0.1234960000, 0.1467040000, 0.1997780000, 0.3211930000, 0.5998060000, 1.2400480000, 2.7210580000", \
+                        "0.1230070000, 0.1464250000, 0.1997370000, 0.3212300000, 0.5998400000, 1.2400500000, 2.7210800000", \
+                        "0.1174540000, 0.1411650000, 0.1953890000, 0.3191850000, 0.5999130000, 1.2400510000, 2.7210800000", \
+                        "0.1633770000, 0.1840960000, 0.2298380000, 0.3322350000, 0.5931820000, 1.2385400000, 2.7210900000", \
                         "0.2635000000, 0.2895000000, 0.3440500000, 0.4540200000, 0.6814800000, 1.2580700000, 2.7211200000");
                 }
                 cell_fall ("del_1_7_7") {
@@ -141,19 +141,19 @@ library ("itc_sumx_1__tt_025C_1v80") {
                         "0.2537180000, 0.2626630000, 0.2802280000, 0.3124960000, 0.3707190000, 0.4820350000, 0.7448890000", \
                         "0.2804850000, 0.2893440000, 0.3067660000, 0.3389360000, 0.3972880000, 0.5089010000, 0.7696500000", \
                         "0.3484770000, 0.3572170000, 0.3745210000, 0.4067260000, 0.4652360000, 0.5770220000, 0.8263720000", \
-                        "0.4990810000, 0.5086050000, 0.5267560000, 0.5602520000, 0.6200070000, 0.7325850000, 0.9683130000", \
+                        "0.4990760000, 0.5086010000, 0.5266680000, 0.5602520000, 0.6200070000, 0.7325850000, 0.9683130000", \
                         "0.7516850000, 0.7629230000, 0.7848330000, 0.8235670000, 0.8893010000, 1.0073400000, 1.2627800000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0559830000, 0.0617010000, 0.0739850000, 0.1000010000, 0.1558260000, 0.2818860000, 0.9601560000", \
-                        "0.0559950000, 0.0617190000, 0.0740230000, 0.1000520000, 0.1558920000, 0.2821000000, 0.9601340000", \
-                        "0.0560300000, 0.0617640000, 0.0740750000, 0.1001530000, 0.1558020000, 0.2820630000, 0.9600760000", \
-                        "0.0562640000, 0.0619560000, 0.0742830000, 0.1004030000, 0.1561020000, 0.2819040000, 0.9601210000", \
-                        "0.0573260000, 0.0631000000, 0.0754050000, 0.1010580000, 0.1562900000, 0.2818250000, 0.9601440000", \
-                        "0.0644800000, 0.0698500000, 0.0821000000, 0.1066000000, 0.1594100000, 0.2831600000, 0.5825600000", \
-                        "0.0870500000, 0.0929600000, 0.1044300000, 0.1273300000, 0.1768500000, 0.2963900000, 1.0575200000");
+                    values("0.0559830000, 0.0617010000, 0.0753624000, 0.1174704000, 0.2151080000, 0.4407680000, 0.9601560000", \
+                        "0.0559950000, 0.0617190000, 0.0752963000, 0.1174883000, 0.2151440000, 0.4406900000, 0.9601340000", \
+                        "0.0560300000, 0.0617640000, 0.0745960000, 0.1173880000, 0.2151290000, 0.4406980000, 0.9600760000", \
+                        "0.0569830000, 0.0635600000, 0.0793490000, 0.1182590000, 0.2151180000, 0.4407850000, 0.9601210000", \
+                        "0.0855830000, 0.0934470000, 0.1105890000, 0.1437360000, 0.2252230000, 0.4406480000, 0.9601440000", \
+                        "0.1342880000, 0.1464380000, 0.1703910000, 0.2161510000, 0.2988330000, 0.4762690000, 0.9606200000", \
+                        "0.2196600000, 0.2383000000, 0.2754800000, 0.3430800000, 0.4593800000, 0.6577800000, 1.0575200000");
                 }
             }
             timing () {
@@ -167,8 +167,8 @@ library ("itc_sumx_1__tt_025C_1v80") {
                         "0.1460180000, 0.1635070000, 0.2030350000, 0.2924640000, 0.4961220000, 0.9620990000, 2.0462900000", \
                         "0.1587450000, 0.1762650000, 0.2159150000, 0.3056520000, 0.5098020000, 0.9770550000, 2.0578200000", \
                         "0.1881490000, 0.2055970000, 0.2452170000, 0.3350630000, 0.5396200000, 1.0077100000, 2.0825800000", \
-                        "0.2518020000, 0.2693790000, 0.3089570000, 0.3987200000, 0.6033750000, 1.0718700000, 2.1471700000", \
-                        "0.3711670000, 0.3944510000, 0.4435250000, 0.5423620000, 0.7478420000, 1.2166800000, 2.2925100000", \
+                        "0.2518040000, 0.2693790000, 0.3089570000, 0.3987200000, 0.6033750000, 1.0718700000, 2.1471700000", \
+                        "0.3711060000, 0.3945080000, 0.4435200000, 0.5423620000, 0.7478420000, 1.2166800000, 2.2925100000", \
                         "0.5635020000, 0.5995910000, 0.6732490000, 0.8131900000, 1.0678600000, 1.5495500000, 2.6266300000");
                 }
                 rise_transition ("del_1_7_7") {
@@ -177,10 +177,10 @@ library ("itc_sumx_1__tt_025C_1v80") {
                     values("0.1239580000, 0.1469770000, 0.1998370000, 0.3211890000, 0.5997850000, 1.2400570000, 2.7210740000", \
                         "0.1239790000, 0.1469750000, 0.1998360000, 0.3211930000, 0.5997940000, 1.2400120000, 2.7210740000", \
                         "0.1239910000, 0.1469840000, 0.1998360000, 0.3211940000, 0.5998180000, 1.2400120000, 2.7210650000", \
-                        "0.1240910000, 0.1470560000, 0.1999040000, 0.3212520000, 0.5998460000, 1.2400490000, 2.7121610000", \
-                        "0.1308520000, 0.1522170000, 0.2024000000, 0.3215040000, 0.5998340000, 1.2400380000, 2.7121700000", \
-                        "0.1748970000, 0.1952370000, 0.2401770000, 0.3444190000, 0.6048100000, 1.2400500000, 2.7121600000", \
-                        "0.2746100000, 0.3000500000, 0.3532200000, 0.4618800000, 0.6893000000, 1.2633800000, 2.7121800000");
+                        "0.1240910000, 0.1470560000, 0.1999040000, 0.3212520000, 0.5998460000, 1.2400490000, 2.7210720000", \
+                        "0.1308100000, 0.1522280000, 0.2024000000, 0.3215040000, 0.5998340000, 1.2400380000, 2.7210800000", \
+                        "0.1749070000, 0.1951780000, 0.2401350000, 0.3444190000, 0.6048100000, 1.2400500000, 2.7210700000", \
+                        "0.2746100000, 0.3000500000, 0.3532200000, 0.4618800000, 0.6893000000, 1.2633800000, 2.7212200000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -189,20 +189,20 @@ library ("itc_sumx_1__tt_025C_1v80") {
                         "0.2568650000, 0.2657440000, 0.2832200000, 0.3154260000, 0.3737860000, 0.4832810000, 0.7390540000", \
                         "0.2676190000, 0.2764780000, 0.2939320000, 0.3261820000, 0.3845100000, 0.4960030000, 0.7493580000", \
                         "0.2932700000, 0.3021050000, 0.3195160000, 0.3517860000, 0.4103160000, 0.5222310000, 0.7698080000", \
-                        "0.3517580000, 0.3606450000, 0.3779440000, 0.4102680000, 0.4689810000, 0.5809570000, 0.8172640000", \
-                        "0.4762660000, 0.4856790000, 0.5039040000, 0.5375560000, 0.5977120000, 0.7105400000, 0.9465060000", \
+                        "0.3517590000, 0.3606450000, 0.3779440000, 0.4102680000, 0.4689810000, 0.5809570000, 0.8172640000", \
+                        "0.4762730000, 0.4856850000, 0.5039860000, 0.5375560000, 0.5977120000, 0.7105400000, 0.9465060000", \
                         "0.6987330000, 0.7093050000, 0.7300710000, 0.7677000000, 0.8335210000, 0.9521870000, 1.1917100000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0559580000, 0.0616540000, 0.0738790000, 0.0997630000, 0.1555100000, 0.2818580000, 0.9601320000", \
-                        "0.0559640000, 0.0616660000, 0.0739100000, 0.0998050000, 0.1555750000, 0.2815360000, 0.9601500000", \
-                        "0.0559850000, 0.0617070000, 0.0739570000, 0.0998760000, 0.1556020000, 0.2818670000, 0.9601380000", \
-                        "0.0562230000, 0.0618170000, 0.0741960000, 0.1000330000, 0.1556700000, 0.2817180000, 0.9601240000", \
-                        "0.0574850000, 0.0626000000, 0.0748680000, 0.1008550000, 0.1560070000, 0.2815720000, 0.9601270000", \
-                        "0.0622400000, 0.0689000000, 0.0801500000, 0.1056400000, 0.1591600000, 0.2829200000, 0.5824500000", \
-                        "0.0765300000, 0.0834100000, 0.0951800000, 0.1212400000, 0.1740800000, 0.2951700000, 0.5891100000");
+                    values("0.0559580000, 0.0616540000, 0.0753388000, 0.1174629000, 0.2151040000, 0.4407750000, 0.9601320000", \
+                        "0.0559640000, 0.0616660000, 0.0753152000, 0.1174841000, 0.2150840000, 0.4406820000, 0.9601500000", \
+                        "0.0559850000, 0.0617070000, 0.0750810000, 0.1174740000, 0.2151840000, 0.4407750000, 0.9601380000", \
+                        "0.0562230000, 0.0618170000, 0.0777380000, 0.1182870000, 0.2151770000, 0.4407850000, 0.9601240000", \
+                        "0.0731420000, 0.0807140000, 0.0973070000, 0.1331000000, 0.2217990000, 0.4408480000, 0.9601270000", \
+                        "0.1141140000, 0.1238000000, 0.1431930000, 0.1832270000, 0.2668930000, 0.4620400000, 0.9613900000", \
+                        "0.1886300000, 0.2027400000, 0.2312800000, 0.2855800000, 0.3854300000, 0.5793500000, 1.0190300000");
                 }
             }
             internal_power () {
@@ -210,24 +210,24 @@ library ("itc_sumx_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0086823915, 0.0086688910, 0.0085909074, 0.0083102069, 0.0078910509, 0.0101450335, 0.0085466599", \
-                        "0.0086357092, 0.0086253684, 0.0085551104, 0.0083314289, 0.0078103402, 0.0101805026, 0.0085943733", \
-                        "0.0084037811, 0.0083987738, 0.0083595722, 0.0081984894, 0.0078001830, 0.0100828932, 0.0085166594", \
-                        "0.0079635610, 0.0079852346, 0.0079914404, 0.0079328390, 0.0105560305, 0.0099960635, 0.0084727035", \
-                        "0.0105104044, 0.0105275217, 0.0105572551, 0.0105682103, 0.0104660181, 0.0099945295, 0.0085451316", \
-                        "0.0105025972, 0.0105115510, 0.0105252430, 0.0105383246, 0.0104591550, 0.0100313692, 0.0086682454", \
-                        "0.0105616228, 0.0105654500, 0.0105701956, 0.0105918904, 0.0105703900, 0.0102494196, 0.0090117648");
+                    values("0.0087898404, 0.0087749084, 0.0086857597, 0.0083954642, 0.0078986571, 0.0099077680, 0.0076388983", \
+                        "0.0087369929, 0.0087263059, 0.0086536368, 0.0084145347, 0.0078195998, 0.0099411671, 0.0076875030", \
+                        "0.0084901270, 0.0084861044, 0.0084471225, 0.0082757641, 0.0078091186, 0.0098466528, 0.0076120321", \
+                        "0.0080250710, 0.0080430695, 0.0080568628, 0.0079964437, 0.0105640580, 0.0097678734, 0.0075825604", \
+                        "0.0105320041, 0.0105528092, 0.0105899280, 0.0106103889, 0.0104727069, 0.0097863263, 0.0076912945", \
+                        "0.0105028805, 0.0105217426, 0.0105391579, 0.0105581900, 0.0104633245, 0.0098649802, 0.0078973133", \
+                        "0.0105659268, 0.0105735682, 0.0105762892, 0.0105959668, 0.0105717053, 0.0101504017, 0.0083970328");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0146118010, 0.0150896555, 0.0155006806, 0.0157126053, 0.0157472980, 0.0156430590, 0.0021695719", \
-                        "0.0144722759, 0.0149135126, 0.0153009260, 0.0154782838, 0.0155760825, 0.0154275574, 0.0020931734", \
-                        "0.0143607324, 0.0147524099, 0.0150928940, 0.0152661221, 0.0153171806, 0.0153092099, 0.0020662123", \
-                        "0.0143337414, 0.0146480833, 0.0149400189, 0.0151058293, 0.0151798477, 0.0151535948, 0.0020610983", \
-                        "0.0144637406, 0.0146426233, 0.0148436765, 0.0150097772, 0.0151172078, 0.0151251231, 0.0020420261", \
-                        "0.0146530994, 0.0147172969, 0.0148083065, 0.0149642018, 0.0151527525, 0.0152558546, 0.0152645909", \
-                        "0.0151699511, 0.0151702881, 0.0151913432, 0.0153145550, 0.0155090664, 0.0156864887, 0.0020704369");
+                    values("0.0150604767, 0.0152896941, 0.0155307655, 0.0157128955, 0.0157483467, 0.0156466090, 0.0021635499", \
+                        "0.0148781860, 0.0150946429, 0.0153273915, 0.0154783948, 0.0155760815, 0.0154275522, 0.0020888490", \
+                        "0.0147073268, 0.0149059543, 0.0151137071, 0.0152666734, 0.0153171832, 0.0153084597, 0.0020617699", \
+                        "0.0146456015, 0.0147971225, 0.0149563862, 0.0151068704, 0.0151798454, 0.0151538201, 0.0020565839", \
+                        "0.0146115430, 0.0147064321, 0.0148528257, 0.0150102032, 0.0151172050, 0.0151251246, 0.0020375110", \
+                        "0.0146831894, 0.0147291075, 0.0148167853, 0.0149906527, 0.0151527620, 0.0152558803, 0.0152658418", \
+                        "0.0151650184, 0.0151704172, 0.0151915271, 0.0153143251, 0.0155093608, 0.0156864826, 0.0020660279");
                 }
             }
             internal_power () {
@@ -235,24 +235,24 @@ library ("itc_sumx_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0128354789, 0.0128399014, 0.0128254591, 0.0127780442, 0.0125222594, 0.0119249931, 0.0055612549", \
-                        "0.0127737805, 0.0127835564, 0.0127842594, 0.0127200480, 0.0125505476, 0.0119324986, 0.0054535585", \
-                        "0.0127074781, 0.0127194398, 0.0127277693, 0.0126879141, 0.0124875273, 0.0118932593, 0.0052926426", \
-                        "0.0126592391, 0.0126645875, 0.0126699303, 0.0126289347, 0.0124346110, 0.0118375009, 0.0103802833", \
-                        "0.0126503429, 0.0126578840, 0.0126631936, 0.0126288507, 0.0124542505, 0.0119206108, 0.0104985701", \
-                        "0.0126817380, 0.0126915506, 0.0126851210, 0.0126715524, 0.0125478746, 0.0120652190, 0.0106991335", \
-                        "0.0127587137, 0.0127610004, 0.0127602808, 0.0127709652, 0.0127236705, 0.0123713223, 0.0111353277");
+                    values("0.0129423060, 0.0129458491, 0.0129288056, 0.0128651167, 0.0125320332, 0.0116891032, 0.0046402193", \
+                        "0.0128750593, 0.0128845339, 0.0128836224, 0.0128050138, 0.0125602170, 0.0116956792, 0.0045434703", \
+                        "0.0127987737, 0.0128107579, 0.0128190797, 0.0127683538, 0.0124969425, 0.0116585944, 0.0043877343", \
+                        "0.0127287903, 0.0127382806, 0.0127456522, 0.0126995559, 0.0124432085, 0.0116113983, 0.0095227026", \
+                        "0.0126894068, 0.0126998433, 0.0127102547, 0.0126797681, 0.0124613014, 0.0117140240, 0.0096759574", \
+                        "0.0126872337, 0.0127071849, 0.0127069562, 0.0126979931, 0.0125524838, 0.0118988041, 0.0099544468", \
+                        "0.0127619027, 0.0127701933, 0.0127679594, 0.0127764063, 0.0127255863, 0.0122731322, 0.0105436972");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0145065652, 0.0150277003, 0.0154819537, 0.0157531492, 0.0158985408, 0.0159209460, 0.0014998748", \
-                        "0.0144388343, 0.0149322824, 0.0153668850, 0.0156056525, 0.0158189073, 0.0157944220, 0.0013755330", \
-                        "0.0143938966, 0.0148420773, 0.0152458443, 0.0154710821, 0.0155995790, 0.0157038642, 0.0013358169", \
-                        "0.0144312266, 0.0147797233, 0.0151342737, 0.0153577490, 0.0155002741, 0.0155856301, 0.0013134362", \
-                        "0.0146026698, 0.0148023194, 0.0150304542, 0.0152460459, 0.0154349791, 0.0155388575, 0.0012900091", \
-                        "0.0148192703, 0.0148633919, 0.0149649934, 0.0151759930, 0.0154021231, 0.0155750517, 0.0156597725", \
-                        "0.0150057006, 0.0150266345, 0.0150799206, 0.0152459981, 0.0154919723, 0.0157319697, 0.0158776821");
+                    values("0.0150021523, 0.0152490597, 0.0155142833, 0.0157534876, 0.0158984382, 0.0159192533, 0.0014903708", \
+                        "0.0149021448, 0.0151388449, 0.0153968444, 0.0156060525, 0.0158189079, 0.0157944274, 0.0013719528", \
+                        "0.0148079953, 0.0150224186, 0.0152620010, 0.0154718809, 0.0155995791, 0.0157032491, 0.0013313643", \
+                        "0.0147934581, 0.0149594162, 0.0151532537, 0.0153575032, 0.0155002692, 0.0155862320, 0.0013088580", \
+                        "0.0147562411, 0.0148683512, 0.0150398884, 0.0152459292, 0.0154349804, 0.0155388289, 0.0012855054", \
+                        "0.0148228885, 0.0148779063, 0.0149667916, 0.0151521728, 0.0154021281, 0.0155750634, 0.0156601088", \
+                        "0.0149968381, 0.0150268439, 0.0150805290, 0.0152457821, 0.0154918646, 0.0157319724, 0.0158774979");
                 }
             }
         }

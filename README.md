@@ -47,9 +47,9 @@ The ratios above are those of the schematic at tt. `make ratios` runs the same m
 | corners | tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C) |
 | units | 1 ns, 1 pF, 1 V, 1 mA, 1 nW, and energy in pJ |
 
-Each cell and corner is one ngspice session, one thread, with the kit's combined models loaded once and the KLU solver. The session holds one instance of the cell for each probe, which is one input edge in one sensitising state of the other inputs with the load on one output, and each instance has its own supply and input sources. An input outside the function of an output takes the value that keeps the other output still (PJ = 0 for GN of itc_blki_1, for example), so only itc_pgn_1 has events that switch both outputs. The session first takes the leakage of every input state from DC operating points, then runs one transient at the fastest ramp into the largest load to find how long the outputs take to settle, and then one transient for each of the 49 table points. Each delay and transition table keeps the slowest probe at every point.
+Each cell and corner is one ngspice session, one thread, with the kit's combined models loaded once and the KLU solver. The session holds one instance of the cell for each probe, which is one input edge in one sensitising state of the other inputs with the load on one output, and each instance has its own supply and input sources. An input outside the function of an output takes the value that keeps the other output still (PJ = 0 for GN of itc_blki_1, for example), so only itc_pgn_1 has events that switch both outputs. The session first takes the leakage of every input state from DC operating points, then runs one transient at the fastest ramp into the largest load to find how long the outputs take to settle, and then one transient for each of the 49 table points. Each delay table and each transition table keeps its slowest probe at every point.
 
-A table point's window runs 0.5 ns plus a settling rate for each pF of load past the end of the ramp. The rate is 1.25 times the latest time at which an output of the settling transient comes within 1% of its rail, over the largest load, and it lies between 39 ns/pF (itc_gryi_1 and itc_blki_1 at tt) and 170 ns/pF (itc_sumx_1 at ss). Every output must lie within 2% of its rail at the stop, or the session fails. The largest time step is 3% of the sum of the ramp and 20 ns/pF times the load, and never less than 1 ps or more than 20 ps. `python -m itty_carry.char CELLS --halving` runs the mid-table point with every step halved, and on the five cells at both corners no mid-table delay moved by more than 0.152 ps (itc_blkn_1 at tt, GIN to G falling).
+Two settling transients drive the fastest ramp into the least and the largest load and find the latest time after the ramp's start at which an output comes within 1% of its rail. A table point's window then runs 0.1 ns plus 1.25 times that settling time, on a straight line through the two loads, past the end of its own ramp. The settling times lie between 0.28 ns (itc_pgn_1 at tt, least load) and 10.1 ns (itc_sumx_1 at ss, largest load). Every output must lie within 2% of its rail at the stop, or the session fails. The largest time step is 3% of the sum of the ramp and 20 ns/pF times the load, and never less than 1 ps or more than 20 ps. `python -m itty_carry.char CELLS --halving` runs the mid-table point with every step halved, and on the five cells at both corners no mid-table delay moved by more than 0.152 ps (itc_blkn_1 at tt, GIN to G falling).
 
 A power table holds the energy that the supply delivers in the event, less leakage and less the charge that the supply puts on a rising load. Where an event switches both outputs (itc_pgn_1 with the other input high), each output's table holds its own probe's energy less half of the event's energy at the least load, so a tool that adds the two arcs counts the event once. PN of itc_pgn_1 switches alone when the other input is low, so its power tables are given for each state of the other input under a `when` condition. Pin capacitance is the largest input charge over the swing among the pin's probes at mid-table, for each edge, and leakage is given for every input state with their mean as the cell's figure.
 
@@ -77,7 +77,7 @@ The table below gives each arc's rise and fall delay at mid-table from the commi
 | itc_sumx_1 | P to S | 318.2 / 338.9 | 0.939 | 471.6 / 562.0 | 0.839 |
 | itc_sumx_1 | C to S | 335.1 / 351.8 | 0.952 | 477.1 / 584.2 | 0.817 |
 
-The sizing bench balances delays, not transitions. The rise transition of S on itc_sumx_1 is 2.2 to 4.7 times its fall transition at tt over the whole table (321 ps against 100 ps at mid-table), while its delays lie within 6% of each other there. A reader of S sees that slow edge.
+The sizing bench balances delays, not transitions. The rise transition of S on itc_sumx_1 is 1.46 to 2.83 times its fall transition at tt over the whole table (321 ps against 118 ps at mid-table on C to S), while its delays lie within 5% of each other at mid-table. A reader of S sees that slow edge.
 
 A session takes 34 s (itc_sumx_1) to 240 s (itc_blkn_1 at ss) when eight run side by side, and itc_blki_1 at tt takes 179 s alone on one core. Cost follows the number of probes times the devices of the extracted cell.
 
@@ -147,7 +147,7 @@ signoff/itc.toml configures `signoff run` for the library, and includes the lock
 | PI and GJ swapped in itc_gryi_1 | tests/faults/gryi_pi_gj_swap.patch on the netlist writer, rebuilt by `make cell CELL=itc_gryi_1` | `lvs:itc_gryi_1` |
 | cell_rise with cell_fall and rise_transition with fall_transition exchanged on C to S of itc_sumx_1 | tests/faults/rise_fall_exchange.patch on the Liberty writer, rebuilt by `make lib` | `arcs` |
 
-An exchanged arc can hide inside the arcs band (5% or 2 ps) where rise and fall are balanced, so the fault's arc must differ by more than twice the band at every grid point of one corner. No arc's delay tables do, since the cells are balanced (the largest least margin is 0.64, on C to S of itc_sumx_1 at ss), but the transition tables of C to S differ by 5.5 times twice the band at the least point at tt, and tests/test_liberty.py holds the committed tables to that.
+An exchanged arc can hide inside the arcs band (5% or 2 ps) where rise and fall are balanced, so the fault's arc must differ by more than twice the band at every grid point of one corner. No arc's delay tables do, since the cells are balanced (the largest least margin is 0.64, on C to S of itc_sumx_1 at ss), but the transition tables of C to S differ by 3.1 times twice the band at the least point at tt, and tests/test_liberty.py holds the committed tables to that.
 
 One [[spec]] row is signoff's own simulation of a project bench on the extracted cells at tt and ss. The row pgn_gn_load runs benches/pgn_gn_load.sp, which switches A with B high and B with A high into the mid-table load on PN, steps GN's load over the drive-1 index from 0.0005 to 0.0741677 pF, and prints the largest shift of PN's delay from its value at the lightest load, in units of the arcs band (5% or 2 ps, whichever is larger). The row holds it to at most 1.0. The extracted itc_pgn_1 gives 0.404 at tt and 0.408 at ss in the run of section 6, and its schematic 0.0004 at tt, while a cell whose PN stage reads GN gives 73 (tests/test_pgn_gn_load.py).
 
