@@ -19,7 +19,9 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 .PHONY: all setup unit netlist size ratios cell cells trial trials char char-all lib verilog check signoff \
 	views test pending
 
-all: cells
+all:
+	$(MAKE) cells
+	$(MAKE) char
 
 # ------------------------------------------------------------------
 # setup

@@ -202,9 +202,9 @@ The table lists every finding with its severity and cover.
        which PN's 6.09 fF load takes 11.0 fC.
      - medium
      - The characteriser shares each event's energy among the outputs that
-       switch, so their tables sum to it once. Where an arc's events do not
-       all switch the same outputs (PN of itc_pgn_1), its power tables are
-       given for each state of the other input under a ``when`` condition.
+       switch, so their tables sum to it once. Where more than one state of an
+       arc's side inputs sensitises it (PN of itc_pgn_1, for one), its power
+       tables are given for each state under a ``when`` condition.
      - tests/test_char_sources.py sets the GN fall_power and PN rise_power
        entries of A beside one event of B = 1 and A rising simulated whole,
        within 10%, and checks pin capacitance against a capacitor, leakage

@@ -496,10 +496,11 @@ def arcs(subject, found, table, grid):
     """Each arc's delay and transition tables, each keeping the slowest probe
     at every point, and its power tables.
 
-    Where the arc's events do not all switch the same number of outputs, the
-    power tables are given for each state of the arc's side inputs, under a
-    when condition, so that a shared event is never read from a lone one's
-    table. Otherwise one pair of power tables keeps the slowest probe.
+    Where more than one state of the arc's side inputs sensitises it, the
+    power tables are given for each state under a when condition, because
+    the states switch different inner nodes, and in itc_pgn_1 a shared event
+    must not be read from a lone one's table. Otherwise one pair of power
+    tables keeps the slowest probe.
     """
     slews, loads = grid
     points = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
@@ -533,11 +534,12 @@ def arcs(subject, found, table, grid):
             def energy(pick):
                 return grid_of(pick, lambda i, j, k: share(found, table, i, j, k) * 1e12)
 
-            if len({len(found[k].event.swings) for k in candidates}) == 1:
+            support = catalog.parse(subject.function[output]).names()
+            sides = [p for p in subject.inputs if p != pin and p in support]
+            side_states = {tuple(dict(found[k].event.state)[p] for p in sides) for k in candidates}
+            if len(side_states) == 1:
                 arc["power"] = [{"when": "", "rise": energy(slowest["rise"]), "fall": energy(slowest["fall"])}]
             else:
-                support = catalog.parse(subject.function[output]).names()
-                sides = [p for p in subject.inputs if p != pin and p in support]
                 arc["power"] = []
                 for bits in itertools.product((0, 1), repeat=len(sides)):
                     state = dict(zip(sides, bits))

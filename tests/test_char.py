@@ -149,9 +149,23 @@ def test_lone_event_energy_is_whole():
     cell = subject("itc_gryi_1")
     found = char.probes(cell)
     table = {(0, j, k): measure(energy=(j + 1) * 10e-15) for j in range(2) for k in range(len(found))}
-    arc = char.arcs(cell, found, table, GRID)[0]
+    arc = next(a for a in char.arcs(cell, found, table, GRID) if a["pin"] == "PI")
     assert [power["when"] for power in arc["power"]] == [""]
     assert arc["power"][0]["fall"][0] == pytest.approx([0.010, 0.020])
+
+
+def test_each_side_state_keeps_its_own_energy():
+    cell = subject("itc_gryi_1")
+    found = char.probes(cell)
+    table = {}
+    for k, probe in enumerate(found):
+        state = dict(probe.event.state)
+        energy = (1 + 2 * state.get("PI", 0) + state.get("GJ", 0)) * 10e-15
+        for j in range(2):
+            table[0, j, k] = measure(energy=energy)
+    arc = next(a for a in char.arcs(cell, found, table, GRID) if a["pin"] == "GI")
+    assert [(power["when"], power["rise"][0][0]) for power in arc["power"]] == [
+        ("!PI&!GJ", pytest.approx(0.010)), ("!PI&GJ", pytest.approx(0.020)), ("PI&!GJ", pytest.approx(0.030))]
 
 
 def test_capacitance_keeps_the_largest_charge_in_either_order():

@@ -322,27 +322,80 @@ library ("itc_blki_1__ss_100C_1v60") {
             }
             internal_power () {
                 related_pin : "GI";
+                when : "!PI&!GJ";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0199584575, 0.0199968420, 0.0200539019, 0.0201173109, 0.0164475768, 0.0158601616, 0.0141904022", \
-                        "0.0198339183, 0.0198806001, 0.0199573801, 0.0200473710, 0.0164024797, 0.0158953764, 0.0142506242", \
-                        "0.0196725946, 0.0197210242, 0.0198086289, 0.0199305459, 0.0163339338, 0.0157844110, 0.0141725227", \
-                        "0.0195025920, 0.0195430212, 0.0196269667, 0.0197631424, 0.0162305838, 0.0158457136, 0.0143138653", \
-                        "0.0194062821, 0.0194340982, 0.0194722010, 0.0195737938, 0.0161029000, 0.0158587118, 0.0144809028", \
-                        "0.0194844985, 0.0194894948, 0.0195167540, 0.0195658536, 0.0160540031, 0.0159170956, 0.0148011065", \
-                        "0.0199888035, 0.0199675544, 0.0199330522, 0.0198830323, 0.0198484016, 0.0161498666, 0.0154076660");
+                    values("0.0165746789, 0.0166213795, 0.0166798419, 0.0167260390, 0.0167380864, 0.0167167026, 0.0166982477", \
+                        "0.0163939294, 0.0164560554, 0.0165520509, 0.0166394176, 0.0166635136, 0.0167249783, 0.0167230444", \
+                        "0.0161755976, 0.0162420156, 0.0163540098, 0.0164901680, 0.0165756373, 0.0165109992, 0.0165255426", \
+                        "0.0159809252, 0.0160300153, 0.0161260437, 0.0162809572, 0.0164393390, 0.0165482994, 0.0166079339", \
+                        "0.0158963797, 0.0159256630, 0.0159974317, 0.0160658874, 0.0162433563, 0.0164510994, 0.0165763557", \
+                        "0.0159896743, 0.0159914378, 0.0160075086, 0.0160489096, 0.0161285894, 0.0162883794, 0.0164704694", \
+                        "0.0165249864, 0.0164927035, 0.0164346107, 0.0163562250, 0.0162895424, 0.0162901366, 0.0163782852");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("-0.0027323110, -0.0025745214, -0.0023537348, -0.0022144748, -0.0020319237, -0.0018951148, -0.0018445777", \
+                    values("-0.0028806943, -0.0027258485, -0.0025041553, -0.0023102494, -0.0021123273, -0.0020155506, -0.0019656683", \
+                        "-0.0033969777, -0.0032021779, -0.0028855906, -0.0024945788, -0.0022080071, -0.0019236033, -0.0018096795", \
+                        "-0.0040934055, -0.0038917628, -0.0035551761, -0.0030229232, -0.0024461941, -0.0021092783, -0.0018739892", \
+                        "-0.0047407086, -0.0046164583, -0.0043474882, -0.0038431913, -0.0031097826, -0.0024237925, -0.0019669816", \
+                        "-0.0051777684, -0.0051134172, -0.0049768174, -0.0046419459, -0.0040252541, -0.0031680970, -0.0024029402", \
+                        "-0.0052615086, -0.0052223614, -0.0051686715, -0.0050500194, -0.0047347522, -0.0040844620, -0.0031802369", \
+                        "-0.0047634431, -0.0047708779, -0.0048028586, -0.0048346766, -0.0048089135, -0.0045955873, -0.0040161601");
+                }
+            }
+            internal_power () {
+                related_pin : "GI";
+                when : "!PI&GJ";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0165267238, 0.0165653856, 0.0166031955, 0.0165991747, 0.0164475768, 0.0158601616, 0.0141904022", \
+                        "0.0163497983, 0.0164062469, 0.0164810218, 0.0165224953, 0.0164024797, 0.0158953764, 0.0142506242", \
+                        "0.0161351477, 0.0161959284, 0.0162930153, 0.0163883426, 0.0163339338, 0.0157844110, 0.0141725227", \
+                        "0.0159524656, 0.0159976194, 0.0160838834, 0.0162006579, 0.0162305838, 0.0158457136, 0.0143138653", \
+                        "0.0158746111, 0.0158994177, 0.0159432636, 0.0160174055, 0.0161029000, 0.0158587118, 0.0144809028", \
+                        "0.0159717473, 0.0159739371, 0.0159846397, 0.0160205965, 0.0160540031, 0.0159170956, 0.0148011065", \
+                        "0.0164769944, 0.0164456162, 0.0163928652, 0.0163210393, 0.0162557474, 0.0161498666, 0.0154076660");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("-0.0027323110, -0.0025745214, -0.0023537348, -0.0021761772, -0.0019892920, -0.0018337995, -0.0017859847", \
                         "-0.0031315408, -0.0029322577, -0.0026068666, -0.0022026467, -0.0018942497, -0.0015781507, -0.0014656140", \
                         "-0.0037002550, -0.0035259590, -0.0031533702, -0.0025871628, -0.0020190789, -0.0016601141, -0.0014332660", \
                         "-0.0043734916, -0.0042201792, -0.0039001682, -0.0033306968, -0.0025473945, -0.0018574011, -0.0014197809", \
                         "-0.0049190192, -0.0048321654, -0.0046414867, -0.0042078449, -0.0034531930, -0.0025125253, -0.0017543074", \
-                        "-0.0051650381, -0.0051305450, -0.0050663938, -0.0048174562, -0.0043539298, -0.0034944719, -0.0024757893", \
-                        "-0.0047255116, -0.0047319141, -0.0047550632, -0.0047684578, -0.0047020234, -0.0042686599, -0.0034434885");
+                        "-0.0051272213, -0.0050936782, -0.0050117996, -0.0048174562, -0.0043539298, -0.0034944719, -0.0024757893", \
+                        "-0.0047222641, -0.0047327934, -0.0047512276, -0.0047518115, -0.0046527153, -0.0042686599, -0.0034434885");
+                }
+            }
+            internal_power () {
+                related_pin : "GI";
+                when : "PI&!GJ";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0199584575, 0.0199968420, 0.0200539019, 0.0201173109, 0.0201400925, 0.0200280778, 0.0196169987", \
+                        "0.0198339183, 0.0198806001, 0.0199573801, 0.0200473710, 0.0200869822, 0.0200502097, 0.0196575688", \
+                        "0.0196725946, 0.0197210242, 0.0198086289, 0.0199305459, 0.0200156951, 0.0199025089, 0.0195313437", \
+                        "0.0195025920, 0.0195430212, 0.0196269667, 0.0197631424, 0.0199090426, 0.0199436348, 0.0196262399", \
+                        "0.0194062821, 0.0194340982, 0.0194722010, 0.0195737938, 0.0197599386, 0.0198864198, 0.0196593860", \
+                        "0.0194844985, 0.0194894948, 0.0195167540, 0.0195658536, 0.0196666210, 0.0198060181, 0.0196980382", \
+                        "0.0199888035, 0.0199675544, 0.0199330522, 0.0198830323, 0.0198484016, 0.0198709267, 0.0198269002");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("-0.0027903655, -0.0026319132, -0.0024003897, -0.0022144748, -0.0020319237, -0.0018951148, -0.0018445777", \
+                        "-0.0032356116, -0.0030319230, -0.0027099614, -0.0023112989, -0.0020071533, -0.0017029876, -0.0015898829", \
+                        "-0.0038743314, -0.0036492142, -0.0032986323, -0.0027435354, -0.0021705249, -0.0018201796, -0.0015881223", \
+                        "-0.0045090917, -0.0043711878, -0.0040696423, -0.0035148775, -0.0027453735, -0.0020505915, -0.0016064750", \
+                        "-0.0050198303, -0.0049384904, -0.0047600163, -0.0043702966, -0.0036650010, -0.0027448414, -0.0019775575", \
+                        "-0.0051650381, -0.0051305450, -0.0050663938, -0.0048944075, -0.0044817476, -0.0037161229, -0.0027322918", \
+                        "-0.0047255116, -0.0047319141, -0.0047550632, -0.0047684578, -0.0047020234, -0.0043914311, -0.0036624216");
                 }
             }
             internal_power () {

@@ -322,6 +322,7 @@ library ("itc_blkn_1__ss_100C_1v60") {
             }
             internal_power () {
                 related_pin : "GIN";
+                when : "!PIN&GJN";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -343,6 +344,58 @@ library ("itc_blkn_1__ss_100C_1v60") {
                         "0.0087760695, 0.0088041073, 0.0088594311, 0.0089736160, 0.0091677852, 0.0094250316, 0.0096896767", \
                         "0.0087563672, 0.0087626808, 0.0088059040, 0.0088838313, 0.0090483357, 0.0093076019, 0.0096103515", \
                         "0.0090170333, 0.0090168258, 0.0090199942, 0.0090349758, 0.0090971806, 0.0092563228, 0.0095264811");
+                }
+            }
+            internal_power () {
+                related_pin : "GIN";
+                when : "PIN&!GJN";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0073388475, 0.0073710752, 0.0074135077, 0.0074574775, 0.0074938023, 0.0073229996, 0.0061861278", \
+                        "0.0072272542, 0.0072746188, 0.0073475955, 0.0074227258, 0.0074541483, 0.0073717914, 0.0062579630", \
+                        "0.0070410260, 0.0070951608, 0.0071891269, 0.0073127057, 0.0074026232, 0.0072238104, 0.0061379740", \
+                        "0.0068370990, 0.0068801944, 0.0069672020, 0.0071096214, 0.0072651572, 0.0072198573, 0.0062064467", \
+                        "0.0067183733, 0.0067391356, 0.0067788988, 0.0068859735, 0.0070540686, 0.0071157945, 0.0062422997", \
+                        "0.0067706704, 0.0067724277, 0.0067761067, 0.0068041616, 0.0068846040, 0.0069652068, 0.0062845233", \
+                        "0.0071300584, 0.0071073047, 0.0070673618, 0.0070127861, 0.0069684036, 0.0069449793, 0.0064591767");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0043949525, 0.0044073345, 0.0044307492, 0.0044278389, 0.0044792734, 0.0044927368, 0.0044899927", \
+                        "0.0043112156, 0.0043361755, 0.0043713973, 0.0044154826, 0.0044276547, 0.0044681883, 0.0044723365", \
+                        "0.0041683596, 0.0042030415, 0.0042593996, 0.0043327225, 0.0044016415, 0.0044249416, 0.0044464046", \
+                        "0.0039665602, 0.0040061282, 0.0040785640, 0.0041865538, 0.0043043144, 0.0043845451, 0.0044295489", \
+                        "0.0038013647, 0.0038280912, 0.0038854086, 0.0039889218, 0.0041421011, 0.0042857734, 0.0043782269", \
+                        "0.0037835594, 0.0037932874, 0.0038105788, 0.0038657587, 0.0039790332, 0.0041406738, 0.0042869178", \
+                        "0.0041135048, 0.0040925726, 0.0040582195, 0.0040168370, 0.0040012857, 0.0040608147, 0.0041884216");
+                }
+            }
+            internal_power () {
+                related_pin : "GIN";
+                when : "PIN&GJN";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0074035944, 0.0074384320, 0.0074821605, 0.0075284790, 0.0075648718, 0.0073813833, 0.0062062550", \
+                        "0.0072598340, 0.0073081799, 0.0073822153, 0.0074604284, 0.0074935084, 0.0073964084, 0.0062459166", \
+                        "0.0070617027, 0.0071121654, 0.0072012222, 0.0073232205, 0.0074177116, 0.0072368643, 0.0061169723", \
+                        "0.0068856302, 0.0069209232, 0.0069939339, 0.0071196310, 0.0072669505, 0.0072207253, 0.0061785428", \
+                        "0.0068055118, 0.0068207644, 0.0068486682, 0.0069325907, 0.0070708421, 0.0071127335, 0.0062049821", \
+                        "0.0068811811, 0.0068801564, 0.0068781559, 0.0068935768, 0.0069465885, 0.0069858290, 0.0062532619", \
+                        "0.0072567197, 0.0072328709, 0.0071901895, 0.0071298449, 0.0070722440, 0.0070175467, 0.0064672603");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0042265589, 0.0042402910, 0.0042673828, 0.0042561314, 0.0043106933, 0.0043301619, 0.0043339924", \
+                        "0.0041455265, 0.0041512065, 0.0042013700, 0.0042471830, 0.0042571958, 0.0043077517, 0.0043156988", \
+                        "0.0039940524, 0.0040287468, 0.0040874668, 0.0041623356, 0.0042343999, 0.0042603881, 0.0042874012", \
+                        "0.0037961540, 0.0038365438, 0.0039075355, 0.0040168734, 0.0041364537, 0.0042185128, 0.0042696335", \
+                        "0.0036400862, 0.0036665138, 0.0037275714, 0.0038201126, 0.0039738196, 0.0041190906, 0.0042165421", \
+                        "0.0036284183, 0.0036282640, 0.0036521446, 0.0037043596, 0.0038152216, 0.0039761692, 0.0041252178", \
+                        "0.0039729835, 0.0039519544, 0.0039141279, 0.0038684758, 0.0038485987, 0.0039038679, 0.0040299936");
                 }
             }
             internal_power () {

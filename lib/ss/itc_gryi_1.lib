@@ -281,16 +281,69 @@ library ("itc_gryi_1__ss_100C_1v60") {
             }
             internal_power () {
                 related_pin : "GI";
+                when : "!PI&!GJ";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0200425024, 0.0200741239, 0.0201179117, 0.0201526616, 0.0170116919, 0.0164380023, 0.0148196682", \
-                        "0.0199235903, 0.0199629897, 0.0200259403, 0.0200888238, 0.0169664794, 0.0164850117, 0.0148906931", \
-                        "0.0197700687, 0.0198116969, 0.0198859615, 0.0199819490, 0.0169110126, 0.0163562588, 0.0147922991", \
-                        "0.0196019766, 0.0196389203, 0.0197115701, 0.0198245967, 0.0168265587, 0.0164475985, 0.0149623558", \
-                        "0.0194907986, 0.0195161796, 0.0195496341, 0.0196350737, 0.0167108691, 0.0164718784, 0.0151440020", \
-                        "0.0195429894, 0.0195466216, 0.0195720355, 0.0196143072, 0.0196959362, 0.0165370412, 0.0154796675", \
-                        "0.0200186239, 0.0199988408, 0.0199626756, 0.0199090916, 0.0198670515, 0.0167589244, 0.0160865383");
+                    values("0.0171626658, 0.0172037528, 0.0172540749, 0.0172934511, 0.0173029317, 0.0172805250, 0.0172612002", \
+                        "0.0170040546, 0.0170576416, 0.0171391756, 0.0172145847, 0.0172251438, 0.0172985406, 0.0172940481", \
+                        "0.0168084971, 0.0168656256, 0.0169624213, 0.0170814481, 0.0171507289, 0.0170713453, 0.0170802779", \
+                        "0.0166186744, 0.0166600560, 0.0167500150, 0.0168863728, 0.0170286612, 0.0171260919, 0.0171774058", \
+                        "0.0165177364, 0.0165449660, 0.0166138833, 0.0166706493, 0.0168412990, 0.0170360834, 0.0171508034", \
+                        "0.0165911241, 0.0165939087, 0.0166122492, 0.0166485659, 0.0167215965, 0.0168779934, 0.0170497756", \
+                        "0.0171065836, 0.0170779844, 0.0170222775, 0.0169457271, 0.0168808683, 0.0168806247, 0.0169641177");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("-0.0031027098, -0.0029450458, -0.0027188048, -0.0024978973, -0.0023085083, -0.0022048961, -0.0021580938", \
+                        "-0.0035893814, -0.0034042603, -0.0030889769, -0.0027002178, -0.0024063420, -0.0021264970, -0.0020091790", \
+                        "-0.0042365006, -0.0040587558, -0.0037314375, -0.0032052420, -0.0026445109, -0.0022994637, -0.0020594664", \
+                        "-0.0048891359, -0.0047678027, -0.0045075967, -0.0040114117, -0.0032927618, -0.0026113361, -0.0021530167", \
+                        "-0.0053356812, -0.0052715500, -0.0051347735, -0.0048029526, -0.0041978854, -0.0033498584, -0.0025856712", \
+                        "-0.0054161584, -0.0053891263, -0.0053443798, -0.0052208411, -0.0049036044, -0.0042604478, -0.0033592260", \
+                        "-0.0049265294, -0.0049400413, -0.0049772264, -0.0050072772, -0.0049803024, -0.0047675724, -0.0041937636");
+                }
+            }
+            internal_power () {
+                related_pin : "GI";
+                when : "!PI&GJ";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0171153349, 0.0171481349, 0.0171808745, 0.0171695421, 0.0170116919, 0.0164380023, 0.0148196682", \
+                        "0.0169607809, 0.0170079064, 0.0170707661, 0.0170994515, 0.0169664794, 0.0164850117, 0.0148906931", \
+                        "0.0167706506, 0.0168218665, 0.0169036133, 0.0169805028, 0.0169110126, 0.0163562588, 0.0147922991", \
+                        "0.0165911890, 0.0166326837, 0.0167095231, 0.0168106046, 0.0168265587, 0.0164475985, 0.0149623558", \
+                        "0.0164964140, 0.0165192526, 0.0165644107, 0.0166289943, 0.0167108691, 0.0164718784, 0.0151440020", \
+                        "0.0165750483, 0.0165811804, 0.0165885254, 0.0166262143, 0.0166598546, 0.0165370412, 0.0154796675", \
+                        "0.0170625399, 0.0170348393, 0.0169837186, 0.0169138228, 0.0168501092, 0.0167589244, 0.0160865383");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("-0.0029999896, -0.0028390141, -0.0026141699, -0.0024011667, -0.0022246881, -0.0020768874, -0.0020301888", \
+                        "-0.0033844899, -0.0031908734, -0.0028690172, -0.0024741828, -0.0021644577, -0.0018604295, -0.0017440007", \
+                        "-0.0039226307, -0.0037499470, -0.0033941768, -0.0028484580, -0.0022852816, -0.0019232898, -0.0016889237", \
+                        "-0.0045647085, -0.0044159353, -0.0041092232, -0.0035562902, -0.0027927580, -0.0021073617, -0.0016631492", \
+                        "-0.0050969006, -0.0050128330, -0.0048264492, -0.0044054492, -0.0036726958, -0.0027485439, -0.0019885937", \
+                        "-0.0052964366, -0.0052662828, -0.0051864339, -0.0049982029, -0.0045586593, -0.0037235811, -0.0027062405", \
+                        "-0.0048878877, -0.0049015607, -0.0049211438, -0.0049235590, -0.0048310302, -0.0044694534, -0.0036633529");
+                }
+            }
+            internal_power () {
+                related_pin : "GI";
+                when : "PI&!GJ";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0200425024, 0.0200741239, 0.0201179117, 0.0201526616, 0.0201332596, 0.0199475193, 0.0193646187", \
+                        "0.0199235903, 0.0199629897, 0.0200259403, 0.0200888238, 0.0200824388, 0.0199845860, 0.0194207803", \
+                        "0.0197700687, 0.0198116969, 0.0198859615, 0.0199819490, 0.0200233550, 0.0198276729, 0.0192825767", \
+                        "0.0196019766, 0.0196389203, 0.0197115701, 0.0198245967, 0.0199295763, 0.0198873062, 0.0193983908", \
+                        "0.0194907986, 0.0195161796, 0.0195496341, 0.0196350737, 0.0197898046, 0.0198462207, 0.0194555832", \
+                        "0.0195429894, 0.0195466216, 0.0195720355, 0.0196143072, 0.0196959362, 0.0197871485, 0.0195387622", \
+                        "0.0200186239, 0.0199988408, 0.0199626756, 0.0199090916, 0.0198670515, 0.0198695684, 0.0197346573");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -298,9 +351,9 @@ library ("itc_gryi_1__ss_100C_1v60") {
                     values("-0.0029880989, -0.0028285940, -0.0025996059, -0.0023748300, -0.0022038346, -0.0020644339, -0.0020175136", \
                         "-0.0033970934, -0.0032047907, -0.0028755383, -0.0024903883, -0.0021806125, -0.0018752973, -0.0017578882", \
                         "-0.0039887543, -0.0037854564, -0.0034406282, -0.0029023482, -0.0023363589, -0.0019791307, -0.0017416563", \
-                        "-0.0045647085, -0.0044159353, -0.0041092232, -0.0035562902, -0.0027927580, -0.0022020633, -0.0017549841", \
-                        "-0.0051632272, -0.0050817769, -0.0048264492, -0.0044054492, -0.0036726958, -0.0027485439, -0.0021184419", \
-                        "-0.0053208696, -0.0052873808, -0.0052280967, -0.0050549418, -0.0045586593, -0.0037235811, -0.0027062405", \
+                        "-0.0046213582, -0.0044828338, -0.0041863476, -0.0036480284, -0.0028904178, -0.0022020633, -0.0017549841", \
+                        "-0.0051632272, -0.0050817769, -0.0048947565, -0.0045041310, -0.0037965962, -0.0028848310, -0.0021184419", \
+                        "-0.0053208696, -0.0052873808, -0.0052280967, -0.0050549418, -0.0046438806, -0.0038628972, -0.0028722865", \
                         "-0.0048880731, -0.0049063594, -0.0049283450, -0.0049367706, -0.0048651633, -0.0045479893, -0.0038069822");
                 }
             }

@@ -207,52 +207,106 @@ library ("itc_sumx_1__ss_100C_1v60") {
             }
             internal_power () {
                 related_pin : "P";
+                when : "!C";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0072651052, 0.0072422248, 0.0071638431, 0.0069387864, 0.0065558997, 0.0057959074, 0.0062267827", \
-                        "0.0072594445, 0.0072413776, 0.0071686587, 0.0069722175, 0.0065181381, 0.0057661576, 0.0062853827", \
-                        "0.0071944678, 0.0071812041, 0.0071262470, 0.0069563352, 0.0065610683, 0.0079948567, 0.0062597120", \
-                        "0.0069482837, 0.0069481999, 0.0069260630, 0.0068238597, 0.0064899395, 0.0079686950, 0.0062543553", \
-                        "0.0066155466, 0.0066354828, 0.0066500466, 0.0066207713, 0.0085549426, 0.0079671517, 0.0062973443", \
+                    values("0.0072651052, 0.0072422248, 0.0071638431, 0.0069387864, 0.0065558997, 0.0057959074, 0.0041164389", \
+                        "0.0072594445, 0.0072413776, 0.0071686587, 0.0069722175, 0.0065181381, 0.0057661576, 0.0040840998", \
+                        "0.0071944678, 0.0071812041, 0.0071262470, 0.0069563352, 0.0065610683, 0.0056938260, 0.0040036380", \
+                        "0.0069482837, 0.0069481999, 0.0069260630, 0.0068238597, 0.0064899395, 0.0056948112, 0.0039983250", \
+                        "0.0066155466, 0.0066354828, 0.0066500466, 0.0066207713, 0.0064056190, 0.0057113281, 0.0040412082", \
+                        "0.0063169179, 0.0063377139, 0.0063744309, 0.0064000291, 0.0062978285, 0.0057503913, 0.0041823441", \
+                        "0.0061239084, 0.0061486235, 0.0061948535, 0.0062688866, 0.0063170228, 0.0060573676, 0.0047891421");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0115936649, 0.0119657283, 0.0123293437, 0.0125425133, 0.0125999390, 0.0125667630, 0.0125291682", \
+                        "0.0115211502, 0.0118739236, 0.0122248316, 0.0124192533, 0.0125122782, 0.0124618917, 0.0124262918", \
+                        "0.0114375400, 0.0117573736, 0.0120807179, 0.0122701256, 0.0123444506, 0.0123383274, 0.0123013047", \
+                        "0.0113857540, 0.0116596461, 0.0119412528, 0.0121226599, 0.0122046168, 0.0121957550, 0.0121583853", \
+                        "0.0114211828, 0.0116207957, 0.0118377863, 0.0120105517, 0.0121084227, 0.0121110441, 0.0120739225", \
+                        "0.0115234112, 0.0115612612, 0.0117193860, 0.0118930946, 0.0119884753, 0.0120730792, 0.0120591214", \
+                        "0.0115471253, 0.0115875083, 0.0116532481, 0.0117730251, 0.0119509748, 0.0120929810, 0.0121420535");
+                }
+            }
+            internal_power () {
+                related_pin : "P";
+                when : "C";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0089502791, 0.0089665775, 0.0089694981, 0.0089182203, 0.0086756220, 0.0079771880, 0.0062267827", \
+                        "0.0088959619, 0.0089220457, 0.0089435052, 0.0088977529, 0.0086741786, 0.0080295539, 0.0062853827", \
+                        "0.0088048802, 0.0088371861, 0.0088743047, 0.0088593014, 0.0086510102, 0.0079948567, 0.0062597120", \
+                        "0.0086963869, 0.0087265088, 0.0087698412, 0.0087840270, 0.0086173087, 0.0079686950, 0.0062543553", \
+                        "0.0086089440, 0.0086290493, 0.0086623254, 0.0086826510, 0.0085549426, 0.0079671517, 0.0062973443", \
                         "0.0085589203, 0.0085707327, 0.0085970005, 0.0086183245, 0.0085265090, 0.0080168327, 0.0064241045", \
                         "0.0085203203, 0.0085366580, 0.0085617173, 0.0085950120, 0.0085637505, 0.0081683976, 0.0067170852");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0115936649, 0.0119657283, 0.0123293437, 0.0125425133, 0.0125999390, 0.0125667630, 0.0020374141", \
-                        "0.0115211502, 0.0118739236, 0.0122248316, 0.0124192533, 0.0125122782, 0.0124618917, 0.0019832087", \
-                        "0.0114375400, 0.0117573736, 0.0120807179, 0.0122701256, 0.0123444506, 0.0123383274, 0.0019684212", \
-                        "0.0113857540, 0.0116596461, 0.0119412528, 0.0121226599, 0.0122046168, 0.0121957550, 0.0019569060", \
-                        "0.0114211828, 0.0116207957, 0.0118377863, 0.0120105517, 0.0121084227, 0.0121110441, 0.0019422193", \
-                        "0.0115234112, 0.0115612612, 0.0117193860, 0.0118930946, 0.0119884753, 0.0120730792, 0.0019225081", \
-                        "0.0115471253, 0.0115875083, 0.0116532481, 0.0117730251, 0.0119509748, 0.0120929810, 0.0018953762");
+                    values("0.0016992245, 0.0017128513, 0.0017439275, 0.0017848015, 0.0018610200, 0.0019566403, 0.0020374141", \
+                        "0.0016668773, 0.0016837927, 0.0017146960, 0.0017716728, 0.0018270347, 0.0019036727, 0.0019832087", \
+                        "0.0016193486, 0.0016409015, 0.0016794700, 0.0017379619, 0.0018146963, 0.0018839216, 0.0019684212", \
+                        "0.0015495459, 0.0015775626, 0.0016242683, 0.0016960676, 0.0017818683, 0.0018700162, 0.0019569060", \
+                        "0.0014651666, 0.0014938403, 0.0015521297, 0.0016297532, 0.0017398001, 0.0018468718, 0.0019422193", \
+                        "0.0014088676, 0.0014324450, 0.0014778355, 0.0015610431, 0.0016817686, 0.0018083423, 0.0019225081", \
+                        "0.0014874744, 0.0014926032, 0.0015101591, 0.0015545469, 0.0016430409, 0.0017687803, 0.0018953762");
                 }
             }
             internal_power () {
                 related_pin : "C";
+                when : "!P";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0103452083, 0.0103428979, 0.0103244756, 0.0102607746, 0.0100043655, 0.0058598080, 0.0041204518", \
-                        "0.0103075679, 0.0103085890, 0.0102975928, 0.0102256245, 0.0100028359, 0.0058091647, 0.0040696113", \
-                        "0.0102624246, 0.0102674593, 0.0102629717, 0.0102050741, 0.0099801899, 0.0057247084, 0.0039893652", \
-                        "0.0102117170, 0.0102194737, 0.0102217854, 0.0101805392, 0.0099733746, 0.0093447628, 0.0040048221", \
-                        "0.0101713387, 0.0101768843, 0.0101830386, 0.0101546372, 0.0099727045, 0.0093782015, 0.0040571339", \
+                    values("0.0066041365, 0.0066561983, 0.0067212441, 0.0067090936, 0.0065368310, 0.0058598080, 0.0041204518", \
+                        "0.0065764689, 0.0066277585, 0.0066906028, 0.0067053438, 0.0064644974, 0.0058091647, 0.0040696113", \
+                        "0.0065336754, 0.0065817276, 0.0066448189, 0.0066591447, 0.0064597615, 0.0057247084, 0.0039893652", \
+                        "0.0064379019, 0.0064790167, 0.0065373211, 0.0065623399, 0.0063980040, 0.0057284889, 0.0040048221", \
+                        "0.0063020454, 0.0063407972, 0.0064079546, 0.0064598881, 0.0063385005, 0.0057421846, 0.0040571339", \
+                        "0.0061840594, 0.0062161709, 0.0062761207, 0.0063457094, 0.0063100789, 0.0058284313, 0.0042426276", \
+                        "0.0061439670, 0.0061697704, 0.0062202904, 0.0063047359, 0.0063805171, 0.0061588602, 0.0048618049");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0114117047, 0.0118084263, 0.0121978073, 0.0124525060, 0.0125893382, 0.0126643667, 0.0126881180", \
+                        "0.0113780733, 0.0117612560, 0.0121436613, 0.0123766983, 0.0125514064, 0.0126135147, 0.0126369405", \
+                        "0.0113410445, 0.0116987641, 0.0120577563, 0.0122863734, 0.0124349514, 0.0125228813, 0.0125470073", \
+                        "0.0113401261, 0.0116521461, 0.0119735633, 0.0121904670, 0.0123442216, 0.0124167707, 0.0124401293", \
+                        "0.0114378795, 0.0116688263, 0.0119152754, 0.0121110966, 0.0122755558, 0.0123585533, 0.0123851941", \
+                        "0.0116139355, 0.0116590724, 0.0118407968, 0.0120542948, 0.0121866071, 0.0123439171, 0.0123786502", \
+                        "0.0116285641, 0.0116818808, 0.0117705175, 0.0119325671, 0.0121456193, 0.0123283220, 0.0124254955");
+                }
+            }
+            internal_power () {
+                related_pin : "C";
+                when : "P";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0103452083, 0.0103428979, 0.0103244756, 0.0102607746, 0.0100043655, 0.0093750264, 0.0077809428", \
+                        "0.0103075679, 0.0103085890, 0.0102975928, 0.0102256245, 0.0100028359, 0.0093882594, 0.0077966408", \
+                        "0.0102624246, 0.0102674593, 0.0102629717, 0.0102050741, 0.0099801899, 0.0093607470, 0.0077707924", \
+                        "0.0102117170, 0.0102194737, 0.0102217854, 0.0101805392, 0.0099733746, 0.0093447628, 0.0077650733", \
+                        "0.0101713387, 0.0101768843, 0.0101830386, 0.0101546372, 0.0099727045, 0.0093782015, 0.0078210208", \
                         "0.0101564649, 0.0101579348, 0.0101689789, 0.0101586482, 0.0100219121, 0.0094862722, 0.0079787235", \
                         "0.0101491748, 0.0101595157, 0.0101738601, 0.0101862814, 0.0101244900, 0.0097075142, 0.0083164781");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0114117047, 0.0118084263, 0.0121978073, 0.0124525060, 0.0125893382, 0.0126643667, 0.0015406349", \
-                        "0.0113780733, 0.0117612560, 0.0121436613, 0.0123766983, 0.0125514064, 0.0126135147, 0.0014696392", \
-                        "0.0113410445, 0.0116987641, 0.0120577563, 0.0122863734, 0.0124349514, 0.0125228813, 0.0014467015", \
-                        "0.0113401261, 0.0116521461, 0.0119735633, 0.0121904670, 0.0123442216, 0.0124167707, 0.0014171208", \
-                        "0.0114378795, 0.0116688263, 0.0119152754, 0.0121110966, 0.0122755558, 0.0123585533, 0.0013943351", \
-                        "0.0116139355, 0.0116590724, 0.0118407968, 0.0120542948, 0.0121866071, 0.0123439171, 0.0013748080", \
-                        "0.0116285641, 0.0116818808, 0.0117705175, 0.0119325671, 0.0121456193, 0.0123283220, 0.0013467152");
+                    values("0.0011904135, 0.0012047767, 0.0012354379, 0.0012840464, 0.0013674509, 0.0014600732, 0.0015406349", \
+                        "0.0011516334, 0.0011700065, 0.0012002358, 0.0012594026, 0.0013251117, 0.0013915840, 0.0014696392", \
+                        "0.0011030736, 0.0011225780, 0.0011577933, 0.0012111488, 0.0012851824, 0.0013643810, 0.0014467015", \
+                        "0.0010453318, 0.0010661101, 0.0011071239, 0.0011671311, 0.0012515454, 0.0013351825, 0.0014171208", \
+                        "0.0009795361, 0.0010039291, 0.0010485900, 0.0011176476, 0.0012051675, 0.0013030743, 0.0013943351", \
+                        "0.0009057362, 0.0009338526, 0.0009753028, 0.0010526323, 0.0011590677, 0.0012712566, 0.0013748080", \
+                        "0.0009263090, 0.0009375121, 0.0009638704, 0.0010178006, 0.0011105568, 0.0012298763, 0.0013467152");
                 }
             }
         }

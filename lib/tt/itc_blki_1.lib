@@ -322,26 +322,79 @@ library ("itc_blki_1__tt_025C_1v80") {
             }
             internal_power () {
                 related_pin : "GI";
+                when : "!PI&!GJ";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0248767451, 0.0249455812, 0.0250527127, 0.0208352507, 0.0207170122, 0.0200200417, 0.0178766028", \
-                        "0.0246343290, 0.0247074145, 0.0248376144, 0.0249956808, 0.0205774807, 0.0200147743, 0.0179391005", \
-                        "0.0243762855, 0.0244410561, 0.0245643944, 0.0247530119, 0.0204164243, 0.0198159195, 0.0177704274", \
-                        "0.0242039748, 0.0242385756, 0.0243290300, 0.0244886633, 0.0202095971, 0.0198346799, 0.0179941083", \
-                        "0.0242808347, 0.0242936211, 0.0243437727, 0.0243766675, 0.0200694437, 0.0198407720, 0.0182196107", \
-                        "0.0248975998, 0.0248714397, 0.0248350112, 0.0247759199, 0.0203361700, 0.0200707001, 0.0187399500", \
-                        "0.0269340227, 0.0268434701, 0.0266663114, 0.0263775817, 0.0216073611, 0.0211026606, 0.0199870428");
+                    values("0.0206112202, 0.0207101204, 0.0208426334, 0.0209548320, 0.0210319614, 0.0210213688, 0.0209912880", \
+                        "0.0202915054, 0.0203974682, 0.0205711402, 0.0207577399, 0.0208340425, 0.0209838831, 0.0209977677", \
+                        "0.0200065802, 0.0200908245, 0.0202448944, 0.0204713542, 0.0206557313, 0.0206373645, 0.0206190268", \
+                        "0.0198836080, 0.0199242193, 0.0200066871, 0.0201645817, 0.0204101473, 0.0206130665, 0.0207731452", \
+                        "0.0200298240, 0.0200303794, 0.0200579415, 0.0201595097, 0.0201770259, 0.0204638521, 0.0206970979", \
+                        "0.0207788228, 0.0207328335, 0.0206421400, 0.0205440282, 0.0204636200, 0.0204586571, 0.0205963798", \
+                        "0.0231145653, 0.0229712743, 0.0227102603, 0.0223057761, 0.0218019718, 0.0213132824, 0.0209871200");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("-0.0041067148, -0.0038609582, -0.0034911393, -0.0031866090, -0.0029877617, -0.0028740569, -0.0026614112", \
-                        "-0.0046633196, -0.0043993896, -0.0039334011, -0.0033294071, -0.0028037702, -0.0023849089, -0.0023093019", \
-                        "-0.0053943343, -0.0051683598, -0.0047128516, -0.0039619069, -0.0031189948, -0.0025487655, -0.0024324057", \
+                    values("-0.0043895386, -0.0041538820, -0.0037909476, -0.0034565562, -0.0031370621, -0.0030279710, -0.0028619735", \
+                        "-0.0051281230, -0.0048758308, -0.0044272420, -0.0038288548, -0.0033558248, -0.0028896480, -0.0026647339", \
+                        "-0.0059713586, -0.0057693024, -0.0053500535, -0.0046466017, -0.0037967749, -0.0032460535, -0.0028609981", \
+                        "-0.0066514393, -0.0065384458, -0.0062684602, -0.0057039759, -0.0047918130, -0.0037956911, -0.0030755247", \
+                        "-0.0069153614, -0.0068770775, -0.0067576675, -0.0064799003, -0.0058684475, -0.0048474774, -0.0037719947", \
+                        "-0.0064350999, -0.0064519545, -0.0064793542, -0.0064778325, -0.0063208181, -0.0057818432, -0.0047795940", \
+                        "-0.0043108357, -0.0044263404, -0.0046490047, -0.0049719078, -0.0053239003, -0.0055432277, -0.0053209132");
+                }
+            }
+            internal_power () {
+                related_pin : "GI";
+                when : "!PI&GJ";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0205752701, 0.0206639240, 0.0207753366, 0.0208352507, 0.0207170122, 0.0200200417, 0.0178766028", \
+                        "0.0202543234, 0.0203545123, 0.0205087168, 0.0206490039, 0.0205774807, 0.0200147743, 0.0179391005", \
+                        "0.0199696665, 0.0200487449, 0.0201908728, 0.0203755751, 0.0204164243, 0.0198159195, 0.0177704274", \
+                        "0.0198427883, 0.0198796285, 0.0199638112, 0.0201042027, 0.0202095971, 0.0198346799, 0.0179941083", \
+                        "0.0199836134, 0.0199886308, 0.0200157427, 0.0200307316, 0.0200694437, 0.0198407720, 0.0182196107", \
+                        "0.0206646169, 0.0206163645, 0.0205476717, 0.0204537180, 0.0203361700, 0.0200707001, 0.0187399500", \
+                        "0.0227831886, 0.0226531432, 0.0224217888, 0.0220626099, 0.0216073611, 0.0211026606, 0.0199870428");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("-0.0041067148, -0.0038609582, -0.0034911393, -0.0031866090, -0.0028893437, -0.0027728933, -0.0025371035", \
+                        "-0.0046633196, -0.0043993896, -0.0039334011, -0.0033294071, -0.0028037702, -0.0023849089, -0.0020797948", \
+                        "-0.0053943343, -0.0051683598, -0.0047128516, -0.0039619069, -0.0031189948, -0.0025487655, -0.0021787202", \
                         "-0.0061184704, -0.0059685855, -0.0056335542, -0.0049703555, -0.0039584532, -0.0029517811, -0.0022590609", \
-                        "-0.0067003270, -0.0066376331, -0.0063168842, -0.0059174884, -0.0051042135, -0.0039251705, -0.0028341614", \
-                        "-0.0063608155, -0.0063391301, -0.0063644426, -0.0063082089, -0.0060470224, -0.0050548267, -0.0038276280", \
+                        "-0.0065742929, -0.0064989080, -0.0063168842, -0.0059174884, -0.0051042135, -0.0039251705, -0.0028341614", \
+                        "-0.0063013378, -0.0063029495, -0.0062924498, -0.0062066039, -0.0058728963, -0.0050548267, -0.0038276280", \
+                        "-0.0044125062, -0.0045140319, -0.0047074854, -0.0049770931, -0.0052292659, -0.0052364180, -0.0046603317");
+                }
+            }
+            internal_power () {
+                related_pin : "GI";
+                when : "PI&!GJ";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0248767451, 0.0249455812, 0.0250527127, 0.0251568782, 0.0252196867, 0.0250832602, 0.0245277408", \
+                        "0.0246343290, 0.0247074145, 0.0248376144, 0.0249956808, 0.0250684059, 0.0250614331, 0.0245601943", \
+                        "0.0243762855, 0.0244410561, 0.0245643944, 0.0247530119, 0.0249127079, 0.0248044627, 0.0243030606", \
+                        "0.0242039748, 0.0242385756, 0.0243290300, 0.0244886633, 0.0247023747, 0.0247942523, 0.0244598856", \
+                        "0.0242808347, 0.0242936211, 0.0243437727, 0.0243766675, 0.0245099543, 0.0246940660, 0.0244741079", \
+                        "0.0248975998, 0.0248714397, 0.0248350112, 0.0247759199, 0.0247248673, 0.0247250809, 0.0245669575", \
+                        "0.0269340227, 0.0268434701, 0.0266663114, 0.0263775817, 0.0259835757, 0.0255857593, 0.0251683056");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("-0.0042254771, -0.0039905214, -0.0036178321, -0.0032879369, -0.0029877617, -0.0028740569, -0.0026614112", \
+                        "-0.0048566207, -0.0045931310, -0.0041288012, -0.0035293182, -0.0030220481, -0.0025776943, -0.0023093019", \
+                        "-0.0056264396, -0.0054078487, -0.0049652630, -0.0042297603, -0.0033746352, -0.0028088374, -0.0024324057", \
+                        "-0.0063318400, -0.0061923252, -0.0058887723, -0.0052646549, -0.0042730766, -0.0032662182, -0.0025557118", \
+                        "-0.0067003270, -0.0066376331, -0.0064851416, -0.0061468657, -0.0054076387, -0.0042776006, -0.0031813307", \
+                        "-0.0063608155, -0.0063391301, -0.0063644426, -0.0063082089, -0.0060470224, -0.0053423486, -0.0041968781", \
                         "-0.0043973477, -0.0044851556, -0.0046797784, -0.0049630481, -0.0052512294, -0.0053533028, -0.0049273259");
                 }
             }

@@ -322,6 +322,7 @@ library ("itc_blkn_1__tt_025C_1v80") {
             }
             internal_power () {
                 related_pin : "GIN";
+                when : "!PIN&GJN";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -336,13 +337,65 @@ library ("itc_blkn_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0105961805, 0.0106250667, 0.0106827473, 0.0107152800, 0.0109284416, 0.0111106996, 0.0050900714", \
-                        "0.0105261633, 0.0105568507, 0.0106159913, 0.0107345669, 0.0108245952, 0.0110788941, 0.0050634694", \
-                        "0.0104251677, 0.0104557071, 0.0105210810, 0.0106424078, 0.0108159654, 0.0109826660, 0.0050146763", \
-                        "0.0102789996, 0.0103128971, 0.0103744130, 0.0105028684, 0.0106965085, 0.0109421598, 0.0049884153", \
-                        "0.0101767878, 0.0102010355, 0.0102522646, 0.0103543372, 0.0105365321, 0.0108231902, 0.0049046602", \
-                        "0.0102998186, 0.0102898874, 0.0103114712, 0.0103572756, 0.0104767184, 0.0107021407, 0.0047838402", \
-                        "0.0111566253, 0.0111262846, 0.0110778386, 0.0109960064, 0.0109108362, 0.0108971684, 0.0047844769");
+                    values("0.0105961805, 0.0106250667, 0.0106827473, 0.0107152800, 0.0109284416, 0.0111106996, 0.0112949987", \
+                        "0.0105261633, 0.0105568507, 0.0106159913, 0.0107345669, 0.0108245952, 0.0110788941, 0.0112678717", \
+                        "0.0104251677, 0.0104557071, 0.0105210810, 0.0106424078, 0.0108159654, 0.0109826660, 0.0112090820", \
+                        "0.0102789996, 0.0103128971, 0.0103744130, 0.0105028684, 0.0106965085, 0.0109421598, 0.0111908688", \
+                        "0.0101767878, 0.0102010355, 0.0102522646, 0.0103543372, 0.0105365321, 0.0108231902, 0.0111185725", \
+                        "0.0102998186, 0.0102898874, 0.0103114712, 0.0103572756, 0.0104767184, 0.0107021407, 0.0110149140", \
+                        "0.0111566253, 0.0111262846, 0.0110778386, 0.0109960064, 0.0109108362, 0.0108971684, 0.0110388324");
+                }
+            }
+            internal_power () {
+                related_pin : "GIN";
+                when : "PIN&!GJN";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0091008099, 0.0091675990, 0.0092588307, 0.0093574434, 0.0094458821, 0.0092793651, 0.0078851545", \
+                        "0.0088769184, 0.0089573399, 0.0090899909, 0.0092408909, 0.0093311153, 0.0093015721, 0.0079580233", \
+                        "0.0085982307, 0.0086699467, 0.0088047181, 0.0090064732, 0.0091924160, 0.0090016317, 0.0077111957", \
+                        "0.0083943482, 0.0084346824, 0.0085238659, 0.0086959346, 0.0089340059, 0.0089727856, 0.0078218822", \
+                        "0.0084157314, 0.0084230810, 0.0084316036, 0.0084806024, 0.0086565591, 0.0087896426, 0.0078523328", \
+                        "0.0087830376, 0.0087621184, 0.0087238031, 0.0086731045, 0.0086448994, 0.0086681343, 0.0079427570", \
+                        "0.0100554810, 0.0099798234, 0.0098359172, 0.0096160607, 0.0093412024, 0.0090735999, 0.0084340136");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0049115678, 0.0049395904, 0.0049774545, 0.0049773283, 0.0050606722, 0.0050831211, 0.0050900714", \
+                        "0.0047682776, 0.0048085900, 0.0048712682, 0.0049527659, 0.0049629767, 0.0050457407, 0.0050634694", \
+                        "0.0045435308, 0.0045969515, 0.0046870066, 0.0048082248, 0.0049259186, 0.0049674733, 0.0050146763", \
+                        "0.0043015596, 0.0043444914, 0.0044357532, 0.0045870344, 0.0047609107, 0.0049030567, 0.0049884153", \
+                        "0.0041932666, 0.0042120606, 0.0042642150, 0.0043805315, 0.0045426832, 0.0047536716, 0.0049046602", \
+                        "0.0044477067, 0.0044264688, 0.0043969605, 0.0043902569, 0.0044455526, 0.0045961781, 0.0047838402", \
+                        "0.0056027998, 0.0055165497, 0.0053627752, 0.0051428438, 0.0049109923, 0.0047703102, 0.0047844769");
+                }
+            }
+            internal_power () {
+                related_pin : "GIN";
+                when : "PIN&GJN";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0091315577, 0.0091990029, 0.0092926833, 0.0093949464, 0.0094847404, 0.0092851634, 0.0078167337", \
+                        "0.0088755530, 0.0089517187, 0.0090804549, 0.0092311526, 0.0093294234, 0.0092614367, 0.0078498549", \
+                        "0.0086169781, 0.0086769056, 0.0087930322, 0.0089776327, 0.0091607941, 0.0089651248, 0.0076080709", \
+                        "0.0084748323, 0.0085001821, 0.0085700421, 0.0087031534, 0.0089050008, 0.0089231046, 0.0077067990", \
+                        "0.0085447108, 0.0085461126, 0.0085403677, 0.0085610985, 0.0086860800, 0.0087574246, 0.0077329008", \
+                        "0.0089435064, 0.0089198837, 0.0088762555, 0.0088108784, 0.0087507272, 0.0087092503, 0.0078639418", \
+                        "0.0102655554, 0.0101879082, 0.0100400581, 0.0098124284, 0.0095203827, 0.0092129337, 0.0084663545");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0046850353, 0.0047124793, 0.0047516385, 0.0047461410, 0.0048353910, 0.0048646606, 0.0048726620", \
+                        "0.0045377676, 0.0045793794, 0.0046438857, 0.0047283614, 0.0047333176, 0.0048300293, 0.0048457463", \
+                        "0.0043093819, 0.0043641657, 0.0044582179, 0.0045842958, 0.0046994481, 0.0047454971, 0.0047930951", \
+                        "0.0040790695, 0.0041285216, 0.0042106257, 0.0043561977, 0.0045362172, 0.0046798842, 0.0047666856", \
+                        "0.0039913854, 0.0040063615, 0.0040524786, 0.0041637100, 0.0043206942, 0.0045325671, 0.0046832471", \
+                        "0.0042575315, 0.0042410342, 0.0042123275, 0.0041879850, 0.0042415518, 0.0043859413, 0.0045679961", \
+                        "0.0055147551, 0.0054220764, 0.0052540763, 0.0050089632, 0.0047529276, 0.0045922182, 0.0045913100");
                 }
             }
             internal_power () {

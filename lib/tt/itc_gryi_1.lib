@@ -281,16 +281,69 @@ library ("itc_gryi_1__tt_025C_1v80") {
             }
             internal_power () {
                 related_pin : "GI";
+                when : "!PI&!GJ";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0246795311, 0.0247435543, 0.0248358393, 0.0249098669, 0.0210754223, 0.0204189052, 0.0183137031", \
-                        "0.0244433109, 0.0245132158, 0.0246306025, 0.0247594205, 0.0209220918, 0.0204137901, 0.0184030450", \
-                        "0.0241999852, 0.0242597556, 0.0243723350, 0.0245372244, 0.0207972276, 0.0201876302, 0.0182077474", \
-                        "0.0240296766, 0.0240598886, 0.0241385623, 0.0242822895, 0.0206166912, 0.0202527554, 0.0184780094", \
-                        "0.0240863145, 0.0240979099, 0.0241404002, 0.0241664260, 0.0204803100, 0.0202732829, 0.0187293366", \
-                        "0.0246829229, 0.0246474175, 0.0246173594, 0.0245458951, 0.0244790996, 0.0205013576, 0.0192712520", \
-                        "0.0266970622, 0.0266011333, 0.0264201961, 0.0261248395, 0.0257205519, 0.0215102729, 0.0205004182");
+                    values("0.0209907979, 0.0210830647, 0.0212072023, 0.0213058883, 0.0213927050, 0.0213941423, 0.0213311533", \
+                        "0.0207014593, 0.0207989091, 0.0209571974, 0.0211241190, 0.0211773788, 0.0213557696, 0.0213555587", \
+                        "0.0204400006, 0.0205173174, 0.0206597712, 0.0208661768, 0.0210304470, 0.0209882095, 0.0209554645", \
+                        "0.0203095122, 0.0203506910, 0.0204283452, 0.0205733382, 0.0208037895, 0.0209892493, 0.0211300872", \
+                        "0.0204337604, 0.0204333370, 0.0204569592, 0.0205627342, 0.0205753118, 0.0208479750, 0.0210640020", \
+                        "0.0211640854, 0.0211198712, 0.0210360601, 0.0209369061, 0.0208499715, 0.0208452084, 0.0209715821", \
+                        "0.0234858525, 0.0233436190, 0.0230868803, 0.0226823413, 0.0221797126, 0.0216909353, 0.0213615754");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("-0.0047086500, -0.0044642231, -0.0040902776, -0.0036941659, -0.0033879439, -0.0032895379, -0.0031049138", \
+                        "-0.0054127583, -0.0051651698, -0.0047086215, -0.0040972586, -0.0036116760, -0.0031485671, -0.0029085512", \
+                        "-0.0062023530, -0.0060116454, -0.0056055670, -0.0049107883, -0.0040525748, -0.0034828248, -0.0030877060", \
+                        "-0.0068729265, -0.0067628390, -0.0064929215, -0.0059396853, -0.0050330650, -0.0040370305, -0.0033077121", \
+                        "-0.0071406241, -0.0070918270, -0.0069784463, -0.0067068220, -0.0060996825, -0.0050865889, -0.0040073687", \
+                        "-0.0066488244, -0.0066841509, -0.0066936399, -0.0066893873, -0.0065396831, -0.0060188679, -0.0050221159", \
+                        "-0.0045425819, -0.0046691954, -0.0048756427, -0.0051920552, -0.0055534456, -0.0057696652, -0.0055580474");
+                }
+            }
+            internal_power () {
+                related_pin : "GI";
+                when : "!PI&GJ";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0209534731, 0.0210365894, 0.0211413066, 0.0211883108, 0.0210754223, 0.0204189052, 0.0183137031", \
+                        "0.0206641197, 0.0207558055, 0.0208967408, 0.0210195387, 0.0209220918, 0.0204137901, 0.0184030450", \
+                        "0.0204057585, 0.0204781070, 0.0206084633, 0.0207760783, 0.0207972276, 0.0201876302, 0.0182077474", \
+                        "0.0202761892, 0.0203099847, 0.0203875072, 0.0205210072, 0.0206166912, 0.0202527554, 0.0184780094", \
+                        "0.0203959996, 0.0204022069, 0.0204236691, 0.0204493469, 0.0204803100, 0.0202732829, 0.0187293366", \
+                        "0.0210676870, 0.0210185587, 0.0209457551, 0.0208490601, 0.0207406617, 0.0205013576, 0.0192712520", \
+                        "0.0231862995, 0.0230566136, 0.0228267024, 0.0224623813, 0.0220044361, 0.0215102729, 0.0205004182");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("-0.0045122445, -0.0042630069, -0.0038791814, -0.0034980807, -0.0032336863, -0.0031269675, -0.0028728891", \
+                        "-0.0050590926, -0.0047972819, -0.0043330103, -0.0037206755, -0.0031871487, -0.0027757655, -0.0024571926", \
+                        "-0.0057312825, -0.0055111863, -0.0050727943, -0.0043363445, -0.0034855998, -0.0028982618, -0.0025137219", \
+                        "-0.0064028584, -0.0062626444, -0.0059375576, -0.0052884330, -0.0043016493, -0.0032931220, -0.0025843340", \
+                        "-0.0068316761, -0.0067599973, -0.0065827745, -0.0062049761, -0.0054139282, -0.0042547192, -0.0031551208", \
+                        "-0.0065287111, -0.0065452134, -0.0065268488, -0.0064496943, -0.0061485600, -0.0053650995, -0.0041558147", \
+                        "-0.0046271054, -0.0047395390, -0.0049234100, -0.0051946770, -0.0054650321, -0.0054957870, -0.0049630859");
+                }
+            }
+            internal_power () {
+                related_pin : "GI";
+                when : "PI&!GJ";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0246795311, 0.0247435543, 0.0248358393, 0.0249098669, 0.0249380339, 0.0247098518, 0.0238327476", \
+                        "0.0244433109, 0.0245132158, 0.0246306025, 0.0247594205, 0.0247762312, 0.0246904724, 0.0238947957", \
+                        "0.0241999852, 0.0242597556, 0.0243723350, 0.0245372244, 0.0246482699, 0.0244235563, 0.0236331260", \
+                        "0.0240296766, 0.0240598886, 0.0241385623, 0.0242822895, 0.0244543868, 0.0244415167, 0.0238227970", \
+                        "0.0240863145, 0.0240979099, 0.0241404002, 0.0241664260, 0.0242697356, 0.0243685782, 0.0238886427", \
+                        "0.0246829229, 0.0246474175, 0.0246173594, 0.0245458951, 0.0244790996, 0.0244317498, 0.0240705348", \
+                        "0.0266970622, 0.0266011333, 0.0264201961, 0.0261248395, 0.0257205519, 0.0253059098, 0.0247848592");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -298,7 +351,7 @@ library ("itc_gryi_1__tt_025C_1v80") {
                     values("-0.0044980857, -0.0042475255, -0.0038623928, -0.0034717931, -0.0032019251, -0.0031004105, -0.0028551160", \
                         "-0.0050850512, -0.0048258684, -0.0043591048, -0.0037450021, -0.0032193593, -0.0027870980, -0.0024840484", \
                         "-0.0058047032, -0.0055959664, -0.0051634595, -0.0044211669, -0.0035678758, -0.0029876394, -0.0025949173", \
-                        "-0.0065048055, -0.0063626645, -0.0059375576, -0.0052884330, -0.0044428935, -0.0034319099, -0.0027151975", \
+                        "-0.0065048055, -0.0063626645, -0.0060579468, -0.0054182595, -0.0044428935, -0.0034319099, -0.0027151975", \
                         "-0.0068922867, -0.0068277839, -0.0066685334, -0.0063364872, -0.0055717532, -0.0044378009, -0.0033337490", \
                         "-0.0065717254, -0.0065733851, -0.0065618348, -0.0065054278, -0.0062478779, -0.0055266131, -0.0043621145", \
                         "-0.0046342889, -0.0047297905, -0.0049152073, -0.0051866374, -0.0054802382, -0.0055652388, -0.0051156922");

@@ -207,13 +207,40 @@ library ("itc_sumx_1__tt_025C_1v80") {
             }
             internal_power () {
                 related_pin : "P";
+                when : "!C";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0087898404, 0.0087749084, 0.0086857597, 0.0083954642, 0.0078986571, 0.0099077680, 0.0076388983", \
-                        "0.0087369929, 0.0087263059, 0.0086536368, 0.0084145347, 0.0078195998, 0.0099411671, 0.0076875030", \
-                        "0.0084901270, 0.0084861044, 0.0084471225, 0.0082757641, 0.0078091186, 0.0098466528, 0.0076120321", \
-                        "0.0080250710, 0.0080430695, 0.0080568628, 0.0079964437, 0.0105640580, 0.0097678734, 0.0075825604", \
+                    values("0.0087898404, 0.0087749084, 0.0086857597, 0.0083954642, 0.0078986571, 0.0068447398, 0.0045960334", \
+                        "0.0087369929, 0.0087263059, 0.0086536368, 0.0084145347, 0.0078195998, 0.0067545017, 0.0045172250", \
+                        "0.0084901270, 0.0084861044, 0.0084471225, 0.0082757641, 0.0078091186, 0.0065952149, 0.0043514704", \
+                        "0.0080250710, 0.0080430695, 0.0080568628, 0.0079964437, 0.0076727127, 0.0067005888, 0.0044701195", \
+                        "0.0076233950, 0.0076495540, 0.0076530486, 0.0077060584, 0.0075550145, 0.0067535570, 0.0046099644", \
+                        "0.0073857901, 0.0074070369, 0.0074784793, 0.0075595516, 0.0075498094, 0.0070269765, 0.0051294888", \
+                        "0.0076524494, 0.0076760607, 0.0077257745, 0.0078107651, 0.0079293644, 0.0078397158, 0.0065716205");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0150604767, 0.0152896941, 0.0155307655, 0.0157128955, 0.0157483467, 0.0156466090, 0.0156025251", \
+                        "0.0148781860, 0.0150946429, 0.0153273915, 0.0154783948, 0.0155760815, 0.0154275522, 0.0153887877", \
+                        "0.0147073268, 0.0149059543, 0.0151137071, 0.0152666734, 0.0153171832, 0.0153084597, 0.0152694113", \
+                        "0.0146456015, 0.0147971225, 0.0149563862, 0.0151068704, 0.0151798454, 0.0151538201, 0.0151112198", \
+                        "0.0146115430, 0.0147064321, 0.0148528257, 0.0150102032, 0.0151172050, 0.0151251246, 0.0150916061", \
+                        "0.0146831894, 0.0147291075, 0.0148167853, 0.0149906527, 0.0151527620, 0.0152558803, 0.0152658418", \
+                        "0.0151650184, 0.0151704172, 0.0151915271, 0.0153143251, 0.0155093608, 0.0156864826, 0.0157557220");
+                }
+            }
+            internal_power () {
+                related_pin : "P";
+                when : "C";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0110215340, 0.0110664018, 0.0111017800, 0.0110796430, 0.0107746973, 0.0099077680, 0.0076388983", \
+                        "0.0108951285, 0.0109495515, 0.0110145112, 0.0110012497, 0.0107731876, 0.0099411671, 0.0076875030", \
+                        "0.0107425093, 0.0107919914, 0.0108655123, 0.0109000868, 0.0106906618, 0.0098466528, 0.0076120321", \
+                        "0.0106112722, 0.0106439623, 0.0106971983, 0.0107311334, 0.0105640580, 0.0097678734, 0.0075825604", \
                         "0.0105320041, 0.0105528092, 0.0105899280, 0.0106103889, 0.0104727069, 0.0097863263, 0.0076912945", \
                         "0.0105028805, 0.0105217426, 0.0105391579, 0.0105581900, 0.0104633245, 0.0098649802, 0.0078973133", \
                         "0.0105659268, 0.0105735682, 0.0105762892, 0.0105959668, 0.0105717053, 0.0101504017, 0.0083970328");
@@ -221,23 +248,50 @@ library ("itc_sumx_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0150604767, 0.0152896941, 0.0155307655, 0.0157128955, 0.0157483467, 0.0156466090, 0.0021635499", \
-                        "0.0148781860, 0.0150946429, 0.0153273915, 0.0154783948, 0.0155760815, 0.0154275522, 0.0020888490", \
-                        "0.0147073268, 0.0149059543, 0.0151137071, 0.0152666734, 0.0153171832, 0.0153084597, 0.0020617699", \
-                        "0.0146456015, 0.0147971225, 0.0149563862, 0.0151068704, 0.0151798454, 0.0151538201, 0.0020565839", \
-                        "0.0146115430, 0.0147064321, 0.0148528257, 0.0150102032, 0.0151172050, 0.0151251246, 0.0020375110", \
-                        "0.0146831894, 0.0147291075, 0.0148167853, 0.0149906527, 0.0151527620, 0.0152558803, 0.0152658418", \
-                        "0.0151650184, 0.0151704172, 0.0151915271, 0.0153143251, 0.0155093608, 0.0156864826, 0.0020660279");
+                    values("0.0018394310, 0.0018547186, 0.0018768369, 0.0019104718, 0.0019978064, 0.0020854308, 0.0021635499", \
+                        "0.0017866630, 0.0018071036, 0.0018427176, 0.0018965872, 0.0019327309, 0.0020106707, 0.0020888490", \
+                        "0.0017098351, 0.0017361667, 0.0017799101, 0.0018429894, 0.0019245531, 0.0019740734, 0.0020617699", \
+                        "0.0016147423, 0.0016431211, 0.0016966153, 0.0017793111, 0.0018744892, 0.0019668782, 0.0020565839", \
+                        "0.0015377335, 0.0015667649, 0.0016230344, 0.0017025644, 0.0018125580, 0.0019335018, 0.0020375110", \
+                        "0.0015987656, 0.0016100925, 0.0016319298, 0.0016875849, 0.0017857306, 0.0019041735, 0.0020204435", \
+                        "0.0021787949, 0.0021449033, 0.0020948769, 0.0020284552, 0.0019849720, 0.0020026608, 0.0020660279");
                 }
             }
             internal_power () {
                 related_pin : "C";
+                when : "!P";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0129423060, 0.0129458491, 0.0129288056, 0.0128651167, 0.0125320332, 0.0116891032, 0.0046402193", \
-                        "0.0128750593, 0.0128845339, 0.0128836224, 0.0128050138, 0.0125602170, 0.0116956792, 0.0045434703", \
-                        "0.0127987737, 0.0128107579, 0.0128190797, 0.0127683538, 0.0124969425, 0.0116585944, 0.0043877343", \
+                    values("0.0077776933, 0.0078566559, 0.0079632643, 0.0079663593, 0.0077833492, 0.0068980189, 0.0046402193", \
+                        "0.0077269649, 0.0078077439, 0.0078981935, 0.0079617916, 0.0076561613, 0.0067869314, 0.0045434703", \
+                        "0.0076381524, 0.0077040299, 0.0077996135, 0.0078497622, 0.0076484957, 0.0066262290, 0.0043877343", \
+                        "0.0074707966, 0.0075300322, 0.0076244983, 0.0076741339, 0.0075322476, 0.0067364811, 0.0045328475", \
+                        "0.0073339451, 0.0073946494, 0.0074331160, 0.0075921267, 0.0074927481, 0.0068138751, 0.0046987033", \
+                        "0.0073328846, 0.0073561412, 0.0074416148, 0.0075533334, 0.0076056936, 0.0071638846, 0.0052805730", \
+                        "0.0077752943, 0.0077837023, 0.0078356047, 0.0079243191, 0.0080565521, 0.0080038157, 0.0067381033");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0150021523, 0.0152490597, 0.0155142833, 0.0157534876, 0.0158984382, 0.0159192533, 0.0159451102", \
+                        "0.0149021448, 0.0151388449, 0.0153968444, 0.0156060525, 0.0158189079, 0.0157944274, 0.0158194094", \
+                        "0.0148079953, 0.0150224186, 0.0152620010, 0.0154718809, 0.0155995791, 0.0157032491, 0.0157254600", \
+                        "0.0147934581, 0.0149594162, 0.0151532537, 0.0153575032, 0.0155002692, 0.0155862320, 0.0156144565", \
+                        "0.0147562411, 0.0148683512, 0.0150398884, 0.0152459292, 0.0154349804, 0.0155388289, 0.0155819596", \
+                        "0.0148228885, 0.0148779063, 0.0149667916, 0.0151521728, 0.0154021281, 0.0155750634, 0.0156601088", \
+                        "0.0149968381, 0.0150268439, 0.0150805290, 0.0152457821, 0.0154918646, 0.0157319724, 0.0158774979");
+                }
+            }
+            internal_power () {
+                related_pin : "C";
+                when : "P";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
+                    values("0.0129423060, 0.0129458491, 0.0129288056, 0.0128651167, 0.0125320332, 0.0116891032, 0.0095636982", \
+                        "0.0128750593, 0.0128845339, 0.0128836224, 0.0128050138, 0.0125602170, 0.0116956792, 0.0095746634", \
+                        "0.0127987737, 0.0128107579, 0.0128190797, 0.0127683538, 0.0124969425, 0.0116585944, 0.0095467325", \
                         "0.0127287903, 0.0127382806, 0.0127456522, 0.0126995559, 0.0124432085, 0.0116113983, 0.0095227026", \
                         "0.0126894068, 0.0126998433, 0.0127102547, 0.0126797681, 0.0124613014, 0.0117140240, 0.0096759574", \
                         "0.0126872337, 0.0127071849, 0.0127069562, 0.0126979931, 0.0125524838, 0.0118988041, 0.0099544468", \
@@ -246,13 +300,13 @@ library ("itc_sumx_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0150021523, 0.0152490597, 0.0155142833, 0.0157534876, 0.0158984382, 0.0159192533, 0.0014903708", \
-                        "0.0149021448, 0.0151388449, 0.0153968444, 0.0156060525, 0.0158189079, 0.0157944274, 0.0013719528", \
-                        "0.0148079953, 0.0150224186, 0.0152620010, 0.0154718809, 0.0155995791, 0.0157032491, 0.0013313643", \
-                        "0.0147934581, 0.0149594162, 0.0151532537, 0.0153575032, 0.0155002692, 0.0155862320, 0.0013088580", \
-                        "0.0147562411, 0.0148683512, 0.0150398884, 0.0152459292, 0.0154349804, 0.0155388289, 0.0012855054", \
-                        "0.0148228885, 0.0148779063, 0.0149667916, 0.0151521728, 0.0154021281, 0.0155750634, 0.0156601088", \
-                        "0.0149968381, 0.0150268439, 0.0150805290, 0.0152457821, 0.0154918646, 0.0157319724, 0.0158774979");
+                    values("0.0011434235, 0.0011581148, 0.0011918617, 0.0012174795, 0.0013196789, 0.0014040794, 0.0014903708", \
+                        "0.0010778006, 0.0010985968, 0.0011184213, 0.0011832899, 0.0012247458, 0.0012941970, 0.0013719528", \
+                        "0.0010061217, 0.0010254876, 0.0010635295, 0.0011203062, 0.0011854585, 0.0012446177, 0.0013313643", \
+                        "0.0009179580, 0.0009411130, 0.0009856384, 0.0010511249, 0.0011409415, 0.0012236863, 0.0013088580", \
+                        "0.0008412860, 0.0008628525, 0.0008990850, 0.0009827959, 0.0010793419, 0.0011877533, 0.0012855054", \
+                        "0.0008169551, 0.0008322752, 0.0008713640, 0.0009378119, 0.0010348474, 0.0011523450, 0.0012608574", \
+                        "0.0011609655, 0.0011475324, 0.0011317554, 0.0011214839, 0.0011352178, 0.0011948418, 0.0012790751");
                 }
             }
         }

@@ -47,13 +47,13 @@ The ratios above are those of the schematic at tt. `make ratios` runs the same m
 | corners | tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C) |
 | units | 1 ns, 1 pF, 1 V, 1 mA, 1 nW, and energy in pJ |
 
-Each cell and corner is one ngspice session, one thread, with the kit's combined models loaded once and the KLU solver. The session holds one instance of the cell for each probe, which is one input edge in one sensitising state of the other inputs with the load on one output, and each instance has its own supply and input sources. An input outside the function of an output takes the value that keeps the other output still (PJ = 0 for GN of itc_blki_1, for example), so only itc_pgn_1 has events that switch both outputs. The session first takes the leakage of every input state from DC operating points, then runs one transient at the fastest ramp into the largest load to find how long the outputs take to settle, and then one transient for each of the 49 table points. Each delay table and each transition table keeps its slowest probe at every point.
+Each cell and corner is one ngspice session, one thread, with the kit's combined models loaded once and the KLU solver. The session holds one instance of the cell for each probe, which is one input edge in one sensitising state of the other inputs with the load on one output, and each instance has its own supply and input sources. An input outside the function of an output takes the value that keeps the other output still (PJ = 0 for GN of itc_blki_1, for example), so only itc_pgn_1 has events that switch both outputs. The session first takes the leakage of every input state from DC operating points, then runs two settling transients, and then one transient for each of the 49 table points. Each delay table and each transition table keeps its slowest probe at every point.
 
-Two settling transients drive the fastest ramp into the least and the largest load and find the latest time after the ramp's start at which an output comes within 1% of its rail. A table point's window then runs 0.1 ns plus 1.25 times that settling time, on a straight line through the two loads, past the end of its own ramp. The settling times lie between 0.28 ns (itc_pgn_1 at tt, least load) and 10.1 ns (itc_sumx_1 at ss, largest load). Every output must lie within 2% of its rail at the stop, or the session fails. The largest time step is 3% of the sum of the ramp and 20 ns/pF times the load, and never less than 1 ps or more than 20 ps. `python -m itty_carry.char CELLS --halving` runs the mid-table point with every step halved, and on the five cells at both corners no mid-table delay moved by more than 0.152 ps (itc_blkn_1 at tt, GIN to G falling).
+Two settling transients drive the fastest ramp into the least and the largest load and find the latest time after the ramp's start at which an output comes within 1% of its rail. A table point's window then runs 0.1 ns plus 1.25 times that settling time, on a straight line through the two loads, past the end of its own ramp. In the Liberty that `make char` wrote at commit 1fb67b2, the settling times lie between 0.28 ns (itc_pgn_1 at tt, least load) and 10.1 ns (itc_sumx_1 at ss, largest load). Every output must lie within 2% of its rail at the stop, or the session fails. The largest time step is 3% of the sum of the ramp and 20 ns/pF times the load, and never less than 1 ps or more than 20 ps. `python -m itty_carry.char CELLS --halving` runs the mid-table point with every step halved. Its run at commit 1fb67b2 moved no mid-table delay of the five cells at either corner by more than 0.152 ps (itc_blkn_1 at tt, GIN to G falling).
 
-A power table holds the energy that the supply delivers in the event, less leakage and less the charge that the supply puts on a rising load. Where an event switches both outputs (itc_pgn_1 with the other input high), each output's table holds its own probe's energy less half of the event's energy at the least load, so a tool that adds the two arcs counts the event once. PN of itc_pgn_1 switches alone when the other input is low, so its power tables are given for each state of the other input under a `when` condition. Pin capacitance is the largest input charge over the swing among the pin's probes at mid-table, for each edge, and leakage is given for every input state with their mean as the cell's figure.
+A power table holds the energy that the supply delivers in the event, less leakage and less the charge that the supply puts on a rising load. Where an event switches both outputs (itc_pgn_1 with the other input high), each output's table holds its own probe's energy less half of the event's energy at the least load, so a tool that adds the two arcs counts the event once. Where more than one state of an arc's side inputs sensitises it, the arc's power tables are given for each such state under a `when` condition, because the states switch different inner nets, and PN of itc_pgn_1 switches alone in one state of the other input and together with GN in the other. Pin capacitance is the largest input charge over the swing among the pin's probes at mid-table, for each edge, and leakage is given for every input state with their mean as the cell's figure.
 
-The table below gives each arc's rise and fall delay at mid-table from the committed Liberty, and their ratio.
+The table below gives each arc's rise and fall delay at mid-table from the committed Liberty, which `make char` wrote at commit 1fb67b2, and their ratio.
 
 | cell | arc | tt rise / fall (ps) | tt ratio | ss rise / fall (ps) | ss ratio |
 |---|---|---|---|---|---|
