@@ -99,6 +99,16 @@ def parse(text):
     return tree
 
 
+def render(tree, negation, operators):
+    """An expression as text, every binary group in parentheses."""
+    if tree.op == "var":
+        return tree.name
+    if tree.op == "not":
+        return negation + render(tree.args[0], negation, operators)
+    inner = operators[tree.op].join(render(arg, negation, operators) for arg in tree.args)
+    return f"({inner})"
+
+
 # ------------------------------------------------------------------
 # transistor networks
 # ------------------------------------------------------------------

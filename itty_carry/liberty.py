@@ -27,12 +27,7 @@ class LibertyError(ValueError):
 # ------------------------------------------------------------------
 
 def expression(tree):
-    if tree.op == "var":
-        return tree.name
-    if tree.op == "not":
-        return f"!{expression(tree.args[0])}"
-    symbol = {"and": "&", "or": "|", "xor": "^"}[tree.op]
-    return "(" + symbol.join(expression(arg) for arg in tree.args) + ")"
+    return catalog.render(tree, "!", {"and": "&", "or": "|", "xor": "^"})
 
 
 def number(value):

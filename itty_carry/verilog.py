@@ -13,12 +13,7 @@ MIDDLE    = 3                    # fourth point of each index
 
 
 def expression(tree):
-    if tree.op == "var":
-        return tree.name
-    if tree.op == "not":
-        return f"~{expression(tree.args[0])}"
-    symbol = {"and": " & ", "or": " | ", "xor": " ^ "}[tree.op]
-    return "(" + symbol.join(expression(arg) for arg in tree.args) + ")"
+    return catalog.render(tree, "~", {"and": " & ", "or": " | ", "xor": " ^ "})
 
 
 def mid_delays(library, cell):
