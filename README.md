@@ -49,11 +49,11 @@ The ratios above are those of the schematic at tt. `make ratios` runs the same m
 
 Each cell and corner is one ngspice session, one thread, with the kit's combined models loaded once and the KLU solver. The session holds one instance of the cell for each probe, which is one input edge in one sensitising state of the other inputs with the load on one output, and each instance has its own supply and input sources. An input outside the function of an output takes the value that keeps the other output still (PJ = 0 for GN of itc_blki_1, for example), so only itc_pgn_1 has events that switch both outputs. The session first takes the leakage of every input state from DC operating points, then runs two settling transients, and then one transient for each of the 49 table points. Each delay table and each transition table keeps its slowest probe at every point.
 
-Two settling transients drive the fastest ramp into the least and the largest load and find the latest time after the ramp's start at which an output comes within 1% of its rail. A table point's window then runs 0.1 ns plus 1.25 times that settling time, on a straight line through the two loads, past the end of its own ramp. In the Liberty that `make char` wrote at commit 1fb67b2, the settling times lie between 0.28 ns (itc_pgn_1 at tt, least load) and 10.1 ns (itc_sumx_1 at ss, largest load). Every output must lie within 2% of its rail at the stop, or the session fails. The largest time step is 3% of the sum of the ramp and 20 ns/pF times the load, and never less than 1 ps or more than 20 ps. `python -m itty_carry.char CELLS --halving` runs the mid-table point with every step halved. Its run at commit 1fb67b2 moved no mid-table delay of the five cells at either corner by more than 0.152 ps (itc_blkn_1 at tt, GIN to G falling).
+Two settling transients drive the fastest ramp into the least and the largest load and find the latest time after the ramp's start at which an output comes within 1% of its rail. A table point's window then runs 0.1 ns plus 1.25 times that settling time, on a straight line through the two loads, past the end of its own ramp. In the runs of `make char` at commit 8e61de1, the settling times lie between 0.28 ns (itc_pgn_1 at tt, least load) and 10.1 ns (itc_sumx_1 at ss, largest load). Every output must lie within 2% of its rail at the stop, or the session fails. The largest time step is 3% of the sum of the ramp and 20 ns/pF times the load, and never less than 1 ps or more than 20 ps. `python -m itty_carry.char CELLS --halving` runs the mid-table point with every step halved. Its run at commit 1fb67b2 moved no mid-table delay of the five cells at either corner by more than 0.152 ps (itc_blkn_1 at tt, GIN to G falling).
 
 A power table holds the energy that the supply delivers in the event, less leakage and less the charge that the supply puts on a rising load. Where an event switches both outputs (itc_pgn_1 with the other input high), each output's table holds its own probe's energy less half of the event's energy at the least load, so a tool that adds the two arcs counts the event once. Where more than one state of an arc's side inputs sensitises it, the arc's power tables are given for each such state under a `when` condition, because the states switch different inner nets, and PN of itc_pgn_1 switches alone in one state of the other input and together with GN in the other. Pin capacitance is the largest input charge over the swing among the pin's probes at mid-table, for each edge, and leakage is given for every input state with their mean as the cell's figure.
 
-The table below gives each arc's rise and fall delay at mid-table from the committed Liberty, which `make char` wrote at commit 1fb67b2, and their ratio.
+The table below gives each arc's rise and fall delay at mid-table from the committed Liberty, which `make char` wrote at commit 8e61de1, and their ratio.
 
 | cell | arc | tt rise / fall (ps) | tt ratio | ss rise / fall (ps) | ss ratio |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The table below gives each arc's rise and fall delay at mid-table from the commi
 
 The sizing bench balances delays, not transitions. The rise transition of S on itc_sumx_1 is 1.46 to 2.83 times its fall transition at tt over the whole table (321 ps against 118 ps at mid-table on C to S), while its delays lie within 5% of each other at mid-table. A reader of S sees that slow edge.
 
-A session takes 34 s (itc_sumx_1) to 240 s (itc_blkn_1 at ss) when eight run side by side, and itc_blki_1 at tt takes 179 s alone on one core. Cost follows the number of probes times the devices of the extracted cell.
+In the CI run of section 6 on 2 cores, a session took 35 s (itc_sumx_1 at ss) to 203 s (itc_blkn_1 at ss), and itc_blki_1 at tt took 138 s alone on one core of this host while other work ran on the other cores. Cost follows the number of probes times the devices of the extracted cell.
 
 Each kind of figure has a second source in the unit tests. tests/test_char_sources.py runs the characteriser on a linear cell (an ideal inverter and 10 kohm into the load, with 3 fF on its input and a switch from VPWR to VGND) and holds its delay and transition to the RC response of a ramp worked by hand within 1%, its pin capacitance to the capacitor within 1%, and its leakage in each state to V squared over the switch's resistance. On the schematic of itc_pgn_1 it sets the GN fall_power and the PN rise_power (when B) of A, at 1.5 ns and two unequal loads, beside one event of B = 1 and A rising simulated whole, within 10%, and the leakage of !A&!B beside the supply current of a DC operating point within 1%. tests/test_liberty.py computes one rise/fall ratio from two mid-table entries of the committed tt Liberty and holds it within 2% of reports/ratios_extracted.csv.
 
@@ -159,8 +159,9 @@ signoff/pending is the one list of what is not built or not met, a row each with
 
 | step | budget on 2 cores | measured on 2 cores |
 |---|---|---|
-| setup and unit tests (setup_unit) | 4 min | 230 s |
-| layout trials and `make cells` (trials, cells) | 8 min | 1131 s (743 s and 388 s), over budget and in signoff/pending |
-| `signoff run`, whole, with its faults (signoff) | 16 min | 84 s |
+| setup and unit tests (setup_unit) | 4 min | 118 s |
+| layout trials and `make cells` (trials, cells) | 8 min | 705 s (424 s and 281 s), over budget and in signoff/pending |
+| `signoff extract` and `make char` at tt and ss (char) | 14 min | 614 s |
+| `signoff run`, whole, with its faults (signoff) | 16 min | 94 s |
 
-The measured column is reports/ci_times.csv, from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 8ecb999 with an empty HOME; the later commits change only tests, documents and signoff/pending. The trials spend most of their step in lclayout, whose router gives up on itc_sumx_1 after about 530 s, and `make cells` spends most of its step in the gdstk generator's search for itc_pgn_1. Characterisation, the blocks and the proofs of the later steps are not built yet, so their budgets are not measured.
+The measured column is reports/ci_times.csv, from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 8e61de1 with an empty HOME. Runs of the same work on this host have differed by up to 40% from one run to the next. The trials spend most of their step in lclayout, whose router gives up on itc_sumx_1, and `make cells` spends most of its step in the gdstk generator's search for itc_pgn_1. The char step runs ten ngspice sessions two at a time, the longest first, and its budget also holds the spot check of sky130_fd_sc_hd__a21oi_1, which is not built yet. The blocks and the proofs of the later steps are not built yet, so their budgets are not measured.
