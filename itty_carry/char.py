@@ -578,15 +578,9 @@ def capacitances(subject, found, table, vdd, point=(MIDDLE, MIDDLE)):
 
 def netlist_lines(path, subject):
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CharError(f"cannot read {path}: {error}") from error
-    heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    if len(heads) != 1 or heads[0][1] != subject.name or tuple(heads[0][2:]) != subject.ports:
-        raise CharError(f"{path}: no single .subckt {subject.name} with the ports {' '.join(subject.ports)}")
-    if not any(line.lower().startswith(".ends") for line in lines):
-        raise CharError(f"{path}: .subckt {subject.name} has no .ends")
-    return [line for line in lines if not line.startswith("*")]
+        return ratios.circuit(path, subject)
+    except size.BenchError as error:
+        raise CharError(str(error)) from None
 
 
 def session(subject, corner, circuit, folder, grid=None, scale=1.0, model_path=None):

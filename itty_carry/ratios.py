@@ -35,7 +35,7 @@ def circuit(path, cell):
     except OSError as error:
         raise size.BenchError(f"cannot read {path}: {error}") from error
     heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    if len(heads) != 1 or heads[0][1] != cell.name or heads[0][2:] != cell.ports:
+    if len(heads) != 1 or heads[0][1] != cell.name or heads[0][2:] != list(cell.ports):
         raise size.BenchError(f"{path}: no single .subckt {cell.name} with the catalogue's ports")
     if not any(line.lower().startswith(".ends") for line in lines):
         raise size.BenchError(f"{path}: .subckt {cell.name} has no .ends")
