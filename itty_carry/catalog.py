@@ -66,7 +66,8 @@ def parse(text):
     def take(kind):
         nonlocal position
         if tokens[position][0] != kind:
-            raise CatalogError(f"expected {kind!r} in {text!r}")
+            wanted = {"var": "a name", "end": "the end"}.get(kind, repr(kind))
+            raise CatalogError(f"expected {wanted} in {text!r}")
         position += 1
         return tokens[position - 1]
 
@@ -254,32 +255,215 @@ def _sizes(table, scale):
     return {pin: {"w": round(v["w"] * scale, 3), "nf": v["nf"] * scale} for pin, v in table.items()}
 
 
+# ------------------------------------------------------------------
+# catalogue checks
+# ------------------------------------------------------------------
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _positive(value):
+    return _number(value) and value > 0
+
+
+def _integer(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def _count(value):
+    return _integer(value) and value > 0
+
+
+def _table(value):
+    return isinstance(value, dict)
+
+
+def _list(value):
+    return isinstance(value, list) and bool(value)
+
+
+def _text(value):
+    return isinstance(value, str)
+
+
+def _texts(value):
+    return isinstance(value, list) and all(map(_text, value))
+
+
+def _names(value):
+    return isinstance(value, list) and bool(value) and all(_text(v) and NAME.fullmatch(v) for v in value)
+
+
+LIBRARY = {
+    "length":      (_positive, "not a length above 0"),
+    "nfet":        (_text,     "not a model name"),
+    "pfet":        (_text,     "not a model name"),
+    "grid":        (_positive, "not a grid above 0"),
+    "min_finger":  (_positive, "not a width above 0"),
+    "nfet_height": (_positive, "not a width above 0"),
+    "pfet_height": (_positive, "not a width above 0"),
+}
+
+FULL = {
+    "inputs":   (_names,   "not a list of pin names"),
+    "outputs":  (_names,   "not a list of pin names"),
+    "function": (_table,   "not a table"),
+    "drive":    (_count,   "not a positive integer"),
+    "path":     (_text,    "not text"),
+    "kit":      (_texts,   "not a list of cell names"),
+    "release":  (_integer, "not an integer"),
+    "stages":   (_list,    "not a list of stages"),
+}
+
+DERIVED = {
+    "base":     (_text,    "not a cell name"),
+    "drive":    (_count,   "not a positive integer"),
+    "kit":      (_texts,   "not a list of cell names"),
+    "release":  (_integer, "not an integer"),
+}
+
+
+def _fail(owner, key, problem):
+    raise CatalogError(f"{owner}: {key}: {problem}")
+
+
+def _require(owner, table, rules):
+    for key, (test, problem) in rules.items():
+        if key not in table:
+            _fail(owner, key, "missing")
+        if not test(table[key]):
+            _fail(owner, key, problem)
+
+
+def _parses(owner, key, expression):
+    if not _text(expression):
+        _fail(owner, key, "not text")
+    try:
+        parse(expression)
+    except CatalogError as error:
+        _fail(owner, key, error)
+
+
+def _check_sizes(owner, key, table, grid):
+    if not _table(table):
+        _fail(owner, key, "not a table")
+    for gate, size in table.items():
+        where = f"{key}.{gate}"
+        if not _table(size):
+            _fail(owner, where, "not a table")
+        if "w" not in size:
+            _fail(owner, f"{where}.w", "missing")
+        if "nf" not in size:
+            _fail(owner, f"{where}.nf", "missing")
+
+        width = size["w"]
+        if not _positive(width):
+            _fail(owner, f"{where}.w", f"{width!r} is not a width above 0")
+        if abs(round(width / grid) * grid - width) > 1e-9:
+            _fail(owner, f"{where}.w", f"{width} um is off the {grid} um grid")
+
+        count = size["nf"]
+        if not _count(count):
+            _fail(owner, f"{where}.nf", f"{count!r} is not a finger count of 1 or more")
+
+
+def _check_stage(owner, index, stage, grid):
+    if not _table(stage):
+        _fail(owner, f"stages[{index}]", "not a table")
+    output = stage.get("output")
+    if not (_text(output) and NAME.fullmatch(output)):
+        _fail(owner, f"stages[{index}].output", "missing" if output is None else "not a net name")
+
+    key = f"stages.{output}"
+    if "logic" not in stage:
+        _fail(owner, f"{key}.logic", "missing")
+    _parses(owner, f"{key}.logic", stage["logic"])
+    if stage.get("network", "mirror") != "mirror":
+        _fail(owner, f"{key}.network", f"{stage['network']!r} is not \"mirror\"")
+
+    # sizes, absent while unsized
+    for kind in ("nfet", "pfet"):
+        if kind in stage:
+            _check_sizes(owner, f"{key}.{kind}", stage[kind], grid)
+
+
+def _check_entry(name, entry, grid):
+    if not _table(entry):
+        raise CatalogError(f"{name}: not a table")
+    if "base" in entry:
+        _require(name, entry, DERIVED)
+        return
+
+    _require(name, entry, FULL)
+    for output, expression in entry["function"].items():
+        if output not in entry["outputs"]:
+            _fail(name, f"function.{output}", "not an output")
+        _parses(name, f"function.{output}", expression)
+    for output in entry["outputs"]:
+        if output not in entry["function"]:
+            _fail(name, f"function.{output}", "missing")
+    for index, stage in enumerate(entry["stages"]):
+        _check_stage(name, index, stage, grid)
+
+
+def _source(name, entry, entries):
+    if "base" not in entry:
+        return entry, 1
+    base = entry["base"]
+    if base not in entries:
+        _fail(name, "base", f"unknown cell {base}")
+    source = entries[base]
+    if "base" in source:
+        _fail(name, "base", f"{base} takes its stages from a base of its own")
+    if entry["drive"] % source["drive"]:
+        _fail(name, "drive", f"{entry['drive']} is not a multiple of the {base} drive {source['drive']}")
+    return source, entry["drive"] // source["drive"]
+
+
+def _check_bounds(cell):
+    low, high = finger_bounds(cell)
+    for stage in cell.stages:
+        for kind, table in (("n", stage.nfet), ("p", stage.pfet)):
+            for gate, size in table.items():
+                for width in cell.fingers(Device(kind, gate, "", "", size["w"], size["nf"])):
+                    if not low - 1e-9 <= width <= high[kind] + 1e-9:
+                        _fail(cell.name, f"stages.{stage.output}.{kind}fet.{gate}.w",
+                              f"finger {width} um lies outside {low} to {high[kind]} um")
+
+
 def load(path=CATALOG):
     try:
         data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CatalogError(f"cannot read {path}: {error}") from error
+
     library = data.get("library")
-    if not library or "cell" not in data:
-        raise CatalogError(f"{path}: no [library] or no cells")
+    if not _table(library):
+        raise CatalogError(f"{path}: no [library] table")
+    _require("library", library, LIBRARY)
+    entries = data.get("cell")
+    if not _table(entries) or not entries:
+        raise CatalogError(f"{path}: no [cell.*] tables")
+
+    # Check every entry before building any cell, since a drive-2 entry
+    # takes its stages from a base that may come later in the file.
+    for name, entry in entries.items():
+        _check_entry(name, entry, library["grid"])
+
     cells = {}
-    for name, entry in data["cell"].items():
-        scale = 1
-        source = entry
-        if "base" in entry:
-            if entry["base"] not in data["cell"]:
-                raise CatalogError(f"{name}: unknown base {entry['base']}")
-            source = data["cell"][entry["base"]]
-            scale = entry["drive"] // source["drive"]
-        try:
-            stages = [Stage(s["output"], s["logic"], s.get("network") == "mirror",
-                            _sizes(s.get("nfet", {}), scale), _sizes(s.get("pfet", {}), scale))
-                      for s in source["stages"]]
-            cells[name] = Cell(name, list(source["inputs"]), list(source["outputs"]),
-                               dict(source["function"]), stages, entry["drive"],
-                               source["path"], list(entry["kit"]), entry["release"], library)
-        except KeyError as error:
-            raise CatalogError(f"{name}: missing key {error}") from error
+    for name, entry in entries.items():
+        source, scale = _source(name, entry, entries)
+        stages = [Stage(s["output"], s["logic"], s.get("network") == "mirror",
+                        _sizes(s.get("nfet", {}), scale), _sizes(s.get("pfet", {}), scale))
+                  for s in source["stages"]]
+        cells[name] = Cell(name, list(source["inputs"]), list(source["outputs"]),
+                           dict(source["function"]), stages, entry["drive"],
+                           source["path"], list(entry["kit"]), entry["release"], library)
+        _check_bounds(cells[name])
     return cells
 
 

@@ -96,14 +96,17 @@ def main(argv=None):
     parser.add_argument("--catalog", default=str(catalog.CATALOG))
     args = parser.parse_args(argv)
 
-    cells = catalog.load(args.catalog)
-    for name in args.cells:
-        if name not in cells:
-            sys.exit(f"netlist: {name} is not in the catalogue")
-        if not cells[name].sized:
-            sys.exit(f"netlist: {name} has no device widths in the catalogue")
-        for path in write(cells[name], args.build):
-            print(path)
+    try:
+        cells = catalog.load(args.catalog)
+        for name in args.cells:
+            if name not in cells:
+                sys.exit(f"netlist: {name} is not in the catalogue")
+            if not cells[name].sized:
+                sys.exit(f"netlist: {name} has no device widths in the catalogue")
+            for path in write(cells[name], args.build):
+                print(path)
+    except catalog.CatalogError as error:
+        sys.exit(f"netlist: {error}")
 
 
 if __name__ == "__main__":

@@ -114,16 +114,77 @@ def test_width_off_grid_fails():
 # bad input
 # ------------------------------------------------------------------
 
+def variant(tmp_path, table, old, new):
+    text = catalog.CATALOG.read_text()
+    start = text.index(f"[{table}]")
+    assert old in text[start:]
+    path = tmp_path / "catalog.toml"
+    path.write_text(text[:start] + text[start:].replace(old, new, 1))
+    return path
+
+
+def refused(path):
+    with pytest.raises(catalog.CatalogError) as error:
+        catalog.load(path)
+    message = str(error.value)
+    assert "\n" not in message
+    return message
+
+
 def test_missing_catalogue_fails(tmp_path):
-    with pytest.raises(catalog.CatalogError):
-        catalog.load(tmp_path / "none.toml")
+    assert refused(tmp_path / "none.toml").startswith("cannot read")
 
 
 def test_garbled_catalogue_fails(tmp_path):
     path = tmp_path / "catalog.toml"
     path.write_text(catalog.CATALOG.read_text().replace("[cell.itc_gryi_1]", "[cell.itc_gryi_1"))
-    with pytest.raises(catalog.CatalogError):
-        catalog.load(path)
+    assert refused(path).startswith("cannot read")
+
+
+def test_library_key_missing_fails(tmp_path):
+    path = variant(tmp_path, "library", "min_finger  = 0.42\n", "")
+    assert refused(path) == "library: min_finger: missing"
+
+
+GI_NFET = "GI = { w = 0.42, nf = 1 }"
+GI_PFET = "GI = { w = 4.00, nf = 4 }"
+
+
+@pytest.mark.parametrize("cell, old, new, key", [
+    ("itc_blki_1", "nfet = { GI",               "nfet = 3, x = { GI",            "stages.GN.nfet"),
+    ("itc_blki_1", 'logic = "!(GI | PI & GJ)"', 'logic = "!(GI | PI & )"',       "stages.GN.logic"),
+    ("itc_blki_1", 'GN = "!(GI | PI & GJ)"',    'GN = "!(GI | PI & GJ"',         "function.GN"),
+    ("itc_gryi_1", GI_NFET,                     "GI = { nf = 1 }",               "stages.GN.nfet.GI.w"),
+    ("itc_gryi_1", GI_NFET,                     "GI = { w = 0.42 }",             "stages.GN.nfet.GI.nf"),
+    ("itc_gryi_1", GI_NFET,                     "GI = { w = 0.42, nf = 1.5 }",   "stages.GN.nfet.GI.nf"),
+    ("itc_gryi_1", GI_NFET,                     "GI = { w = 0.20, nf = 1 }",     "stages.GN.nfet.GI.w"),
+    ("itc_gryi_1", GI_NFET,                     "GI = { w = 0.4321, nf = 1 }",   "stages.GN.nfet.GI.w"),
+    ("itc_gryi_2", '"itc_gryi_1"',              '"itc_none_1"',                  "base"),
+])
+def test_bad_entry_names_cell_and_key(tmp_path, cell, old, new, key):
+    assert refused(variant(tmp_path, f"cell.{cell}", old, new)).startswith(f"{cell}: {key}: ")
+
+
+def test_narrow_finger_message(tmp_path):
+    path = variant(tmp_path, "cell.itc_gryi_1", GI_NFET, "GI = { w = 0.20, nf = 1 }")
+    assert refused(path) == "itc_gryi_1: stages.GN.nfet.GI.w: finger 0.2 um lies outside 0.42 to 0.65 um"
+
+
+@pytest.mark.parametrize("kind, old, width, loads", [
+    ("nfet", GI_NFET, 0.42,  True),
+    ("nfet", GI_NFET, 0.415, False),
+    ("nfet", GI_NFET, 0.65,  True),
+    ("nfet", GI_NFET, 0.655, False),
+    ("pfet", GI_PFET, 1.00,  True),
+    ("pfet", GI_PFET, 1.005, False),
+])
+def test_single_finger_limits(tmp_path, kind, old, width, loads):
+    path = variant(tmp_path, "cell.itc_gryi_1", old, f"GI = {{ w = {width}, nf = 1 }}")
+    if loads:
+        stage = catalog.load(path)["itc_gryi_1"].stages[0]
+        assert getattr(stage, kind)["GI"] == {"w": width, "nf": 1}
+    else:
+        assert refused(path).startswith(f"itc_gryi_1: stages.GN.{kind}.GI.w: finger {width} um lies outside")
 
 
 def test_entry_without_stages_fails(tmp_path):

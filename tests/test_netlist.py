@@ -63,3 +63,15 @@ def test_unsized_cell_fails(tmp_path):
     with pytest.raises(SystemExit) as exit:
         netlist.main([unsized, "--build", str(tmp_path)])
     assert exit.value.code != 0
+
+
+def test_bad_catalogue_is_one_line(tmp_path):
+    bad = tmp_path / "catalog.toml"
+    text = catalog.CATALOG.read_text()
+    start = text.index("[cell.itc_gryi_1]")
+    bad.write_text(text[:start] + text[start:].replace("GI = { w = 0.42, nf = 1 }", "GI = { nf = 1 }", 1))
+    with pytest.raises(SystemExit) as exit:
+        netlist.main(["itc_gryi_1", "--build", str(tmp_path), "--catalog", str(bad)])
+    message = str(exit.value.code)
+    assert message == "netlist: itc_gryi_1: stages.GN.nfet.GI.w: missing"
+    assert "\n" not in message and "Traceback" not in message
