@@ -18,8 +18,12 @@ from pathlib import Path
 
 from itty_carry import catalog, ratios, size
 
-GENERATOR = "python -m itty_carry.char"
+GENERATOR   = "python -m itty_carry.char"
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+PACKAGE     = Path(__file__).resolve().parent
+
+# modules that shape a session's result
+CHARACTERISER = ("char.py", "size.py", "catalog.py", "ratios.py")
 
 # ------------------------------------------------------------------
 # grids and thresholds
@@ -625,14 +629,16 @@ def session(subject, corner, circuit, folder, grid=None, scale=1.0, model_path=N
         raise CharError(f"{subject.name} {corner.name}: {error}, see {log}") from None
 
 
-def characterise(subject, corner, netlist, build, command):
+def characterise(subject, corner, netlist, build, command, characteriser):
     circuit = netlist_lines(netlist, subject)
+    netlist_hash = netlist_sha256(netlist)
     raw = session(subject, corner, circuit, Path(build) / corner.name / subject.name)
     raw["netlist"] = str(netlist)
-    raw["netlist_sha256"] = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+    raw["netlist_sha256"] = netlist_hash
+    raw["characteriser_sha256"] = characteriser
     raw["command"] = command
     raw["generator"] = GENERATOR
-    path = Path(build) / corner.name / f"{subject.name}.json"
+    path = raw_path(build, subject, corner)
     path.write_text(json.dumps(raw, indent=1) + "\n")
     return path, raw["seconds"]
 
@@ -663,6 +669,51 @@ def halving(subject, corner, netlist, build, model_path=None, circuit=None):
 
 
 # ------------------------------------------------------------------
+# raw files
+# ------------------------------------------------------------------
+
+def raw_path(build, subject, corner):
+    return Path(build) / corner.name / f"{subject.name}.json"
+
+
+def netlist_sha256(netlist):
+    try:
+        return hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+    except OSError as error:
+        raise CharError(f"cannot read {netlist}: {error}") from None
+
+
+def characteriser_sha256():
+    digest = hashlib.sha256()
+    for name in CHARACTERISER:
+        try:
+            text = (PACKAGE / name).read_bytes()
+        except OSError as error:
+            raise CharError(f"cannot read the characteriser: {error}") from None
+        digest.update(f"{name} {hashlib.sha256(text).hexdigest()}\n".encode())
+    return digest.hexdigest()
+
+
+def up_to_date(path, netlist_hash, characteriser_hash):
+    """Whether the raw file holds tables of this netlist from this characteriser.
+
+    A raw file that cannot be read fails rather than reruns, so that a file
+    written by hand or cut short is looked at before it is thrown away.
+    """
+    try:
+        raw = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        return False
+    except (OSError, ValueError) as error:
+        raise CharError(f"cannot read {path} ({error}); delete it or run with --force") from None
+    keys = ("netlist_sha256", "characteriser_sha256")
+    missing = [key for key in keys if not isinstance(raw, dict) or not isinstance(raw.get(key), str)]
+    if missing:
+        raise CharError(f"{path} has no {' or '.join(missing)}; delete it or run with --force")
+    return (raw["netlist_sha256"], raw["characteriser_sha256"]) == (netlist_hash, characteriser_hash)
+
+
+# ------------------------------------------------------------------
 # command line
 # ------------------------------------------------------------------
 
@@ -689,6 +740,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=workers())
     parser.add_argument("--halving", action="store_true",
                         help="only measure how far mid-table delays move when the time step halves")
+    parser.add_argument("--force", action="store_true",
+                        help="rerun every session, whatever the raw files hold")
     args = parser.parse_args(argv)
 
     try:
@@ -697,6 +750,7 @@ def main(argv=None):
         missing = [name for name in args.cells if name not in cells]
         if missing:
             raise CharError(f"not in the catalogue: {' '.join(missing)}")
+        characteriser = characteriser_sha256()
     except (CharError, size.BenchError, catalog.CatalogError) as error:
         sys.exit(f"char: {error}")
 
@@ -713,8 +767,11 @@ def main(argv=None):
                 move, arc = halving(subject, corner, netlist, args.build)
                 print(f"{subject.name} {corner.name}: halving the time step moves a mid-table delay "
                       f"by at most {move * 1e3:.3f} ps ({arc})", flush=True)
+            elif not args.force and up_to_date(raw_path(args.build, subject, corner),
+                                                netlist_sha256(netlist), characteriser):
+                print(f"{subject.name} {corner.name}: up to date, extracted netlist unchanged", flush=True)
             else:
-                path, seconds = characterise(subject, corner, netlist, args.build, command)
+                path, seconds = characterise(subject, corner, netlist, args.build, command, characteriser)
                 print(f"{subject.name} {corner.name}: {path}, {seconds:.0f} s", flush=True)
         except (CharError, size.BenchError) as error:
             failures.append(str(error))

@@ -342,3 +342,96 @@ def test_grids_are_the_kits(drive):
     slews, loads = ([float(value) for value in index.split(",")] for index in indices)
     assert list(char.SLEWS) == pytest.approx(slews, rel=1e-5)
     assert list(char.LOADS[drive]) == pytest.approx(loads, rel=1e-5)
+
+
+# ------------------------------------------------------------------
+# reruns
+# ------------------------------------------------------------------
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """A fake session on netlists under tmp_path, recording the cells it runs."""
+    ran = []
+
+    def session(subject_, corner, circuit, folder, **options):
+        ran.append(subject_.name)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        return {"cell": subject_.name, "seconds": 0.0}
+
+    def run(*cells, options=()):
+        ran.clear()
+        char.main([*cells, "--corners", "tt", "--jobs", "1", "--extracted", str(tmp_path / "extracted"),
+                   "--build", str(tmp_path / "char"), *options])
+        return list(ran)
+
+    monkeypatch.setattr(char, "session", session)
+    (tmp_path / "extracted").mkdir()
+    for name in ("itc_gryi_1", "itc_pgn_1"):
+        write_netlist(tmp_path, name)
+    return run
+
+
+def write_netlist(folder, name, extra=""):
+    ports = " ".join(CELLS[name].ports)
+    (folder / "extracted" / f"{name}.spice").write_text(f".subckt {name} {ports}\n{extra}.ends\n")
+
+
+def raw_file(folder, name="itc_gryi_1"):
+    return folder / "char" / "tt" / f"{name}.json"
+
+
+def test_unchanged_netlist_is_skipped(bench, capsys):
+    assert bench("itc_gryi_1") == ["itc_gryi_1"]
+    assert bench("itc_gryi_1") == []
+    assert "itc_gryi_1 tt: up to date, extracted netlist unchanged\n" in capsys.readouterr().out
+
+
+def test_changed_netlist_reruns(bench, tmp_path):
+    bench("itc_gryi_1")
+    path = tmp_path / "extracted" / "itc_gryi_1.spice"
+    path.write_bytes(path.read_bytes() + b"\n")
+    assert bench("itc_gryi_1") == ["itc_gryi_1"]
+    assert bench("itc_gryi_1") == []
+
+
+def test_changed_characteriser_reruns(bench, monkeypatch):
+    bench("itc_gryi_1")
+    monkeypatch.setattr(char, "characteriser_sha256", lambda: "0" * 64)
+    assert bench("itc_gryi_1") == ["itc_gryi_1"]
+
+
+def test_force_reruns(bench):
+    bench("itc_gryi_1")
+    assert bench("itc_gryi_1", options=["--force"]) == ["itc_gryi_1"]
+
+
+@pytest.mark.parametrize("case", ["garbled", "no characteriser"])
+def test_unreadable_raw_file_fails(bench, tmp_path, case):
+    bench("itc_gryi_1")
+    path = raw_file(tmp_path)
+    text = path.read_text()
+    if case == "garbled":
+        path.write_text(text[:len(text) // 2])
+        message = r"cannot read \S+/tt/itc_gryi_1\.json \(.+\); delete it or run with --force"
+    else:
+        path.write_text(text.replace('"characteriser_sha256"', '"characteriser"'))
+        message = r"\S+/tt/itc_gryi_1\.json has no characteriser_sha256; delete it or run with --force"
+    kept = path.read_text()
+    with pytest.raises(SystemExit) as failed:
+        bench("itc_gryi_1")
+    assert re.fullmatch("char: " + message, failed.value.code)
+    assert path.read_text() == kept
+    assert bench("itc_gryi_1", options=["--force"]) == ["itc_gryi_1"]
+
+
+def test_missing_netlist_fails(bench, tmp_path):
+    (tmp_path / "extracted" / "itc_gryi_1.spice").unlink()
+    with pytest.raises(SystemExit, match=r"char: cannot read \S+itc_gryi_1\.spice"):
+        bench("itc_gryi_1")
+
+
+@pytest.mark.parametrize("cells", [("itc_gryi_1", "itc_pgn_1"), ("itc_pgn_1", "itc_gryi_1")])
+def test_only_the_changed_cell_reruns_in_either_order(bench, tmp_path, cells):
+    assert sorted(bench(*cells)) == ["itc_gryi_1", "itc_pgn_1"]
+    write_netlist(tmp_path, "itc_pgn_1", "* changed\n")
+    assert bench(*cells) == ["itc_pgn_1"]
