@@ -10,14 +10,17 @@ JOBS    ?= $(shell nproc)
 CORNERS ?= tt ss
 LIBRARY := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
 TOOLS   := ngspice magic netgen klayout yosys openroad sta iverilog vvp signoff
-TIMES   := reports/ci_times.csv
+TIMES   := build/ci_times.csv
 
-# step timer: name, command
-timed = start=$$(date +%s); $(2); status=$$?; \
-	echo "$(1),$$(( $$(date +%s) - start )),$$(nproc)" >> $(TIMES); exit $$status
+# step timer: name, command; the time is a figure, never a verdict
+timed = start=$$(date +%s); $(2); status=$$?; seconds=$$(( $$(date +%s) - start )); \
+	echo "$(1),$$seconds,$$(nproc)" >> $(TIMES); echo "make test: $(1) took $$seconds s"; exit $$status
 
-.PHONY: all setup unit netlist size ratios cell cells trial trials char char-all lib verilog check signoff \
-	views test pending
+# every build file of one cell, removed when its build fails
+cell_files = build/cells/$(1).cdl build/layout/$(1) build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef
+
+.PHONY: all setup unit netlist size search ratios cell cells trial trials char char-all lib verilog check \
+	signoff views test pending
 
 all:
 	$(MAKE) cells
@@ -52,20 +55,30 @@ netlist: setup
 	$(need_cell)
 	$(PYTHON) -m itty_carry.netlist $(CELL)
 
+# design time: new widths leave the recorded arrangement stale, so the search follows
 size: setup
 	$(need_cell)
 	$(PYTHON) -m itty_carry.size $(CELL)
+	$(MAKE) --no-print-directory search CELL=$(CELL)
+
+# design time: the generator's search, written into layout/records/CELL.json
+search: netlist
+	$(PYTHON) -m itty_carry.layout.search $(CELL)
 
 # design time, like size: the ratios of the cells as extracted, at every corner
 ratios: cells
 	signoff extract $(CONFIG) $(LIBRARY)
 	$(PYTHON) -m itty_carry.ratios $(LIBRARY)
 
-cell: netlist
-	$(PYTHON) -m itty_carry.layout $(CELL)
-	mkdir -p build/mag build/gds build/lef
-	CELL=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) magic/cell.tcl < /dev/null > build/layout/$(CELL)/magic.log 2>&1 \
-		|| { tail -n 20 build/layout/$(CELL)/magic.log; exit 1; }
+cell: setup
+	$(need_cell)
+	@rm -rf $(call cell_files,$(CELL))
+	@{ $(PYTHON) -m itty_carry.netlist $(CELL) > /dev/null \
+		&& $(PYTHON) -m itty_carry.layout $(CELL) \
+		&& mkdir -p build/mag build/gds build/lef \
+		&& { CELL=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) magic/cell.tcl < /dev/null \
+			> build/layout/$(CELL)/magic.log 2>&1 || { tail -n 20 build/layout/$(CELL)/magic.log; false; }; }; } \
+		|| { rm -rf $(call cell_files,$(CELL)); echo "cell: $(CELL) not built, and its build files removed"; exit 1; }
 
 cells: setup
 	$(MAKE) -j$(JOBS) $(addprefix cell-,$(LIBRARY))
@@ -91,7 +104,7 @@ trial-%:
 # one ngspice session a cell and corner, on the netlists that signoff extracts
 char:
 	signoff extract $(CONFIG) $(LIBRARY)
-	$(PYTHON) -m itty_carry.char $(LIBRARY) --corners $(CORNERS) --jobs $(JOBS)
+	$(PYTHON) -m itty_carry.char $(LIBRARY) --corners $(CORNERS) --jobs $(JOBS) $(CHARFLAGS)
 	$(MAKE) --no-print-directory lib verilog CORNERS="$(CORNERS)"
 
 char-all:
@@ -131,12 +144,12 @@ views:
 # ------------------------------------------------------------------
 
 test:
-	mkdir -p reports && printf "# CI step times, written by make test\nstep,seconds,cores\n" > $(TIMES)
+	mkdir -p build && printf "# CI step times, written by make test\nstep,seconds,cores\n" > $(TIMES)
 	@$(call timed,setup_unit,$(MAKE) unit)
 	@$(call timed,trials,$(MAKE) trials)
 	@$(call timed,cells,$(MAKE) cells)
 	@$(call timed,char,$(MAKE) char)
 	@$(call timed,signoff,$(MAKE) signoff)
 	$(PYTHON) -m itty_carry.area build/signoff/itc/report.json
-	$(PYTHON) -m itty_carry.budget $(TIMES) signoff/pending
+	$(PYTHON) -m itty_carry.budget print $(TIMES)
 	@$(MAKE) --no-print-directory pending

@@ -5,7 +5,7 @@
 import gdstk
 import pytest
 
-from itty_carry.layout import access, draw, route
+from itty_carry.layout import access, draw, record, route
 from itty_carry.layout.read import read_netlist
 from itty_carry.layout.template import LayoutError
 
@@ -66,9 +66,18 @@ def write(tmp_path, text, name="cell.sp"):
     return path
 
 
+def recorded(tmp_path, text, cell):
+    """A record holding the search result of the netlist."""
+    netlist = read_netlist(write(tmp_path, text), cell)
+    data = {"engine": "gdstk", "arrangement": record.arrangement(draw.arrange(netlist), draw.search_bounds())}
+    path = tmp_path / f"{cell}.json"
+    record.write(data, path)
+    return path
+
+
 def built(tmp_path, text=GRYI, cell="itc_gryi_1"):
     out = tmp_path / "cell.gds"
-    _, layout = draw.build(write(tmp_path, text), cell, out)
+    _, layout = draw.build(write(tmp_path, text), cell, out, recorded(tmp_path, text, cell))
     return layout, gdstk.read_gds(str(out)).cells[0]
 
 

@@ -9,9 +9,11 @@ import pytest
 
 from itty_carry import catalog, netlist
 from itty_carry.layout import trial
+from itty_carry.layout.read import read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "itc_gryi_1"
+WIDTHS = [10, 11, 12]
 
 
 # ------------------------------------------------------------------
@@ -23,16 +25,47 @@ def test_lclayout_builds_are_byte_identical(tmp_path):
     cell = catalog.load()[CELL]
     netlist.write(cell, tmp_path / "build")
     source = tmp_path / "build" / "layout" / CELL / f"{CELL}.sp"
+    widths = trial.committed(CELL)["trial"]["widths"]
 
     outputs = []
     for run in ("first", "second"):
-        ok, reason, _ = trial.run_lclayout(CELL, source, tmp_path / run)
+        ok, reason, _ = trial.run_lclayout(CELL, source, tmp_path / run, widths)
         assert ok, f"lclayout made no layout: {reason}"
         outputs.append(tmp_path / run)
 
     for suffix in ("gds", "lef"):
         first, second = (folder / f"{CELL}.{suffix}" for folder in outputs)
         assert first.read_bytes() == second.read_bytes(), f"{suffix} differs between builds"
+
+
+# ------------------------------------------------------------------
+# Trial widths
+# ------------------------------------------------------------------
+
+
+def test_widths_centre_on_the_recorded_sites(tmp_path):
+    cell = catalog.load()[CELL]
+    netlist.write(cell, tmp_path)
+    found = read_netlist(tmp_path / "layout" / CELL / f"{CELL}.sp", CELL)
+    assert trial.trial_widths(found, 12) == [10, 11, 12]
+    assert trial.trial_widths(found, 13) == [11, 12, 13]
+
+
+def test_widths_never_fall_below_the_larger_row(tmp_path):
+    cell = catalog.load()[CELL]
+    netlist.write(cell, tmp_path)
+    found = read_netlist(tmp_path / "layout" / CELL / f"{CELL}.sp", CELL)
+    assert max(sum(1 for f in found.fingers if f.kind == kind) for kind in "np") == 9
+    assert trial.trial_widths(found, 11) == [9, 10, 11]
+    assert trial.trial_widths(found, 10) == [9, 10, 11]
+    assert trial.trial_widths(found, None) == [9, 10, 11]
+
+
+def test_committed_records_name_the_trial_widths():
+    for name in ("itc_gryi_1", "itc_pgn_1", "itc_sumx_1"):
+        data = trial.committed(name)
+        sites = data["arrangement"]["sites"]
+        assert data["trial"]["widths"] == list(range(sites - 2, sites + 1)), name
 
 
 # ------------------------------------------------------------------
@@ -64,41 +97,49 @@ def write(path, data):
 
 def test_missing_report_fails(tmp_path):
     with pytest.raises(trial.TrialError, match="no report"):
-        trial.record_from_report(CELL, tmp_path / "report.json")
+        trial.record_from_report(CELL, tmp_path / "report.json", WIDTHS)
 
 
 def test_garbled_report_fails(tmp_path):
     path = tmp_path / "report.json"
     path.write_text('{"checks": {"drc": ')
     with pytest.raises(trial.TrialError, match="not readable"):
-        trial.record_from_report(CELL, path)
+        trial.record_from_report(CELL, path, WIDTHS)
 
 
 def test_report_without_lvs_fails(tmp_path):
     data = report()
     del data["checks"]["lvs"]
     with pytest.raises(trial.TrialError, match="lvs"):
-        trial.record_from_report(CELL, write(tmp_path / "report.json", data))
+        trial.record_from_report(CELL, write(tmp_path / "report.json", data), WIDTHS)
 
 
 def test_report_silent_on_cell_fails(tmp_path):
     data = report()
     data["checks"]["drc"]["items"] = [{"name": "itc_pgn_1", "status": "pass", "text": ""}]
     with pytest.raises(trial.TrialError, match="says nothing"):
-        trial.record_from_report(CELL, write(tmp_path / "report.json", data))
+        trial.record_from_report(CELL, write(tmp_path / "report.json", data), WIDTHS)
+
+
+def test_arrangement_is_carried(tmp_path):
+    arrangement = {"sites": 12}
+    data = trial.record_from_report(CELL, write(tmp_path / "report.json", report(drc="fail")), WIDTHS, arrangement)
+    assert data["engine"] == "gdstk" and list(data)[-1] == "arrangement"
+    assert data["arrangement"] is arrangement
 
 
 def test_lvs_failure_falls_back_to_gdstk(tmp_path):
-    data = trial.record_from_report(CELL, write(tmp_path / "report.json", report(lvs="fail")))
+    data = trial.record_from_report(CELL, write(tmp_path / "report.json", report(lvs="fail")), WIDTHS)
     assert data["engine"] == "gdstk"
     assert data["trial"]["outcome"] == "failed signoff"
     assert data["trial"]["failed"] == [{"item": f"lvs:{CELL}", "reason": "net GN differs"}]
 
 
 def test_clean_trial_keeps_lclayout(tmp_path):
-    data = trial.record_from_report(CELL, write(tmp_path / "report.json", report()))
+    data = trial.record_from_report(CELL, write(tmp_path / "report.json", report()), WIDTHS)
     assert data["engine"] == "lclayout"
-    assert data["trial"] == {"outcome": "clean", "failed": []}
+    assert data["trial"] == {"outcome": "clean", "widths": WIDTHS, "failed": []}
+    assert "arrangement" not in data
     assert list(data)[0] == "generator"
     assert data["seed"] == trial.SEED
     assert data["effort"]["route_max_iter"] == trial.ROUTE_ITERATIONS

@@ -3,21 +3,19 @@
 # ------------------------------------------------------------------
 
 import argparse
-import json
 import subprocess
 import sys
 from pathlib import Path
 
-RECORDS = Path("layout/records")
+from itty_carry.layout import record
 
 
-def engine(cell, records=RECORDS):
+def engine(cell, records=record.COMMITTED):
     path = Path(records) / f"{cell}.json"
     try:
-        record = json.loads(path.read_text())
-        name = record["engine"]
-    except (OSError, ValueError, KeyError) as error:
-        raise SystemExit(f"layout: no readable layout record for {cell} ({error}); run make trial CELL={cell}")
+        name = record.read(path)["engine"]
+    except record.RecordError as error:
+        raise SystemExit(f"layout: {error}; run make trial CELL={cell}") from None
     if name not in ("gdstk", "lclayout"):
         raise SystemExit(f"layout: {path} names an unknown engine {name!r}")
     return name
@@ -33,10 +31,12 @@ def main(argv=None):
     netlist = folder / f"{args.cell}.sp"
     raw = folder / f"{args.cell}.gds"
     if engine(args.cell) == "gdstk":
-        command = [sys.executable, "-m", "itty_carry.layout.draw", str(netlist), args.cell, str(raw)]
+        command = [sys.executable, "-m", "itty_carry.layout.draw", str(netlist), args.cell, str(raw),
+                   "--record", str(record.COMMITTED / f"{args.cell}.json")]
     else:
         command = [sys.executable, "-m", "itty_carry.layout.trial", args.cell, "--draw", str(raw)]
-    subprocess.run(command, check=True)
+    if subprocess.run(command).returncode != 0:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import argparse
 import sys
 from dataclasses import dataclass
 
-from itty_carry.layout import place, route
+from itty_carry.layout import place, record, route
 from itty_carry.layout.read import read_netlist
 from itty_carry.layout.template import (BAND_LICON, DIFF_PAST, END_CAP, GATE_HALF, GRID, HVTP,
                                         LICON_HALF, MCON_PAD, N_BOTTOM, NPC, NSDM, NWELL, P_TOP, POLY_BAR,
@@ -24,6 +24,7 @@ class Layout:
     placement: place.Placement
     routing: route.Routing
     width: int
+    jumpers: bool
 
     @property
     def sites(self):
@@ -51,10 +52,24 @@ def arrange(netlist, limit=PLACEMENT_LIMIT, per_width=PER_WIDTH):
                     total = width + extra * SITE
                     found = route.route(placement, route.columns_for(total), jumpers=jumpers)
                     if found is not None:
-                        return Layout(placement, found, total)
+                        return Layout(placement, found, total, jumpers)
     raise LayoutError(f"{netlist.cell}: no placement of {len(candidates)} routes on li1, "
                       f"nor with met1 jumpers on inner nets "
                       f"({tried} routings tried, up to {EXTRA_SITES} extra sites)")
+
+
+def search_bounds():
+    return {"placements": PLACEMENT_LIMIT, "per_width": PER_WIDTH, "extra_sites": EXTRA_SITES}
+
+
+def recorded(netlist, data, where):
+    """The layout of the arrangement that the record holds, routed again."""
+    placement, width, jumpers = record.recorded(data, netlist, where)
+    found = route.route(placement, route.columns_for(width), jumpers=jumpers)
+    if found is None:
+        raise record.RecordError(f"{where}: the recorded arrangement of {netlist.cell} does not route "
+                                 f"at {width // SITE} sites; {record.STALE}")
+    return Layout(placement, found, width, jumpers)
 
 
 # ------------------------------------------------------------------
@@ -142,9 +157,9 @@ def draw(layout):
 # command line
 # ------------------------------------------------------------------
 
-def build(netlist_path, cell, out):
+def build(netlist_path, cell, out, record_path):
     netlist = read_netlist(netlist_path, cell)
-    layout = arrange(netlist)
+    layout = recorded(netlist, record.read(record_path), record_path)
     write_gds(draw(layout), cell, out)
     return netlist, layout
 
@@ -164,13 +179,15 @@ def jumpers(routing):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m itty_carry.layout.draw",
-                                     description="Draw a cell from its layout netlist.")
+                                     description="Draw a cell from its layout netlist and recorded arrangement.")
     parser.add_argument("netlist")
     parser.add_argument("cell")
     parser.add_argument("out")
+    parser.add_argument("--record", help="layout record (default layout/records/CELL.json)")
     args = parser.parse_args(argv)
+    record_path = args.record or record.COMMITTED / f"{args.cell}.json"
     try:
-        _, layout = build(args.netlist, args.cell, args.out)
+        _, layout = build(args.netlist, args.cell, args.out, record_path)
     except LayoutError as error:
         print(f"draw: {error}", file=sys.stderr)
         return 1

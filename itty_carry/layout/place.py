@@ -69,6 +69,7 @@ class Placement:
     nodes: tuple
     groups: tuple
     width: int
+    covers: dict         # each row's strips, [net, finger, net, ...]
 
 
 # ------------------------------------------------------------------
@@ -387,7 +388,7 @@ def make_placement(netlist, columns, covers):
     nodes = _nodes(netlist, rows, gates)
     placed = tuple(Column(k, n, p) for k, (n, p) in zip(gates, columns))
     return Placement(netlist, placed, tuple(nodes), tuple(_groups(columns, gates)),
-                     _width(columns, nodes, gates))
+                     _width(columns, nodes, gates), covers)
 
 
 def _flipped(columns, covers):

@@ -14,7 +14,9 @@ import time
 from importlib import metadata
 from pathlib import Path
 
-from itty_carry.layout import finish
+from itty_carry.layout import finish, record
+from itty_carry.layout.read import read_netlist
+from itty_carry.layout.template import LayoutError
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -28,12 +30,12 @@ ROUTE_ITERATIONS   = 250
 SIGNAL_ROUTER      = "dijkstra"
 PLACER             = "smt"
 PLACE_RLIMIT       = 30_000_000   # Z3 resource count for each cell width tried
+TRIAL_WIDTHS       = 3            # placer widths around the recorded arrangement
 
 TECH        = "tech/sky130_lclayout.py"
 MAGIC       = "magic/cell.tcl"
 CONFIG      = "signoff/itc.toml"
 TRIAL_BUILD = "build/trial"
-RECORDS     = "build/records"
 GENERATOR   = "python -m itty_carry.layout.trial"
 CHECKS      = ("drc", "lvs")
 
@@ -88,22 +90,50 @@ def effort():
     }
 
 
-# lclayout's SMT placer runs Z3 to its optimum at each cell width, which
-# took minutes on the two-stage cells. Z3's resource limit bounds each
-# width by a count of solver steps, so a trial ends the same way on any
-# machine. Z3 answers unknown at the limit, and lclayout takes that as no
-# placement at that width.
+def trial_widths(netlist, sites=None, count=TRIAL_WIDTHS):
+    """lclayout placer widths, in transistor columns, centred on the
+    recorded arrangement. lclayout draws a placement of w columns w + 1
+    sites wide, and places no fewer columns than the larger row has
+    fingers."""
+    least = max(sum(1 for f in netlist.fingers if f.kind == kind) for kind in "np")
+    start = least if sites is None else max(least, sites - 1 - count // 2)
+    return list(range(start, start + count))
+
+
+# lclayout's SMT placer runs Z3 to its optimum at each cell width, from
+# the fewest columns up to twice that, which took minutes on the
+# two-stage cells. The trial gives it a fixed few widths instead, and
+# Z3's resource limit bounds each width by a count of solver steps, so a
+# trial ends the same way on any machine. Z3 answers unknown at the
+# limit, and lclayout takes that as no placement at that width.
 LAUNCH = """
 import sys, z3
 z3.set_param("rlimit", int(sys.argv[1]))
+widths = [int(width) for width in sys.argv[2].split(",")]
+from lclayout.data_types import ChannelType
+from lclayout.place import smt_placer
+
+def place(self, transistors):
+    transistors = list(transistors)
+    nmos = [t for t in transistors if t.channel_type == ChannelType.NMOS]
+    pmos = [t for t in transistors if t.channel_type == ChannelType.PMOS]
+    for width in widths:
+        smt_placer.logger.info(f"Try cell width {width}")
+        cells = self._place(nmos, pmos, width, 1)
+        if not cells:
+            smt_placer.logger.info(f"Placement of width {width} is impossible")
+        yield from cells
+
+smt_placer.SMTPlacer.place = place
 from lclayout.standalone import main
-sys.argv = ["lclayout"] + sys.argv[2:]
+sys.argv = ["lclayout"] + sys.argv[3:]
 main()
 """
 
 
-def run_lclayout(cell, netlist, out_dir, seed=SEED):
-    """Run lclayout into out_dir; return (ok, reason, seconds)."""
+def run_lclayout(cell, netlist, out_dir, widths, seed=SEED):
+    """Run lclayout into out_dir at the given placer widths; return
+    (ok, reason, seconds)."""
     out_dir = Path(out_dir)
     if out_dir.exists():
         shutil.rmtree(out_dir)
@@ -118,7 +148,7 @@ def run_lclayout(cell, netlist, out_dir, seed=SEED):
     # fixed environment, so that every run allocates the same way.
     command = [
         "setarch", platform.machine(), "--addr-no-randomize",
-        sys.executable, "-c", LAUNCH, str(PLACE_RLIMIT),
+        sys.executable, "-c", LAUNCH, str(PLACE_RLIMIT), ",".join(map(str, widths)),
         "--cell", cell,
         "--netlist", mapped,
         "--tech", Path(TECH).name,
@@ -221,29 +251,34 @@ def failures(found):
 # ------------------------------------------------------------------
 
 
-def record(cell, outcome, failed, seed=SEED):
+def make_record(cell, outcome, failed, widths, arrangement=None, seed=SEED):
+    """The trial's record. The generator's arrangement is carried from
+    the committed record, because only make search changes it."""
     engine = "lclayout" if outcome == "clean" else "gdstk"
-    return {
+    data = {
         "generator":        GENERATOR,
         "cell":             cell,
         "engine":           engine,
         "lclayout_version": lclayout_version(),
         "seed":             seed,
         "effort":           effort(),
-        "trial":            {"outcome": outcome, "failed": failed},
+        "trial":            {"outcome": outcome, "widths": widths, "failed": failed},
     }
+    if arrangement is not None:
+        data["arrangement"] = arrangement
+    return data
 
 
-def record_from_report(cell, report_path, seed=SEED):
+def record_from_report(cell, report_path, widths, arrangement=None, seed=SEED):
     failed = failures(read_report(report_path, cell))
     outcome = "failed signoff" if failed else "clean"
-    return record(cell, outcome, failed, seed)
+    return make_record(cell, outcome, failed, widths, arrangement, seed)
 
 
-def write_record(data, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=2) + "\n")
+def committed(cell):
+    """The committed record of the cell, or None for a new cell."""
+    path = ROOT / record.COMMITTED / f"{cell}.json"
+    return record.read(path) if path.exists() else None
 
 
 # ------------------------------------------------------------------
@@ -293,12 +328,17 @@ def trial(cell):
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    ok, reason, seconds = run_lclayout(cell, netlist, work / "lclayout")
-    print(f"trial: lclayout {'made' if ok else 'did not make'} {cell} in {seconds:.1f} s")
+    previous = committed(cell) or {}
+    arrangement = previous.get("arrangement")
+    sites = arrangement.get("sites") if isinstance(arrangement, dict) else None
+    widths = trial_widths(read_netlist(netlist, cell), sites)
+    ok, reason, seconds = run_lclayout(cell, netlist, work / "lclayout", widths)
+    print(f"trial: lclayout {'made' if ok else 'did not make'} {cell} at widths "
+          f"{widths[0]} to {widths[-1]} in {seconds:.1f} s")
     if not ok:
         print(f"trial: {reason}")
         failed = [{"item": "lclayout", "reason": reason}]
-        return record(cell, "no layout", failed)
+        return make_record(cell, "no layout", failed, widths, arrangement)
 
     raw_dir = work / "layout" / cell
     raw_dir.mkdir(parents=True)
@@ -308,7 +348,7 @@ def trial(cell):
     finished = gds_dir / f"{cell}.gds"
     if not finished.is_file():
         raise TrialError(f"no trial GDS at {finished.relative_to(ROOT)}")
-    return record_from_report(cell, signoff(cell))
+    return record_from_report(cell, signoff(cell), widths, arrangement)
 
 
 def magic_views(cell, work):
@@ -332,7 +372,10 @@ def magic_views(cell, work):
 def draw(cell, out):
     """The lclayout engine of make cell: lclayout and the finishing step alone."""
     netlist = ROOT / "build" / "layout" / cell / f"{cell}.sp"
-    ok, reason, _ = run_lclayout(cell, netlist, netlist.parent / "lclayout")
+    widths = (committed(cell) or {}).get("trial", {}).get("widths")
+    if not widths:
+        raise TrialError(f"the layout record of {cell} names no lclayout widths; run make trial CELL={cell}")
+    ok, reason, _ = run_lclayout(cell, netlist, netlist.parent / "lclayout", widths)
     if not ok:
         raise TrialError(f"lclayout did not make {cell}: {reason}")
     finish.finish(str(netlist.parent / "lclayout" / f"{cell}.gds"), cell, str(out))
@@ -348,11 +391,11 @@ def main(argv=None):
             draw(args.cell, args.draw)
             return 0
         data = trial(args.cell)
-    except (TrialError, finish.FinishError) as error:
+    except (TrialError, finish.FinishError, LayoutError) as error:
         print(f"trial: {error}", file=sys.stderr)
         return 2
-    path = ROOT / RECORDS / f"{args.cell}.json"
-    write_record(data, path)
+    path = ROOT / record.BUILT / f"{args.cell}.json"
+    record.write(data, path)
     print(f"trial: {args.cell} engine {data['engine']} ({data['trial']['outcome']}) -> {path.relative_to(ROOT)}")
     for item in data["trial"]["failed"]:
         print(f"trial:   {item['item']}: {item['reason']}")
