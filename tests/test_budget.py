@@ -1,79 +1,143 @@
 # ------------------------------------------------------------------
-# test_budget.py : CI step budgets
+# test_budget.py : CI step times and the reference run
 # ------------------------------------------------------------------
+
+from pathlib import Path
 
 import pytest
 
 from itty_carry import budget
 
+ROOT = Path(__file__).resolve().parent.parent
+STEPS = ["setup_unit", "trials", "cells", "char", "signoff"]
+BASE = [("setup_unit", 100), ("trials", 50), ("cells", 50), ("char", 500), ("signoff", 200)]
+
 
 def write_times(tmp_path, rows, cores=2):
     path = tmp_path / "times.csv"
-    path.write_text("# CI step times, written by make test\nstep,seconds,cores\n" + "".join(f"{s},{t},{cores}\n" for s, t in rows))
+    path.write_text("# CI step times, written by make test\nstep,seconds,cores\n"
+                    + "".join(f"{step},{seconds},{cores}\n" for step, seconds in rows))
     return path
 
 
-BASE = [("setup_unit", 100), ("trials", 100), ("cells", 100), ("char", 600), ("signoff", 500)]
+def replaced(step, seconds):
+    return [(name, seconds if name == step else value) for name, value in BASE]
 
 
-def test_within_budget_passes(tmp_path):
-    times, cores = budget.read_times(write_times(tmp_path, BASE))
-    assert budget.judge(times, cores, set())[0] == []
+def held(tmp_path, rows, listed=(), cores=2, steps=STEPS):
+    times, found = budget.read_times(write_times(tmp_path, rows, cores))
+    return budget.hold(times, found, set(listed), steps)
 
 
-@pytest.mark.parametrize("seconds, faults", [(240, 0), (241, 1)])
-def test_limit_of_first_step(tmp_path, seconds, faults):
-    rows = [("setup_unit", seconds)] + BASE[1:]
-    times, cores = budget.read_times(write_times(tmp_path, rows))
-    assert len(budget.judge(times, cores, set())[0]) == faults
+# ------------------------------------------------------------------
+# the committed reference run
+# ------------------------------------------------------------------
+
+def test_committed_reference_and_pending_agree():
+    times, cores = budget.read_times(ROOT / "reports" / "ci_times.csv")
+    rows = budget.read_rows(ROOT / "signoff" / "pending")
+    steps = budget.timed_steps(ROOT / "Makefile")
+    assert budget.hold(times, cores, rows, steps) == []
 
 
-def test_group_sums_its_steps(tmp_path):
-    rows = [BASE[0], ("trials", 240), ("cells", 241)] + BASE[3:]
-    times, cores = budget.read_times(write_times(tmp_path, rows))
-    faults, _ = budget.judge(times, cores, set())
-    assert len(faults) == 1 and faults[0].startswith("cells: 481 s")
+def test_budgets_sum_to_the_whole_run():
+    assert sum(seconds for seconds, _ in budget.BUDGETS.values()) == budget.TOTAL == 1800
 
 
-def test_listed_miss_passes_and_stale_row_fails(tmp_path):
-    rows = [("setup_unit", 300)] + BASE[1:]
-    times, cores = budget.read_times(write_times(tmp_path, rows))
-    assert budget.judge(times, cores, {"setup_unit"})[0] == []
-    times, cores = budget.read_times(write_times(tmp_path, BASE))
-    assert len(budget.judge(times, cores, {"setup_unit"})[0]) == 1
+def test_make_test_times_its_steps():
+    assert budget.timed_steps(ROOT / "Makefile") == STEPS
 
 
-def test_stale_row_on_more_cores_is_a_note(tmp_path):
-    times, cores = budget.read_times(write_times(tmp_path, BASE, cores=8))
-    faults, notes = budget.judge(times, cores, {"setup_unit"})
-    assert faults == [] and any("listed" in n for n in notes)
+# ------------------------------------------------------------------
+# holding the list to the reference
+# ------------------------------------------------------------------
+
+def test_within_budget_and_unlisted_passes(tmp_path):
+    assert held(tmp_path, BASE) == []
 
 
-def test_unknown_budget_row_fails(tmp_path):
-    times, cores = budget.read_times(write_times(tmp_path, BASE))
-    assert len(budget.judge(times, cores, {"nokit"})[0]) == 1
+@pytest.mark.parametrize("seconds, faults", [(180, 0), (181, 1)])
+def test_limit_of_a_single_step(tmp_path, seconds, faults):
+    assert len(held(tmp_path, replaced("setup_unit", seconds))) == faults
 
 
-@pytest.mark.parametrize("dropped", ["trials", "char", "signoff"])
-def test_missing_step_fails(tmp_path, dropped):
-    times, cores = budget.read_times(write_times(tmp_path, [row for row in BASE if row[0] != dropped]))
-    assert len(budget.judge(times, cores, set())[0]) == 1
+@pytest.mark.parametrize("trials, cells, faults", [(60, 60, 0), (60, 61, 1), (61, 60, 1)])
+def test_group_sums_its_steps(tmp_path, trials, cells, faults):
+    rows = [(name, {"trials": trials, "cells": cells}.get(name, value)) for name, value in BASE]
+    found = held(tmp_path, rows)
+    assert len(found) == faults
+    assert all(line.startswith(f"cells: {trials + cells} s") for line in found)
 
 
-@pytest.mark.parametrize("seconds, faults", [(840, 0), (841, 1)])
-def test_limit_of_characterisation(tmp_path, seconds, faults):
-    rows = [row if row[0] != "char" else ("char", seconds) for row in BASE]
-    times, cores = budget.read_times(write_times(tmp_path, rows))
-    assert len(budget.judge(times, cores, set())[0]) == faults
+def test_step_over_budget_without_its_row_fails(tmp_path):
+    found = held(tmp_path, replaced("char", 700))
+    assert found == ["char: 700 s of 600 s in the reference, over budget and not in signoff/pending"]
 
+
+def test_step_over_budget_with_its_row_passes(tmp_path):
+    assert held(tmp_path, replaced("char", 700), ["char"]) == []
+
+
+def test_row_for_a_step_within_budget_fails(tmp_path):
+    found = held(tmp_path, BASE, ["signoff"])
+    assert found == ["signoff: 200 s of 300 s in the reference, within budget but listed"]
+
+
+@pytest.mark.parametrize("char, over", [(1400, False), (1401, True)])
+def test_total_over_the_half_hour_needs_its_row(tmp_path, char, over):
+    # 400 s outside char, so 1400 s brings the whole run to exactly 1800 s
+    rows = replaced("char", char)
+    assert len(held(tmp_path, rows, ["char"])) == int(over)
+    assert len(held(tmp_path, rows, ["char", "total"])) == int(not over)
+
+
+def test_row_for_a_step_that_does_not_run_fails(tmp_path):
+    assert held(tmp_path, BASE, ["block"]) == ["itty:budget:block names no step that make test runs"]
+    assert held(tmp_path, BASE, ["nokit"]) == ["itty:budget:nokit names no step that make test runs"]
+
+
+def test_reference_missing_a_step_fails(tmp_path):
+    found = held(tmp_path, [row for row in BASE if row[0] != "trials"])
+    assert "the reference has no time for trials" in found
+
+
+def test_reference_on_other_cores_fails(tmp_path):
+    assert held(tmp_path, BASE, cores=8) == ["the reference ran on 8 cores, not 2"]
+
+
+# ------------------------------------------------------------------
+# one run's times are printed, never judged
+# ------------------------------------------------------------------
+
+def test_wall_time_over_budget_does_not_fail(tmp_path, capsys):
+    path = write_times(tmp_path, [(name, 5000) for name, _ in BASE])
+    assert budget.main(["print", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "over" in out and "not a gate" in out
+    assert "block" in out and "not run" in out
+
+
+def test_table_shows_each_group_beside_its_budget():
+    lines = budget.table(dict(BASE), 2)
+    cells = next(line for line in lines if line.startswith("cells"))
+    assert cells.split()[:3] == ["cells", "100", "120"]
+    assert lines[-1].split()[:3] == ["total", "900", "1800"]
+
+
+# ------------------------------------------------------------------
+# unreadable inputs
+# ------------------------------------------------------------------
 
 @pytest.mark.parametrize("text", ["", "step,seconds,cores\nsetup_unit,ten,2\n",
-                                  "step,seconds,cores\nsetup_unit,10,2\ncells,10,8\n"])
+                                  "step,seconds,cores\nsetup_unit,10,2\ncells,10,8\n",
+                                  "step,seconds,cores\ncells,10,2\ncells,12,2\n"])
 def test_garbled_times_fail(tmp_path, text):
     path = tmp_path / "times.csv"
     path.write_text(text)
     with pytest.raises(budget.BudgetError):
         budget.read_times(path)
+    with pytest.raises(SystemExit):
+        budget.main(["print", str(path)])
 
 
 def test_missing_files_fail(tmp_path):
@@ -81,3 +145,15 @@ def test_missing_files_fail(tmp_path):
         budget.read_times(tmp_path / "none.csv")
     with pytest.raises(budget.BudgetError):
         budget.read_rows(tmp_path / "none")
+    with pytest.raises(budget.BudgetError):
+        budget.timed_steps(tmp_path / "Makefile")
+
+
+def test_makefile_with_an_unbudgeted_step_fails(tmp_path):
+    path = tmp_path / "Makefile"
+    path.write_text("test:\n\t@$(call timed,setup_unit,$(MAKE) unit)\n\t@$(call timed,nokit,$(MAKE) x)\n")
+    with pytest.raises(budget.BudgetError, match="nokit"):
+        budget.timed_steps(path)
+    path.write_text("test:\n\techo none\n")
+    with pytest.raises(budget.BudgetError, match="times no step"):
+        budget.timed_steps(path)
