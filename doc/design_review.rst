@@ -15,6 +15,8 @@ failing case. A second reading of the plan and the specification added cases
 11 to 13. The change of the carry network to a true rail and a complement rail
 was reviewed once more in the same way, with Python models of both rails and
 the kit's Liberty tables as stand-ins, and that review added cases 14 to 17.
+Measurements of the first release moved the sizing rule, the layout record
+and the CI budgets, and a review of that change added cases 18 to 22.
 Each row gives the fix or the reason for none, and the test or run that covers
 it. Where that cover is not built yet, the row says so and a row of
 signoff/pending stands for it.
@@ -57,10 +59,12 @@ The table lists every finding with its severity and cover.
      - The CI budget held only on 8 cores, against 60 minutes on the 2 that
        the machine kind guarantees.
      - high
-     - Budgets on 2 cores, measured on every landing, and ``make test``
-       leaves out the design-time commands.
-     - ``make test`` writes reports/ci_times.csv, and ``itty_carry.budget``
-       fails on a step over budget that has no ``itty:budget`` row.
+     - Budgets on 2 cores, and ``make test`` leaves out the design-time
+       commands.
+     - ``make test`` prints each step's time beside its budget. The
+       reference run is committed as reports/ci_times.csv, and
+       tests/test_budget.py fails where a group over budget in it has no
+       ``itty:budget`` row or a row stands for a group within budget.
    * - 4
      - The drive pass read arrivals that only the same ``make block`` writes,
        so committed RTL and timing could never equal rebuilt ones.
@@ -211,3 +215,59 @@ The table lists every finding with its severity and cover.
        against a DC operating point worked by hand and delay against an RC
        worked by hand. tests/test_char.py checks the split on made-up
        figures.
+   * - 18
+     - An arc whose ss ratio lies 18% below its tt ratio needs an extracted
+       tt ratio of 1.073 to 1.12, and extraction moves a ratio by -0.06 to
+       +0.10 against the schematic, so no schematic target reaches it.
+     - high
+     - The stage bench gives the starting widths, and each trial width is
+       drawn, extracted and measured by ``signoff sim`` on the cell's ratio
+       bench at tt and ss.
+     - Not built yet: ``make size`` still balances the schematic at tt.
+       Pending: ``itty:target:ratio``, ``itty:proof:size_extracted``.
+   * - 19
+     - A pfet of 2.10 um in three fingers trimmed to two fingers of 0.945 um
+       leaves a record of three columns, so the generator stops or draws
+       fingers that netgen merges, and the reported count and area are wrong.
+     - high
+     - The layout record holds the generator's arrangement with a fingerprint
+       of the layout netlist's fingers (names, kinds, widths and diffusion
+       nets, without gate nets, so the planted PI/GJ swap still draws).
+       ``make cell`` stops with "stale layout record, run make search" on a
+       mismatch, and ``make size`` ends with ``make search``.
+     - tests/test_record.py holds every committed record to the catalogue,
+       and a catalogue with one finger count changed, or one width, fails
+       with that message.
+   * - 20
+     - A loaded host stretched the whole run 2.26 times (26 min to 58 min
+       43 s), so budgets taken from an idle run and judged on every run
+       failed CI by the host it met.
+     - high
+     - Step times are printed beside idle budgets that sum to 30 minutes,
+       half the limit, and never fail a run. ``itty:budget`` rows follow one
+       committed idle reference run, with ``itty:budget:total`` while it
+       stands over 30 minutes. Work is bounded by count: the recorded
+       arrangement, and three lclayout widths a trial.
+     - tests/test_budget.py: the committed reference against
+       signoff/pending, and a wall time over its budget that passes
+       ``python -m itty_carry.budget print``.
+   * - 21
+     - Doubling a one-finger pfet of 0.95 um gives two fingers on a shared
+       drain, a layout whose extraction shift can differ from drive 1's by
+       more than the 0.03 margin, so itc_gryi_2 can read 1.18.
+     - medium
+     - A drive-2 cell starts from doubled widths and is sized on its own
+       extracted cell by the same rule.
+     - Not built yet: no drive-2 cell is drawn. Pending:
+       ``itty:cell:itc_blki_2``, ``itty:cell:itc_blkn_2``,
+       ``itty:cell:itc_gryi_2``.
+   * - 22
+     - The three GN arcs of itc_gryi_1 rise through one pfet pair, so
+       trimming pfets scales their ratios together, and a solution exists
+       only while r_GI / r_PI stays below about 1.044 at tt.
+     - medium
+     - ``make size`` prints each pull-up's feasible window first, moves
+       nfets within the carry-path rule where a window is empty, and lists
+       the row with its figure where that fails too.
+     - Not built yet: the window print and the nfet move. Pending:
+       ``itty:proof:size_extracted``.

@@ -97,13 +97,17 @@ The table below is printed by `python -m itty_carry.area` at the end of `make te
 
 The carry cells are two to three times the area of the kit's drive-1 cells because their rise and fall are balanced. Where two hvt pfets in series must match a single nfet, as on the GI arc of itc_gryi_1, the series pfets reach 4.00 um in four fingers, against 1.00 um in the kit's cells, and every finger takes a gate column of 0.51 um.
 
-Four cells have no met1 inside except the two rails, so their LEF obstructs only li1 and a router sees every met1 track free. itc_pgn_1 holds one met1 jumper on its inner net X, from (3.315, 0.395) to (6.375, 1.135) um, which its LEF gives as a met1 obstruction. Its three stages each carry an output from the nfets to the pfets across the cell, and A and B drive all three, which leaves A and B little room to cross the outputs' li1. In `make cell` the generator's bounded search (16 placements a width) routes none of them on li1 alone at 13, 14 or 15 sites, and two longer runs of the li1 router while the cell was designed, over about 2,000 placements at 12 to 14 sites and about 1,500 at 15 sites, found none either. Those runs are not repeated in CI. The kit's sky130_fd_sc_hd__ha_1 does without met1 because it also routes on poly between its diffusion strips, which the generator does not draw.
+Four cells have no met1 inside except the two rails, so their LEF obstructs only li1 and a router sees every met1 track free. itc_pgn_1 holds one met1 jumper on its inner net X, from (3.315, 0.395) to (6.375, 1.135) um, which its LEF gives as a met1 obstruction. Its three stages each carry an output from the nfets to the pfets across the cell, and A and B drive all three, which leaves A and B little room to cross the outputs' li1. The generator's bounded search (16 placements a width) routes none of them on li1 alone at 13, 14 or 15 sites, and two longer runs of the li1 router while the cell was designed, over about 2,000 placements at 12 to 14 sites and about 1,500 at 15 sites, found none either. Those runs are not repeated in CI. The kit's sky130_fd_sc_hd__ha_1 does without met1 because it also routes on poly between its diffusion strips, which the generator does not draw.
 
 The layout record (layout/records/CELL.json) names the engine. Every cell was first given to lclayout 0.0.18 with the project's technology file, its SMT placer bounded by a Z3 resource count of 30,000,000 at each cell width. It placed and routed itc_gryi_1, whose result fails DRC in li.3 and poly.4, placed itc_sumx_1 but could not route it, and found no placement of itc_blki_1, itc_blkn_1 or itc_pgn_1 within that bound. The gdstk generator draws all five.
+
+`make trial` runs lclayout at three placer widths, centred on the width of the cell's recorded arrangement (a placement of w transistor columns is w + 1 sites wide in lclayout), and never below the number of fingers in the larger row. The record names the widths it ran. The trial then copies the generator's arrangement from the committed record into the record it writes, because only `make search` changes it.
 
 ### 2.1 Layout generator
 
 The gdstk generator (`itty_carry/layout`) works in four steps with a narrow type between each. `read` turns the layout netlist into fingers. `place` covers each diffusion row with Euler trails, stage by stage and whole, and merges both rows into gate columns, so that an input shared by two stages can meet at the seam. `route` joins every net on li1 by negotiated rip-up and reroute, and grows each pin until it covers two met1 track crossings. Its cells are 0.17 um squares on columns 0.17 um apart. Their rows are those of the met1 tracks and of every licon height, so that li1 can pass over a diffusion beside a contact near the rail, and two nets' cells keep li.3's 0.17 um apart by their true positions. A licon takes li1 on either side (li.5) where a row beside it would come too near the rail. A supply node wide enough for five licon columns, as where a diffusion break joins two stages, takes a licon at each end, so that the stages on either side do not share one path through diffusion to the rail; a single licon there let GN's load on itc_pgn_1 slow PN by 5% through the shared VPWR path. Where no placement routes on li1 alone, inner nets may also jump on met1 through mcons on every third column at four heights, which keeps ct.2 and met1.2 by construction, and met1 never passes over a pin. `draw` and `write` turn the placement and the routing into GDS. Gates stand 0.51 um apart, and a diffusion break between two strips costs 1.19 um from gate to gate.
+
+The search for a placement that routes runs at design time. `make search CELL=...` writes its result into the layout record: the width in sites, the gate columns with the finger in each row, the diffusion strips of each row, whether met1 jumpers were allowed, and a fingerprint of the layout netlist. `make cell` rebuilds the placement from the record and routes it once, which takes seconds, where the `make search` run that wrote the committed record of itc_pgn_1 took 433 s. The fingerprint is a hash of each finger's name, kind, width and diffusion nets. Gate nets are left out, so the planted PI/GJ swap still draws. Where the fingerprint differs from the layout netlist, or the recorded placement no longer routes, `make cell` stops with "stale layout record, run make search". `make size` runs `make search` after it writes new widths. tests/test_record.py holds every committed record to the catalogue, and a catalogue with one finger count changed fails it.
 
 ## 3 Set-up
 
@@ -123,13 +127,14 @@ The other commands serve these two.
 | command | what it does |
 |---|---|
 | `make setup` | makes .venv with Python 3.11 and checks every tool above |
-| `make cell CELL=itc_gryi_1` | writes the schematic CDL and the layout netlist, draws the cell with the engine its layout record names, and has Magic write the .mag, GDS and LEF |
-| `make size CELL=itc_gryi_1` | sizes the cell's devices with ngspice at tt and writes the widths into cells/catalog.toml and the ratios into reports/sizing.csv |
+| `make cell CELL=itc_gryi_1` | writes the schematic CDL and the layout netlist, draws the cell with the engine its layout record names (for the gdstk generator, the arrangement the record holds), and has Magic write the .mag, GDS and LEF; a cell that fails leaves none of its build files |
+| `make size CELL=itc_gryi_1` | sizes the cell's devices with ngspice at tt, writes the widths into cells/catalog.toml and the ratios into reports/sizing.csv, then runs `make search` |
+| `make search CELL=itc_gryi_1` | the gdstk generator's search for the narrowest arrangement that routes, written with the fingerprint of the layout netlist into layout/records/CELL.json (and into build/records/CELL.json where a trial has written one) |
 | `make ratios` | extracts every cell of the library list and writes its ratios at tt and ss into reports/ratios_extracted.csv |
-| `make trial CELL=itc_gryi_1` | runs lclayout on the cell and signoff's drc and lvs on its result, and writes build/records/CELL.json |
+| `make trial CELL=itc_gryi_1` | runs lclayout on the cell at three placer widths around the recorded arrangement, and signoff's drc and lvs on its result, and writes build/records/CELL.json with the arrangement of the committed record |
 | `make trials` | `make trial` for every cell of the library list, one job a core |
 | `make cells` | `make cell` for every cell of the library list, one job a core, then `python -m itty_carry.layout.access`, which fails where a pin covers fewer than two met1 track crossings clear of met1, or met1 off the rails is not a jumper between two mcons or lies over a pin |
-| `make char` | `signoff extract` on every cell of the library list, one ngspice session for each cell and corner of CORNERS (default tt ss), one job a core, into build/char/CORNER/CELL.json, then `make lib` and `make verilog` |
+| `make char` | `signoff extract` on every cell of the library list, one ngspice session for each cell and corner of CORNERS (default tt ss) whose extracted netlist or characteriser changed since its raw tables were written, one job a core, into build/char/CORNER/CELL.json, then `make lib` and `make verilog`; `CHARFLAGS=--force` reruns every session |
 | `make char-all` | `make char` on every other corner of the kit's hd Liberty, into folders named as the kit names the corner |
 | `make lib` | the Liberty writer alone, from the raw tables, into build/lib/CORNER/CELL.lib |
 | `make verilog` | each cell's Verilog model, with the tt delays at mid-table, rounded to 1 ps, in a specify block |
