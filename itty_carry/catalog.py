@@ -319,6 +319,8 @@ FULL = {
     "stages":   (_list,    "not a list of stages"),
 }
 
+STAGE_KEYS = ("output", "logic", "network", "nfet", "pfet")
+
 DERIVED = {
     "base":     (_text,    "not a cell name"),
     "drive":    (_count,   "not a positive integer"),
@@ -355,6 +357,7 @@ def _check_sizes(owner, key, table, grid):
         where = f"{key}.{gate}"
         if not _table(size):
             _fail(owner, where, "not a table")
+        _unknown(owner, where, size, ("w", "nf"))
         if "w" not in size:
             _fail(owner, f"{where}.w", "missing")
         if "nf" not in size:
@@ -385,10 +388,20 @@ def _check_stage(owner, index, stage, grid):
     if stage.get("network", "mirror") != "mirror":
         _fail(owner, f"{key}.network", f"{stage['network']!r} is not \"mirror\"")
 
-    # sizes, absent while unsized
+    # sizes, absent while unsized, and then one for each gate of the logic
+    gates = parse(stage["logic"]).names()
     for kind in ("nfet", "pfet"):
         if kind in stage:
             _check_sizes(owner, f"{key}.{kind}", stage[kind], grid)
+            for gate in sorted(gates ^ stage[kind].keys()):
+                _fail(owner, f"{key}.{kind}.{gate}", "missing" if gate in gates else "not a gate of the logic")
+    _unknown(owner, key, stage, STAGE_KEYS)
+
+
+def _unknown(owner, key, table, known):
+    for name in table:
+        if name not in known:
+            _fail(owner, f"{key}.{name}" if key else name, "unknown key")
 
 
 def _check_entry(name, entry, grid):
@@ -396,9 +409,11 @@ def _check_entry(name, entry, grid):
         raise CatalogError(f"{name}: not a table")
     if "base" in entry:
         _require(name, entry, DERIVED)
+        _unknown(name, "", entry, DERIVED)
         return
 
     _require(name, entry, FULL)
+    _unknown(name, "", entry, FULL)
     for output, expression in entry["function"].items():
         if output not in entry["outputs"]:
             _fail(name, f"function.{output}", "not an output")
@@ -445,6 +460,7 @@ def load(path=CATALOG):
     if not _table(library):
         raise CatalogError(f"{path}: no [library] table")
     _require("library", library, LIBRARY)
+    _unknown("library", "", library, LIBRARY)
     entries = data.get("cell")
     if not _table(entries) or not entries:
         raise CatalogError(f"{path}: no [cell.*] tables")

@@ -146,6 +146,11 @@ def test_library_key_missing_fails(tmp_path):
     assert refused(path) == "library: min_finger: missing"
 
 
+def test_library_key_unknown_fails(tmp_path):
+    path = variant(tmp_path, "library", "min_finger  = 0.42\n", "min_finger  = 0.42\nmax_finger  = 1\n")
+    assert refused(path) == "library: max_finger: unknown key"
+
+
 GI_NFET = "GI = { w = 0.42, nf = 1 }"
 GI_PFET = "GI = { w = 4.00, nf = 4 }"
 
@@ -160,6 +165,13 @@ GI_PFET = "GI = { w = 4.00, nf = 4 }"
     ("itc_gryi_1", GI_NFET,                     "GI = { w = 0.20, nf = 1 }",     "stages.GN.nfet.GI.w"),
     ("itc_gryi_1", GI_NFET,                     "GI = { w = 0.4321, nf = 1 }",   "stages.GN.nfet.GI.w"),
     ("itc_gryi_2", '"itc_gryi_1"',              '"itc_none_1"',                  "base"),
+    ("itc_gryi_1", "release  = 1",              "release  = 1\nnotes = 2",      "notes"),
+    ("itc_gryi_2", "release = 2",               "release = 2\nstages = []",     "stages"),
+    ("itc_gryi_1", 'output = "GN",',            'output = "GN", netwrk = "x",',  "stages.GN.netwrk"),
+    ("itc_gryi_1", GI_NFET,                     "GI = { w = 0.42, nf = 1, l = 1 }", "stages.GN.nfet.GI.l"),
+    ("itc_gryi_1", GI_NFET,                     "GI = { w = 0.42, nf = 1 }, PJ = { w = 0.42, nf = 1 }",
+     "stages.GN.nfet.PJ"),
+    ("itc_gryi_1", GI_PFET + ", ",              "",                              "stages.GN.pfet.GI"),
 ])
 def test_bad_entry_names_cell_and_key(tmp_path, cell, old, new, key):
     assert refused(variant(tmp_path, f"cell.{cell}", old, new)).startswith(f"{cell}: {key}: ")
