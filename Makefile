@@ -40,8 +40,9 @@ setup: .venv/installed
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
+# one pytest worker a core
 unit: setup
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS)
 
 # ------------------------------------------------------------------
 # cells
