@@ -99,7 +99,7 @@ The carry cells are two to three times the area of the kit's drive-1 cells becau
 
 Four cells have no met1 inside except the two rails, so their LEF obstructs only li1 and a router sees every met1 track free. itc_pgn_1 holds one met1 jumper on its inner net X, from (3.315, 0.395) to (6.375, 1.135) um, which its LEF gives as a met1 obstruction. Its three stages each carry an output from the nfets to the pfets across the cell, and A and B drive all three, which leaves A and B little room to cross the outputs' li1. The generator's bounded search (16 placements a width) routes none of them on li1 alone at 13, 14 or 15 sites, and two longer runs of the li1 router while the cell was designed, over about 2,000 placements at 12 to 14 sites and about 1,500 at 15 sites, found none either. Those runs are not repeated in CI. The kit's sky130_fd_sc_hd__ha_1 does without met1 because it also routes on poly between its diffusion strips, which the generator does not draw.
 
-The layout record (layout/records/CELL.json) names the engine. Every cell was first given to lclayout 0.0.18 with the project's technology file, its SMT placer bounded by a Z3 resource count of 30,000,000 at each cell width. It placed and routed itc_gryi_1, whose result fails DRC in li.3 and poly.4, placed itc_sumx_1 but could not route it, and found no placement of itc_blki_1, itc_blkn_1 or itc_pgn_1 within that bound. The gdstk generator draws all five.
+The layout record (layout/records/CELL.json) names the engine. Every cell is first given to lclayout 0.0.18 with the project's technology file, its SMT placer bounded by a Z3 resource count of 30,000,000 at each cell width. In the trials of the reference run of section 6, lclayout placed and routed itc_gryi_1, whose result fails DRC in li.3 and poly.4, placed itc_sumx_1 but could not route it at any of its three widths, and found no placement of itc_blki_1, itc_blkn_1 or itc_pgn_1 within that bound. The gdstk generator draws all five.
 
 `make trial` runs lclayout at three placer widths, centred on the width of the cell's recorded arrangement (a placement of w transistor columns is w + 1 sites wide in lclayout), and never below the number of fingers in the larger row. The record names the widths it ran. The trial then copies the generator's arrangement from the committed record into the record it writes, because only `make search` changes it.
 
@@ -116,7 +116,7 @@ The project needs these tools on PATH, with PDK_ROOT and FLOW_HOME set: ngspice,
 | command | what it does |
 |---|---|
 | `make all` | the main job: builds every view of every cell in the library list |
-| `make test` | makes .venv, runs the unit tests, the layout trials and every build, then `signoff run signoff/itc.toml`, and prints the pending list |
+| `make test` | makes .venv, runs the unit tests, the layout trials and every build, then `signoff run signoff/itc.toml`, and prints each step's time beside its budget (section 6) and the pending list |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and none of those items is signed off.
 
@@ -158,15 +158,24 @@ One [[spec]] row is signoff's own simulation of a project bench on the extracted
 
 signoff/pending is the one list of what is not built or not met, a row each with its reason, and `make test` prints it at its end. No release is cut while it holds a row.
 
-## 6 CI budgets
+## 6 CI times
 
-.ci/run calls `make test`, which writes each step's wall time to reports/ci_times.csv. The budgets hold on 2 cores, and a step over its budget must stand in signoff/pending as `itty:budget:STEP`.
+.ci/run calls `make test`. Each step prints its wall time as it ends and writes it to build/ci_times.csv, and at the end of the run `python -m itty_carry.budget print` sets each group beside its budget. The budgets are benchmark figures, not a gate: no wall time fails `make test`, because the hosts are shared and idle machines of one kind have differed by about two times over the same work. The budgets are idle figures on 2 cores, and they sum to 30 minutes, half of the 60 minutes that CI allows.
 
-| step | budget on 2 cores | measured on 2 cores |
+The table below sets each budget beside the reference run, reports/ci_times.csv. That file is one run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 64b7c7a, with an empty HOME and no other work on the host.
+
+| step (group) | budget on 2 cores | reference run |
 |---|---|---|
-| setup and unit tests (setup_unit) | 4 min | 118 s |
-| layout trials and `make cells` (trials, cells) | 8 min | 705 s (424 s and 281 s), over budget and in signoff/pending |
-| `signoff extract` and `make char` at tt and ss (char) | 14 min | 614 s |
-| `signoff run`, whole, with its faults (signoff) | 16 min | 94 s |
+| setup and unit tests (setup_unit) | 3 min | 163 s |
+| layout trials and `make cells` (cells) | 2 min | 482 s (trials 474 s, cells 8 s), over budget |
+| `signoff extract` and `make char` at tt and ss (char) | 10 min | 941 s, over budget |
+| `make block` and `make reference` (block) | 7 min | not built |
+| `make sim` and `make pathsim` (sim) | 3 min | not built |
+| `signoff run`, whole, with its faults (signoff) | 5 min | 110 s |
+| whole run (total) | 30 min | 1696 s |
 
-The measured column is reports/ci_times.csv, from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 8e61de1 with an empty HOME. Runs of the same work on this host have differed by up to 40% from one run to the next. The trials spend most of their step in lclayout, whose router gives up on itc_sumx_1, and `make cells` spends most of its step in the gdstk generator's search for itc_pgn_1. The char step runs ten ngspice sessions two at a time, the longest first, and its budget also holds the spot check of sky130_fd_sc_hd__a21oi_1, which is not built yet. The blocks and the proofs of the later steps are not built yet, so their budgets are not measured.
+signoff/pending holds an `itty:budget:GROUP` row for each group over its budget in the reference run, and `itty:budget:total` while the whole run stands over 30 minutes. tests/test_budget.py holds the list to reports/ci_times.csv both ways, so a group over budget without its row fails, and so does a row for a group within budget. A new reference run is committed with the change that moves a step.
+
+Work in CI is bounded by count. `make cells` draws each cell from the arrangement in its layout record and takes 8 s. A clean clone of 83d33cb on this host, run the same way but with other work on the other six cores during its trials and cells, spent 372 s there, most of it in the generator's search for itc_pgn_1, and 644 s in the trials, which ran lclayout's placer up to twice each cell's width. The trials now run three widths a cell, and the step is still over budget because lclayout's router spends its 250 iterations at each width of itc_sumx_1 without finding a route (415 s of one core in the reference run). The char step runs ten ngspice sessions two at a time, the longest first, and a session took 53 s (itc_sumx_1 at tt) to 347 s (itc_blkn_1 at ss). Its budget also holds the spot check of sky130_fd_sc_hd__a21oi_1, which is not built yet. `make char` reruns only the sessions whose extracted netlist or characteriser changed, which serves a designer's rebuilds, while CI starts from an empty build/ and runs them all. The unit tests run one pytest worker a core.
+
+Runs of the same work vary on one host. Clean clones of fee5268 and 64b7c7a on this host, both idle, took 248 s and 163 s for setup and unit tests (the second with two pytest workers), 509 s and 474 s for the trials, and 931 s and 941 s for the char step.
