@@ -17,10 +17,10 @@ BUDGETS = {
     "sim":        (180, ["sim"]),
     "signoff":    (300, ["signoff"]),
 }
-TOTAL         = 1800
-TOTAL_ROW     = "total"
+TOTAL           = 1800
+TOTAL_ROW       = "total"
 REFERENCE_CORES = 2
-STEP          = re.compile(r"\$\(call timed,(\w+),")
+STEP            = re.compile(r"\$\(call timed,(\w+),")
 
 
 class BudgetError(ValueError):

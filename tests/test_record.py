@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from itty_carry import catalog, netlist
-from itty_carry.layout import draw, record, search
+from itty_carry.layout import draw, record, route, search
 from itty_carry.layout.read import read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -148,6 +148,13 @@ def test_draw_stops_on_a_stale_record(tmp_path, capsys):
     assert draw.main([str(source), CELL, str(tmp_path / "out.gds"), "--record", str(path)]) == 1
     assert "stale layout record, run make search" in capsys.readouterr().err
     assert not (tmp_path / "out.gds").exists()
+
+
+def test_draw_stops_where_the_recorded_placement_no_longer_routes(tmp_path, monkeypatch):
+    monkeypatch.setattr(route, "route", lambda placement, columns, rounds=0, jumpers=False: None)
+    found = layout_netlist(tmp_path, catalog.load()[CELL])
+    with pytest.raises(record.RecordError, match=f"does not route at 12 sites; {record.STALE}"):
+        draw.recorded(found, committed(CELL), CELL)
 
 
 def test_search_writes_the_committed_and_the_built_record(tmp_path):
