@@ -121,8 +121,13 @@ verilog:
 # sign-off
 # ------------------------------------------------------------------
 
+# one cell alone: abutment sets it beside itself and the kit's cells, and
+# only make signoff sets it beside the other library cells
 check: cell
-	signoff run $(CONFIG) --only drc,abutment,lvs,lef,original
+	@mkdir -p build/check
+	$(PYTHON) -m itty_carry.check $(CELL) > build/check/$(CELL).toml
+	signoff run build/check/$(CELL).toml --only drc,abutment,lvs,lef,original
+	@echo "check: $(CELL) judged alone; make signoff judges its abutment with the other library cells"
 
 signoff:
 	signoff run $(CONFIG)

@@ -100,6 +100,9 @@ def parse(text):
     return tree
 
 
+TEXT = {"and": " & ", "or": " | ", "xor": " ^ "}
+
+
 def render(tree, negation, operators):
     """An expression as text, every binary group in parentheses."""
     if tree.op == "var":
@@ -159,17 +162,16 @@ def network(tree, top, bottom, new_node):
 @dataclass
 class Stage:
     output: str
-    logic: str
+    logic: Node                  # parsed once, when the catalogue is read
     mirror: bool
     nfet: dict = field(default_factory=dict)
     pfet: dict = field(default_factory=dict)
 
     @property
     def pulldown(self):
-        tree = parse(self.logic)
-        if tree.op != "not":
-            raise CatalogError(f"stage {self.output} is not inverting: {self.logic}")
-        return tree.args[0]
+        if self.logic.op != "not":
+            raise CatalogError(f"stage {self.output} is not inverting: {render(self.logic, '!', TEXT)}")
+        return self.logic.args[0]
 
     @property
     def pullup(self):
@@ -181,7 +183,7 @@ class Cell:
     name: str
     inputs: list
     outputs: list
-    function: dict
+    function: dict               # output to its parsed expression
     stages: list
     drive: int
     path: str
@@ -197,6 +199,11 @@ class Cell:
     def ports(self):
         return self.inputs + ["VGND", "VNB", "VPB", "VPWR"] + self.outputs
 
+    def support(self, output):
+        """The inputs that the output's function reads, in pin order."""
+        names = self.function[output].names()
+        return [pin for pin in self.inputs if pin in names]
+
     @property
     def sized(self):
         return all(s.nfet and s.pfet for s in self.stages)
@@ -209,11 +216,11 @@ class Cell:
         nets = dict(env)
         pending = list(self.stages)
         while pending:
-            ready = [s for s in pending if parse(s.logic).names() <= nets.keys()]
+            ready = [s for s in pending if s.logic.names() <= nets.keys()]
             if not ready:
                 raise CatalogError(f"{self.name}: stages form a loop or read an unknown net")
             for stage in ready:
-                nets[stage.output] = parse(stage.logic).value(nets)
+                nets[stage.output] = stage.logic.value(nets)
                 pending.remove(stage)
         return nets
 
@@ -249,6 +256,12 @@ class Cell:
             raise CatalogError(f"{self.name} {device.name}: width {device.width} is off the {grid} um grid")
         base, extra = divmod(steps, device.fingers)
         return [round((base + (1 if i < extra else 0)) * grid, 3) for i in range(device.fingers)]
+
+
+def logic_cell(name, inputs, outputs, functions, drive=1):
+    """A cell known by its pins and functions alone, such as a kit cell."""
+    parsed = {output: parse(text) for output, text in functions.items()}
+    return Cell(name, list(inputs), list(outputs), parsed, [], drive, "", [], 0, {})
 
 
 def _sizes(table, scale):
@@ -473,11 +486,12 @@ def load(path=CATALOG):
     cells = {}
     for name, entry in entries.items():
         source, scale = _source(name, entry, entries)
-        stages = [Stage(s["output"], s["logic"], s.get("network") == "mirror",
+        stages = [Stage(s["output"], parse(s["logic"]), s.get("network") == "mirror",
                         _sizes(s.get("nfet", {}), scale), _sizes(s.get("pfet", {}), scale))
                   for s in source["stages"]]
+        function = {output: parse(text) for output, text in source["function"].items()}
         cells[name] = Cell(name, list(source["inputs"]), list(source["outputs"]),
-                           dict(source["function"]), stages, entry["drive"],
+                           function, stages, entry["drive"],
                            source["path"], list(entry["kit"]), entry["release"], library)
         _check_bounds(cells[name])
     return cells

@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from itty_carry import area, catalog, char, size
+from itty_carry import area, catalog, spice
 
 GENERATOR = "python -m itty_carry.liberty"
 
@@ -140,7 +140,7 @@ def cell_group(cell, raw, cell_area):
     for output in cell.outputs:
         lines += [f'        pin ("{output}") {{',
                   '            direction : "output";',
-                  f'            function : "{expression(catalog.parse(cell.function[output]))}";',
+                  f'            function : "{expression(cell.function[output])}";',
                   f"            max_capacitance : {number(loads[-1])};",
                   '            related_power_pin : "VPWR";',
                   '            related_ground_pin : "VGND";']
@@ -343,7 +343,7 @@ def main(argv=None):
 
     try:
         cells = catalog.load()
-        for corner in (c.name for c in char.named_corners(args.corners)):
+        for corner in (c.name for c in spice.named_corners(args.corners)):
             for name in args.cells:
                 if name not in cells:
                     raise LibertyError(f"{name} is not in the catalogue")
@@ -359,7 +359,7 @@ def main(argv=None):
                 target.parent.mkdir(parents=True, exist_ok=True)
                 target.write_text(text)
                 print(target)
-    except (LibertyError, area.AreaError, catalog.CatalogError, char.CharError, size.BenchError,
+    except (LibertyError, area.AreaError, catalog.CatalogError, spice.SimulationError,
             KeyError, TypeError) as error:
         sys.exit(f"liberty: {error!r}" if isinstance(error, (KeyError, TypeError)) else f"liberty: {error}")
 

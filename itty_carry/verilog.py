@@ -13,15 +13,14 @@ MIDDLE    = 3                    # fourth point of each index
 
 
 def expression(tree):
-    return catalog.render(tree, "~", {"and": " & ", "or": " | ", "xor": " ^ "})
+    return catalog.render(tree, "~", catalog.TEXT)
 
 
 def mid_delays(library, cell):
     """Mid-table cell_rise and cell_fall of every arc, in ns."""
     delays = {}
     for output in cell.outputs:
-        support = catalog.parse(cell.function[output]).names()
-        for pin in (p for p in cell.inputs if p in support):
+        for pin in cell.support(output):
             tables = liberty.arc_tables(library, cell.name, pin, output)
             try:
                 delays[pin, output] = (tables["cell_rise"][MIDDLE][MIDDLE],
@@ -46,7 +45,7 @@ def model(cell, delays=None, source="cells/catalog.toml"):
     lines += [f"  output {pin};" for pin in cell.outputs]
     lines.append("")
     for pin in cell.outputs:
-        lines.append(f"  assign {pin} = {expression(catalog.parse(cell.function[pin]))};")
+        lines.append(f"  assign {pin} = {expression(cell.function[pin])};")
     if delays:
         lines += ["", "  // tt, mid-table", "  specify"]
         lines += [f"    ({pin} => {output}) = ({picoseconds(rise)}, {picoseconds(fall)});"

@@ -24,6 +24,13 @@ def cell_file(tmp_path, li1, met1=(), label=(0.17, 1.19), name="PIN"):
 RAILS = [((0, -0.24), (1.84, 0.24)), ((0, 2.48), (1.84, 2.96))]
 
 
+def test_tracks_and_rails_convert_exactly_from_the_template():
+    # the crossings are rounded to 1 nm, so the um values must be the
+    # literals themselves, not merely near them
+    assert (access.TRACK, access.OFFSET, access.HALF) == (0.34, 0.17, 0.085)
+    assert access.RAILS == ((-0.24, 0.24), (2.48, 2.96))
+
+
 def test_two_crossings_pass(tmp_path):
     # from the crossing at x = 0.17 to the one at x = 0.51, y = 1.19
     path = cell_file(tmp_path, [((0.085, 1.105), (0.595, 1.275))], RAILS)

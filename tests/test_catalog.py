@@ -48,7 +48,7 @@ def test_stages_compose_to_function(name):
     for vector in cell.vectors():
         nets = cell.evaluate_stages(vector)
         for pin, equation in cell.function.items():
-            assert nets[pin] == catalog.parse(equation).value(vector), (pin, vector)
+            assert nets[pin] == equation.value(vector), (pin, vector)
 
 
 @pytest.mark.parametrize("name", TWELVE)
@@ -216,14 +216,14 @@ def test_garbled_equation_fails(text):
 
 
 def test_stage_that_does_not_invert_fails():
-    stage = catalog.Stage("Y", "A & B", False)
+    stage = catalog.Stage("Y", catalog.parse("A & B"), False)
     with pytest.raises(catalog.CatalogError):
         stage.pulldown
 
 
 def test_stage_loop_fails():
     cell = catalog.load()["itc_sumx_1"]
-    cell.stages[0].logic = "!(P | S)"
+    cell.stages[0].logic = catalog.parse("!(P | S)")
     with pytest.raises(catalog.CatalogError):
         cell.evaluate_stages({"P": 0, "C": 0})
 

@@ -8,50 +8,24 @@ from pathlib import Path
 
 import pytest
 
-from itty_carry import area, catalog, char
+from itty_carry import area, catalog, spice
+from itty_carry.char import __main__ as command
+from itty_carry.char import deck, read, session, tables
 
 CELLS = catalog.load()
 
 
 def subject(name):
-    return char.Subject.of(CELLS[name])
+    return CELLS[name]
 
 
 def measure(delay=1e-10, transition=5e-11, energy=1e-14, charge=3e-15, finals=None):
-    return char.Measure(delay, transition, energy, charge, finals or {})
+    return read.Measure(delay, transition, energy, charge, finals or {})
 
 
 # ------------------------------------------------------------------
-# events
+# tables
 # ------------------------------------------------------------------
-
-def test_gryi_events_sensitise_each_arc():
-    found = char.events(subject("itc_gryi_1"))
-    assert len(found) == 10
-    assert all(event.swings in ((("GN", "fall"),), (("GN", "rise"),)) for event in found)
-    gi = [event for event in found if event.pin == "GI"]
-    assert {event.state for event in gi} == {(("PI", 0), ("GJ", 0)), (("PI", 0), ("GJ", 1)),
-                                             (("PI", 1), ("GJ", 0))}
-
-
-def test_black_cell_events_keep_the_other_output_still():
-    found = char.events(subject("itc_blki_1"))
-    assert len(found) == 14
-    assert all(len(event.swings) == 1 for event in found)
-    pj = [event for event in found if event.pin == "PJ"]
-    assert all(dict(event.state)["PI"] == 1 for event in pj)
-
-
-def test_pgn_events_switch_both_outputs_where_they_must():
-    found = char.events(subject("itc_pgn_1"))
-    shared = [event for event in found if len(event.swings) == 2]
-    assert {(event.pin, event.edge, event.state) for event in shared} == {
-        ("A", "rise", (("B", 1),)), ("A", "fall", (("B", 1),)),
-        ("B", "rise", (("A", 1),)), ("B", "fall", (("A", 1),))}
-    rising = next(event for event in shared if event.pin == "A" and event.edge == "rise")
-    assert dict(rising.swings) == {"GN": "fall", "PN": "rise"}
-    assert len(char.probes(subject("itc_pgn_1"))) == 12
-
 
 @pytest.mark.parametrize("name, pin, output, sense", [
     ("itc_gryi_1", "GI", "GN", "negative_unate"),
@@ -60,38 +34,13 @@ def test_pgn_events_switch_both_outputs_where_they_must():
     ("itc_sumx_1", "C", "S", "non_unate"),
 ])
 def test_senses_follow_the_function(name, pin, output, sense):
-    assert char.sense(char.probes(subject(name)), pin, output) == sense
+    assert tables.sense(spice.probes(subject(name)), pin, output) == sense
 
 
 def test_positive_unate_sense():
-    buffer = char.Subject("itc_test", ("A",), ("Y",), {"Y": "A"}, ("A", "VGND", "VNB", "VPB", "VPWR", "Y"))
-    assert char.sense(char.probes(buffer), "A", "Y") == "positive_unate"
+    buffer = catalog.logic_cell("itc_test", ("A",), ("Y",), {"Y": "A"})
+    assert tables.sense(spice.probes(buffer), "A", "Y") == "positive_unate"
 
-
-# ------------------------------------------------------------------
-# corners
-# ------------------------------------------------------------------
-
-def test_corner_names_follow_the_kit():
-    tt, ss = char.named_corners(["tt", "ss"])
-    assert (tt.liberty, ss.liberty) == ("tt_025C_1v80", "ss_100C_1v60")
-    assert char.Corner("x", "ff", 1.95, -40).liberty == "ff_n40C_1v95"
-
-
-def test_other_kit_corners_are_named_as_the_kit_names_them():
-    rest = char.named_corners(["rest"])
-    assert rest and all(corner.liberty == corner.name for corner in rest)
-    assert not {"tt_025C_1v80", "ss_100C_1v60"} & {corner.name for corner in rest}
-
-
-def test_unknown_corner_fails():
-    with pytest.raises(char.CharError, match="unknown corner nokit"):
-        char.named_corners(["nokit"])
-
-
-# ------------------------------------------------------------------
-# tables
-# ------------------------------------------------------------------
 
 GRID = ((0.1,), (0.001, 0.01))
 
@@ -99,14 +48,14 @@ GRID = ((0.1,), (0.001, 0.01))
 @pytest.mark.parametrize("slow", [0, 1])
 def test_slowest_state_is_kept_in_either_order(slow):
     cell = subject("itc_gryi_1")
-    found = char.probes(cell)
+    found = spice.probes(cell)
     rising = [k for k, p in enumerate(found) if p.event.pin == "GI" and p.swing == "rise"]
     table = {(0, j, k): measure() for j in range(2) for k in range(len(found))}
     first, second = rising[0], rising[1]
     for j in range(2):
         table[0, j, first] = measure(delay=2e-10 if slow == 0 else 1e-10, transition=7e-11)
         table[0, j, second] = measure(delay=1e-10 if slow == 0 else 2e-10, transition=9e-11)
-    arc = next(a for a in char.arcs(cell, found, table, GRID) if a["pin"] == "GI")
+    arc = next(a for a in tables.arcs(cell, found, table, GRID) if a["pin"] == "GI")
     kept = first if slow == 0 else second
     assert arc["rise"]["delay"][0] == [pytest.approx(0.2)] * 2
     assert arc["rise"]["state"][0][0] == found[kept].event.label(cell.inputs)
@@ -115,26 +64,26 @@ def test_slowest_state_is_kept_in_either_order(slow):
 @pytest.mark.parametrize("slow", [0, 1])
 def test_slowest_transition_is_kept_in_either_order(slow):
     cell = subject("itc_gryi_1")
-    found = char.probes(cell)
+    found = spice.probes(cell)
     falling = [k for k, p in enumerate(found) if p.event.pin == "GI" and p.swing == "fall"]
     table = {(0, j, k): measure() for j in range(2) for k in range(len(found))}
     table[0, 0, falling[0]] = measure(delay=2e-10, transition=7e-11 if slow == 0 else 9e-11)
     table[0, 0, falling[1]] = measure(delay=1e-10, transition=9e-11 if slow == 0 else 7e-11)
-    arc = next(a for a in char.arcs(cell, found, table, GRID) if a["pin"] == "GI")
+    arc = next(a for a in tables.arcs(cell, found, table, GRID) if a["pin"] == "GI")
     assert arc["fall"]["delay"][0][0] == pytest.approx(0.2)
     assert arc["fall"]["transition"][0][0] == pytest.approx(0.09)
 
 
 def test_shared_event_energy_is_split():
     cell = subject("itc_pgn_1")
-    found = char.probes(cell)
+    found = spice.probes(cell)
     table = {(0, j, k): measure(delay=1e-11) for j in range(2) for k in range(len(found))}
     shared = [k for k, p in enumerate(found) if p.event.pin == "A" and p.event.edge == "rise"
               and len(p.event.swings) == 2]
     for k in shared:
         table[0, 0, k] = measure(delay=5e-10, energy=20e-15)
         table[0, 1, k] = measure(delay=6e-10, energy=50e-15)
-    arcs = {(a["pin"], a["output"]): a for a in char.arcs(cell, found, table, GRID)}
+    arcs = {(a["pin"], a["output"]): a for a in tables.arcs(cell, found, table, GRID)}
     assert [power["when"] for power in arcs["A", "GN"]["power"]] == [""]
     assert [power["when"] for power in arcs["A", "PN"]["power"]] == ["!B", "B"]
     gn = arcs["A", "GN"]["power"][0]["fall"][0]
@@ -147,36 +96,36 @@ def test_shared_event_energy_is_split():
 
 def test_lone_event_energy_is_whole():
     cell = subject("itc_gryi_1")
-    found = char.probes(cell)
+    found = spice.probes(cell)
     table = {(0, j, k): measure(energy=(j + 1) * 10e-15) for j in range(2) for k in range(len(found))}
-    arc = next(a for a in char.arcs(cell, found, table, GRID) if a["pin"] == "PI")
+    arc = next(a for a in tables.arcs(cell, found, table, GRID) if a["pin"] == "PI")
     assert [power["when"] for power in arc["power"]] == [""]
     assert arc["power"][0]["fall"][0] == pytest.approx([0.010, 0.020])
 
 
 def test_each_side_state_keeps_its_own_energy():
     cell = subject("itc_gryi_1")
-    found = char.probes(cell)
+    found = spice.probes(cell)
     table = {}
     for k, probe in enumerate(found):
         state = dict(probe.event.state)
         energy = (1 + 2 * state.get("PI", 0) + state.get("GJ", 0)) * 10e-15
         for j in range(2):
             table[0, j, k] = measure(energy=energy)
-    arc = next(a for a in char.arcs(cell, found, table, GRID) if a["pin"] == "GI")
+    arc = next(a for a in tables.arcs(cell, found, table, GRID) if a["pin"] == "GI")
     assert [(power["when"], power["rise"][0][0]) for power in arc["power"]] == [
         ("!PI&!GJ", pytest.approx(0.010)), ("!PI&GJ", pytest.approx(0.020)), ("PI&!GJ", pytest.approx(0.030))]
 
 
 def test_capacitance_keeps_the_largest_charge_in_either_order():
     cell = subject("itc_gryi_1")
-    found = char.probes(cell)
+    found = spice.probes(cell)
     table = {(0, 0, k): measure(charge=5.4e-15) for k in range(len(found))}
     pi = [k for k, p in enumerate(found) if p.event.pin == "PI" and p.event.edge == "rise"]
     for order in ((pi[0], 9e-15), (pi[-1], 9e-15)):
         trial = dict(table)
         trial[0, 0, order[0]] = measure(charge=order[1])
-        pins = char.capacitances(cell, found, trial, 1.8, (0, 0))
+        pins = tables.capacitances(cell, found, trial, 1.8, (0, 0))
         assert pins["PI"]["rise"] == pytest.approx(0.005)
         assert pins["PI"]["fall"] == pytest.approx(0.003)
 
@@ -197,8 +146,8 @@ def reading(subject_, found, grid, values=None, drop=None, extra=""):
                 crossings = ["1e-10", "1.6e-10"] if probe.swing == "rise" else ["1.6e-10", "1e-10"]
                 row = values or ["1e-10"] + crossings + ["-2e-14", "-5e-15", "-1e-12", "-1e-12"]
                 finals = [f"{1.8 if swing == 'rise' else 0.0:g}" for swing in
-                          (dict(probe.event.swings).get(o, "rise" if catalog.parse(
-                              subject_.function[o]).value(probe.event.start()) else "fall")
+                          (dict(probe.event.swings).get(o, "rise" if subject_.function[o].value(
+                              probe.event.start()) else "fall")
                            for o in subject_.outputs)]
                 lines.append(f"point {i} {j} {k} {' '.join(row + finals)}")
     return "\n".join(lines) + "\n" + extra
@@ -206,9 +155,9 @@ def reading(subject_, found, grid, values=None, drop=None, extra=""):
 
 def test_session_output_is_read():
     cell = subject("itc_gryi_1")
-    found = char.probes(cell)
-    corner = char.named_corners(["tt"])[0]
-    table = char.measures(reading(cell, found, GRID), cell, corner, found, GRID)
+    found = spice.probes(cell)
+    corner = spice.named_corners(["tt"])[0]
+    table = read.measures(reading(cell, found, GRID), cell, corner, found, GRID)
     assert len(table) == 2 * len(found)
     assert table[0, 0, 0].delay == pytest.approx(1e-10)
 
@@ -216,8 +165,8 @@ def test_session_output_is_read():
 @pytest.mark.parametrize("case", ["missing", "garbled", "short", "twice", "no stop", "stop twice"])
 def test_broken_session_output_fails(case):
     cell = subject("itc_gryi_1")
-    found = char.probes(cell)
-    corner = char.named_corners(["tt"])[0]
+    found = spice.probes(cell)
+    corner = spice.named_corners(["tt"])[0]
     text = {
         "missing": reading(cell, found, GRID, drop=(0, 1, 3)),
         "garbled": reading(cell, found, GRID).replace("point 0 1 3 1e-10", "point 0 1 3 1e-1O"),
@@ -226,12 +175,12 @@ def test_broken_session_output_fails(case):
         "no stop": reading(cell, found, GRID, drop=(0, 1)),
         "stop twice": reading(cell, found, GRID, extra="stop 0 0 1.3e-09\n"),
     }[case]
-    with pytest.raises(char.CharError):
-        char.measures(text, cell, corner, found, GRID)
+    with pytest.raises(spice.SimulationError):
+        read.measures(text, cell, corner, found, GRID)
 
 
-PROBE = char.Probe(char.Event("A", "rise", (("B", 1),), (("Y", "fall"),)), "Y")
-NAND = char.Subject("itc_test", ("A", "B"), ("Y",), {"Y": "!(A & B)"}, ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"))
+PROBE = spice.Probe(spice.Event("A", "rise", (("B", 1),), (("Y", "fall"),)), "Y")
+NAND = catalog.logic_cell("itc_test", ("A", "B"), ("Y",), {"Y": "!(A & B)"})
 FIELDS = {"delay": 1e-10, "low": 2e-10, "high": 1e-10, "supply": -2e-14, "input": -5e-15,
           "before": -1e-12, "after": -1e-12}
 
@@ -240,10 +189,10 @@ FIELDS = {"delay": 1e-10, "low": 2e-10, "high": 1e-10, "supply": -2e-14, "input"
 def test_output_must_settle_within_its_share_of_the_rail(final, settled):
     args = (NAND, PROBE, FIELDS, {"Y": final}, 1.8, 0.01, 0.0005, 1e-10, 1e-9, "probe")
     if settled:
-        assert char.measure(*args).transition == pytest.approx(1e-10)
+        assert read.measure(*args).transition == pytest.approx(1e-10)
     else:
-        with pytest.raises(char.CharError, match="ends at"):
-            char.measure(*args)
+        with pytest.raises(spice.SimulationError, match="ends at"):
+            read.measure(*args)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -251,14 +200,14 @@ def test_output_must_settle_within_its_share_of_the_rail(final, settled):
     ({"low": 1e-10, "high": 2e-10}, "out of order"),
 ])
 def test_impossible_readings_fail(change, message):
-    with pytest.raises(char.CharError, match=message):
-        char.measure(NAND, PROBE, FIELDS | change, {"Y": 0.0}, 1.8, 0.01, 0.0005, 1e-10, 1e-9, "probe")
+    with pytest.raises(spice.SimulationError, match=message):
+        read.measure(NAND, PROBE, FIELDS | change, {"Y": 0.0}, 1.8, 0.01, 0.0005, 1e-10, 1e-9, "probe")
 
 
 def test_energy_takes_off_leakage_and_the_rising_load():
-    probe = char.Probe(char.Event("A", "fall", (("B", 1),), (("Y", "rise"),)), "Y")
+    probe = spice.Probe(spice.Event("A", "fall", (("B", 1),), (("Y", "rise"),)), "Y")
     fields = FIELDS | {"low": 1e-10, "high": 2e-10, "supply": -30e-15, "before": -1e-9, "after": -2e-9}
-    found = char.measure(NAND, probe, fields, {"Y": 1.8}, 1.8, 0.01e-12 * 1e12, 0.0005, 1e-10, 1e-9, "probe")
+    found = read.measure(NAND, probe, fields, {"Y": 1.8}, 1.8, 0.01e-12 * 1e12, 0.0005, 1e-10, 1e-9, "probe")
     leak = 1e-9 * 1e-10 + 2e-9 * 0.9e-9
     assert found.energy * 1e15 == pytest.approx((1.8 * (30e-15 - leak) - 1.8 * 0.01e-12 * 1.8) * 1e15)
 
@@ -268,18 +217,18 @@ SETTLING = ("settling least 0 1e-10\nsettling least 1 2e-10\nsettled least 2e-10
 
 
 def test_settling_times_are_read():
-    assert char.settling(SETTLING, 2) == pytest.approx({"least": 2e-10, "largest": 2e-9})
+    assert read.settling(SETTLING, 2) == pytest.approx({"least": 2e-10, "largest": 2e-9})
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("settling largest 1 2e-9\n", "", "probe 1 has no settling time at the largest load"),
+    ("settling largest 1 2e-9\n", "", "largest load of probe 1 is missing"),
     ("settling least 1 2e-10", "settling least 1 ", "probe 1 does not settle at the least load"),
     ("settled largest 2e-09\n", "", "at the largest load is missing"),
     ("settled least 2e-10", "settled least -1e-11", "at the least load is -1e-11"),
 ])
 def test_broken_settling_fails(old, new, message):
-    with pytest.raises(char.CharError, match=message):
-        char.settling(SETTLING.replace(old, new), 2)
+    with pytest.raises(spice.SimulationError, match=message):
+        read.settling(SETTLING.replace(old, new), 2)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -288,21 +237,21 @@ def test_broken_settling_fails(old, new, message):
     ("leak 0 -1e-12\nleak 1 2e-15\n", "back into the supply"),
 ])
 def test_broken_leakage_fails(text, message):
-    with pytest.raises(char.CharError, match=message):
-        char.leakages(text, 2, 1.8)
+    with pytest.raises(spice.SimulationError, match=message):
+        read.leakages(text, 2, 1.8)
 
 
 def test_leakage_is_in_nanowatts():
-    assert char.leakages("leak 0 -1e-12\nleak 1 -2e-11\n", 2, 1.8) == pytest.approx([1.8e-3, 3.6e-2])
+    assert read.leakages("leak 0 -1e-12\nleak 1 -2e-11\n", 2, 1.8) == pytest.approx([1.8e-3, 3.6e-2])
 
 
 def test_netlist_with_other_ports_fails(tmp_path):
     path = tmp_path / "itc_gryi_1.spice"
     path.write_text(".subckt itc_gryi_1 PI GI GJ VGND VNB VPB VPWR GN\n.ends\n")
-    with pytest.raises(char.CharError, match="no single .subckt"):
-        char.netlist_lines(path, subject("itc_gryi_1"))
-    with pytest.raises(char.CharError, match="cannot read"):
-        char.netlist_lines(tmp_path / "absent.spice", subject("itc_gryi_1"))
+    with pytest.raises(spice.SimulationError, match="no single .subckt"):
+        session.netlist_lines(path, subject("itc_gryi_1"))
+    with pytest.raises(spice.SimulationError, match="cannot read"):
+        session.netlist_lines(tmp_path / "absent.spice", subject("itc_gryi_1"))
 
 
 # ------------------------------------------------------------------
@@ -315,7 +264,7 @@ def halving_arcs(rise, fall):
 
 @pytest.mark.parametrize("rise, fall, edge", [(0.1003, 0.2001, "rise"), (0.1001, 0.2003, "fall")])
 def test_halving_keeps_the_largest_move_in_either_order(rise, fall, edge):
-    move, arc = char.largest_move(halving_arcs(0.1, 0.2), halving_arcs(rise, fall))
+    move, arc = session.largest_move(halving_arcs(0.1, 0.2), halving_arcs(rise, fall))
     assert move * 1e3 == pytest.approx(0.3)
     assert arc == f"A->Y {edge}"
 
@@ -323,10 +272,10 @@ def test_halving_keeps_the_largest_move_in_either_order(rise, fall, edge):
 def test_halving_of_other_arcs_fails():
     other = halving_arcs(0.1, 0.2)
     other[0]["pin"] = "B"
-    with pytest.raises(char.CharError, match="different arcs"):
-        char.largest_move(halving_arcs(0.1, 0.2), other)
+    with pytest.raises(spice.SimulationError, match="different arcs"):
+        session.largest_move(halving_arcs(0.1, 0.2), other)
     with pytest.raises(ValueError):
-        char.largest_move(halving_arcs(0.1, 0.2), [])
+        session.largest_move(halving_arcs(0.1, 0.2), [])
 
 
 # ------------------------------------------------------------------
@@ -340,8 +289,8 @@ def test_grids_are_the_kits(drive):
     rise = text.index('cell_rise ("del_1_7_7")', start)
     indices = re.findall(r'index_[12]\("([^"]*)"\)', text[rise:rise + 2000])[:2]
     slews, loads = ([float(value) for value in index.split(",")] for index in indices)
-    assert list(char.SLEWS) == pytest.approx(slews, rel=1e-5)
-    assert list(char.LOADS[drive]) == pytest.approx(loads, rel=1e-5)
+    assert list(deck.SLEWS) == pytest.approx(slews, rel=1e-5)
+    assert list(deck.LOADS[drive]) == pytest.approx(loads, rel=1e-5)
 
 
 # ------------------------------------------------------------------
@@ -353,18 +302,18 @@ def bench(tmp_path, monkeypatch):
     """A fake session on netlists under tmp_path, recording the cells it runs."""
     ran = []
 
-    def session(subject_, corner, circuit, folder, **options):
+    def fake_session(subject_, corner, circuit, folder, **options):
         ran.append(subject_.name)
         Path(folder).mkdir(parents=True, exist_ok=True)
         return {"cell": subject_.name, "seconds": 0.0}
 
     def run(*cells, options=()):
         ran.clear()
-        char.main([*cells, "--corners", "tt", "--jobs", "1", "--extracted", str(tmp_path / "extracted"),
+        command.main([*cells, "--corners", "tt", "--jobs", "1", "--extracted", str(tmp_path / "extracted"),
                    "--build", str(tmp_path / "char"), *options])
         return list(ran)
 
-    monkeypatch.setattr(char, "session", session)
+    monkeypatch.setattr(session, "session", fake_session)
     (tmp_path / "extracted").mkdir()
     for name in ("itc_gryi_1", "itc_pgn_1"):
         write_netlist(tmp_path, name)
@@ -396,7 +345,7 @@ def test_changed_netlist_reruns(bench, tmp_path):
 
 def test_changed_characteriser_reruns(bench, monkeypatch):
     bench("itc_gryi_1")
-    monkeypatch.setattr(char, "characteriser_sha256", lambda: "0" * 64)
+    monkeypatch.setattr(command, "characteriser_sha256", lambda: "0" * 64)
     assert bench("itc_gryi_1") == ["itc_gryi_1"]
 
 

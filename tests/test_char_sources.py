@@ -8,7 +8,8 @@ import subprocess
 
 import pytest
 
-from itty_carry import catalog, char, liberty, size
+from itty_carry import bench, catalog, liberty, spice
+from itty_carry.char import deck, session
 
 # ------------------------------------------------------------------
 # a linear cell: inverting source, 10 kohm into the load
@@ -16,7 +17,7 @@ from itty_carry import catalog, char, liberty, size
 
 RESISTANCE = 10e3
 CAPACITANCE = 3e-15
-RC = char.Subject("itc_rc", ("A",), ("Y",), {"Y": "!A"}, ("A", "VGND", "VNB", "VPB", "VPWR", "Y"))
+RC = catalog.logic_cell("itc_rc", ("A",), ("Y",), {"Y": "!A"})
 RC_CIRCUIT = [
     ".subckt itc_rc A VGND VNB VPB VPWR Y",
     "E1 n VGND VPWR A 1",
@@ -49,8 +50,8 @@ def linear(tmp_path_factory):
     folder = tmp_path_factory.mktemp("linear")
     models = folder / "models.lib"
     models.write_text(".lib tt\n.endl tt\n")
-    corner = char.named_corners(["tt"])[0]
-    return char.session(RC, corner, RC_CIRCUIT, folder / "run", grid=RC_GRID, model_path=models)
+    corner = spice.named_corners(["tt"])[0]
+    return session.session(RC, corner, RC_CIRCUIT, folder / "run", grid=RC_GRID, model_path=models)
 
 
 def test_delay_and_transition_match_the_rc_by_hand(linear):
@@ -73,13 +74,13 @@ def test_pin_capacitance_matches_the_capacitor(linear):
 def test_halving_the_step_hardly_moves_a_linear_delay(tmp_path):
     models = tmp_path / "models.lib"
     models.write_text(".lib tt\n.endl tt\n")
-    corner = char.named_corners(["tt"])[0]
-    move, _ = char.halving(RC, corner, None, tmp_path, model_path=models, circuit=RC_CIRCUIT)
+    corner = spice.named_corners(["tt"])[0]
+    move, _ = session.halving(RC, corner, None, tmp_path, model_path=models, circuit=RC_CIRCUIT)
     assert move * 1e3 < 0.5
 
 
 def test_leakage_follows_its_state(linear):
-    vdd = char.named_corners(["tt"])[0].vdd
+    vdd = spice.named_corners(["tt"])[0].vdd
     leakage = {state["when"]: state["nw"] for state in linear["leakage"]}
     assert leakage == pytest.approx({"!A": vdd ** 2 / 1e9 * 1e9, "A": vdd ** 2 / 1e6 * 1e9}, rel=0.01)
 
@@ -91,7 +92,7 @@ def test_leakage_follows_its_state(linear):
 PGN = catalog.load()["itc_pgn_1"]
 # The slowest ramp of the index gives the event the most energy of its own,
 # so an unsplit or misread table stands out from the whole.
-PGN_GRID = ((char.SLEWS[-1],), char.LOADS[1][0:5:2])
+PGN_GRID = ((deck.SLEWS[-1],), deck.LOADS[1][0:5:2])
 GN_LOAD, PN_LOAD = 1, 2
 WHOLE_STOP = 8e-9
 
@@ -100,10 +101,10 @@ def whole_event_deck(corner, slew):
     ramp = slew / 0.6
     return "\n".join([
         "* itc_pgn_1 whole event and leakage by hand",
-        f".lib {size.models()} {corner.process}",
+        f".lib {spice.models()} {corner.process}",
         f".temp {corner.temp:g}",
         ".options klu",
-        *size.subcircuit(PGN),
+        *bench.subcircuit(PGN),
         f"Vhigh high 0 {corner.vdd:g}",
         f"Vs s 0 {corner.vdd:g}",
         "X1 a high 0 0 s s gn pn itc_pgn_1",
@@ -131,8 +132,8 @@ def whole_event_deck(corner, slew):
 @pytest.fixture(scope="module")
 def pgn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pgn")
-    corner = char.named_corners(["tt"])[0]
-    raw = char.session(char.Subject.of(PGN), corner, size.subcircuit(PGN), folder / "char", grid=PGN_GRID)
+    corner = spice.named_corners(["tt"])[0]
+    raw = session.session(PGN, corner, bench.subcircuit(PGN), folder / "char", grid=PGN_GRID)
     (folder / "hand").mkdir()
     (folder / "hand" / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "hand" / "hand.sp").write_text(whole_event_deck(corner, PGN_GRID[0][0] * 1e-9))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from itty_carry import catalog, char, liberty
+from itty_carry import catalog, liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = catalog.load()
@@ -25,7 +25,7 @@ def raw_tables(cell):
 
     arcs = []
     for output in cell.outputs:
-        for number, pin in enumerate(p for p in cell.inputs if p in catalog.parse(cell.function[output]).names()):
+        for number, pin in enumerate(cell.support(output)):
             arcs.append({
                 "pin": pin, "output": output, "sense": "negative_unate",
                 "rise": {"delay": table(number), "transition": table(number + 10), "state": grid},
@@ -38,8 +38,8 @@ def raw_tables(cell):
         "slews": [0.01, 0.1], "loads": [0.0005, 0.01],
         "arcs": arcs,
         "capacitance": {pin: {"rise": 0.002, "fall": 0.004} for pin in cell.inputs},
-        "leakage": [{"when": char.state_text(state), "nw": 0.01 * (n + 1)}
-                    for n, state in enumerate(char.states(char.Subject.of(cell)))],
+        "leakage": [{"when": spice.state_text(state), "nw": 0.01 * (n + 1)}
+                    for n, state in enumerate(spice.states(cell))],
     }
 
 

@@ -6,16 +6,15 @@ import dataclasses
 import math
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from itty_carry import catalog, size
+from itty_carry import bench, catalog, spice
 
 DECK   = Path(__file__).parents[1] / "benches" / "pgn_gn_load.sp"
-MODELS = Path(os.environ.get("PDK_ROOT", "")) / size.MODELS
+MODELS = Path(os.environ.get("PDK_ROOT", "")) / spice.MODELS
 CELL   = "itc_pgn_1"
 LIMIT  = 1.0
 
@@ -78,7 +77,7 @@ def test_missing_or_garbled_figure_fails(returncode, output):
 # ------------------------------------------------------------------
 
 def schematic():
-    return size.subcircuit(catalog.load()[CELL])
+    return bench.subcircuit(catalog.load()[CELL])
 
 
 def shared_gn():
@@ -89,10 +88,11 @@ def shared_gn():
         if stage.output == "X":
             continue
         if stage.output == "PN":
-            stage = dataclasses.replace(stage, logic=stage.logic.replace("X", "GN"),
+            logic = catalog.render(stage.logic, "!", catalog.TEXT).replace("X", "GN")
+            stage = dataclasses.replace(stage, logic=catalog.parse(logic),
                                         nfet=reading_gn(stage.nfet), pfet=reading_gn(stage.pfet))
         stages.append(stage)
-    return size.subcircuit(dataclasses.replace(cell, stages=stages))
+    return bench.subcircuit(dataclasses.replace(cell, stages=stages))
 
 
 def reading_gn(sizes):
@@ -116,23 +116,30 @@ def test_shared_variant():
 # ------------------------------------------------------------------
 
 def wrapper(cell):
-    corner = size.TT
+    corner = bench.typical()
     lines = [f"* pgn_gn_load at {corner.name}", f".lib {MODELS} {corner.process}",
              f".temp {corner.temp}", f".param vdd={corner.vdd}",
              f".include {cell}", ".include pgn_gn_load.sp", ".end"]
     return "\n".join(lines) + "\n"
 
 
+@dataclasses.dataclass
+class Outcome:
+    returncode: int
+    output: str                  # standard output and error, as the log keeps them
+
+
 def simulate(folder, cell_lines, deck):
     folder.mkdir()
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     if cell_lines is not None:
         (folder / f"{CELL}.spice").write_text("\n".join(cell_lines) + "\n")
     (folder / "pgn_gn_load.sp").write_text(deck)
-    (folder / "run.sp").write_text(wrapper(f"{CELL}.spice"))
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    return run
+    try:
+        spice.run(folder, "run.sp", wrapper(f"{CELL}.spice"))
+        code = 0
+    except spice.SimulationError:
+        code = 1
+    return Outcome(code, (folder / "run.log").read_text())
 
 
 def garbled(text):
@@ -158,7 +165,7 @@ def runs(tmp_path_factory):
 
 
 def value(run):
-    return figure(run.returncode, run.stdout + run.stderr)
+    return figure(run.returncode, run.output)
 
 
 def test_schematic_within_row(runs):
@@ -194,7 +201,7 @@ def shift(rows):
 
 
 def printed_delays(run):
-    rows = [[float(value) for value in match[1:]] for match in DELAYS.findall(run.stdout + run.stderr)]
+    rows = [[float(value) for value in match[1:]] for match in DELAYS.findall(run.output)]
     assert len(rows) == 7, "the deck prints one line a GN load"
     return rows
 

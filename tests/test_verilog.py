@@ -15,7 +15,7 @@ SIZED = [name for name, cell in CELLS.items() if cell.sized]
 
 def arcs(cell):
     return [(pin, output) for output in cell.outputs for pin in cell.inputs
-            if pin in catalog.parse(cell.function[output]).names()]
+            if pin in cell.support(output)]
 
 
 @pytest.mark.parametrize("name", SIZED)
@@ -43,7 +43,7 @@ def test_model_matches_function(name, delays, tmp_path):
     assert len(table) == 2 ** len(cell.inputs)
     for vector in cell.vectors():
         key = "".join(str(vector[p]) for p in cell.inputs)
-        want = "".join(str(catalog.parse(cell.function[p]).value(vector)) for p in cell.outputs)
+        want = "".join(str(cell.function[p].value(vector)) for p in cell.outputs)
         assert table[key] == want, key
 
 

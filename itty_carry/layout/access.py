@@ -8,13 +8,24 @@ from pathlib import Path
 
 import gdstk
 
-LI1, LI1_LABEL, MCON, MET1 = (67, 20), (67, 5), (67, 44), (68, 20)
-TRACK, OFFSET, HALF = 0.34, 0.17, 0.085
-RAILS = ((-0.24, 0.24), (2.48, 2.96))
+from itty_carry.layout import template
+
+LI1       = template.LAYERS["li1"]
+LI1_LABEL = template.LABELS["li1"]
+MCON      = template.LAYERS["mcon"]
+MET1      = template.LAYERS["met1"]
+
+# met1 tracks and rails, in um
+TRACK     = template.TRACK / 1000
+OFFSET    = template.GRID / 1000
+HALF      = template.GRID / 2 / 1000
+RAILS     = tuple(((y - template.RAIL_MET1) / 1000, (y + template.RAIL_MET1) / 1000)
+                  for y in (0, template.ROW_HEIGHT))
+
 CROSSINGS = 2
 PRECISION = 1e-4
-TOUCH = 1e-3             # grows shapes so that abutting ones join
-AREA = 1e-6              # um2; shapes that only abut overlap by less
+TOUCH     = 1e-3         # grows shapes so that abutting ones join
+AREA      = 1e-6         # um2; shapes that only abut overlap by less
 
 
 class AccessError(ValueError):

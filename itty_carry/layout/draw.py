@@ -9,8 +9,8 @@ from dataclasses import dataclass
 from itty_carry.layout import place, record, route
 from itty_carry.layout.read import read_netlist
 from itty_carry.layout.template import (BAND_LICON, DIFF_PAST, END_CAP, GATE_HALF, GRID, HVTP,
-                                        LICON_HALF, MCON_PAD, N_BOTTOM, NPC, NSDM, NWELL, P_TOP, POLY_BAR,
-                                        POLY_PAD_X, POLY_PAD_Y, PSDM, RAIL_LI, RAIL_MET1,
+                                        MCON_HALF, MCON_PAD, N_BOTTOM, NPC, NSDM, NWELL, P_TOP, POLY_BAR,
+                                        POLY_PAD_X, POLY_PAD_Y, PSDM, RAIL, RAIL_LI, RAIL_MET1,
                                         ROW_HEIGHT, ROW_Y, SITE, WELL_PAST, LayoutError, square)
 from itty_carry.layout.write import Shapes, write_gds
 
@@ -109,12 +109,12 @@ def _poly(shapes, placement, routing):
 
 
 def _rails(shapes, width):
-    for y, net in ((0, "VGND"), (ROW_HEIGHT, "VPWR")):
+    for y, net in ((0, RAIL["n"]), (ROW_HEIGHT, RAIL["p"])):
         shapes.add("li1", 0, y - RAIL_LI, width, y + RAIL_LI)
         shapes.add("met1", 0, y - RAIL_MET1, width, y + RAIL_MET1)
         for k in range(width // SITE):
             x = SITE // 2 + k * SITE
-            shapes.add("mcon", x - LICON_HALF, y - LICON_HALF, x + LICON_HALF, y + LICON_HALF)
+            shapes.add("mcon", x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF)
         shapes.label("met1", net, SITE // 2, y)
 
 

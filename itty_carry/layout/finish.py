@@ -9,33 +9,7 @@ import klayout.db as db
 
 from itty_carry.layout import template
 
-DBU = 0.001
-
-# ------------------------------------------------------------------
-# Row template (um)
-# ------------------------------------------------------------------
-
-ROW_HEIGHT      = 2.72
-SITE_WIDTH      = 0.46
-RAIL_WIDTH      = 0.48
-LI_RAIL_WIDTH   = 0.17
-NWELL_BOTTOM    = 1.305
-NWELL_OVERHANG  = 0.19
-IMPLANT_OVERHANG = 0.19
-
-# ------------------------------------------------------------------
-# SKY130 rules used here (um)
-# ------------------------------------------------------------------
-
-LICON_SIZE      = 0.17
-LI_END_CAP      = 0.08     # li.5
-MCON_SIZE       = 0.17
-MCON_SPACE      = 0.19     # ct.2
-LI_SPACE        = 0.17     # li.3
-IMPLANT_ENCLOSE = 0.125    # nsd.5a, psd.5a
-NPC_ENCLOSE     = 0.10     # npc.5
-NPC_SPACE       = 0.27     # npc.2
-HVTP_ENCLOSE    = 0.18     # hvtp.3
+DBU = 0.001     # um
 
 # ------------------------------------------------------------------
 # GDS layers
@@ -49,18 +23,18 @@ LAYERS["licon1"] = template.LAYERS["licon"]
 # The raw cell keeps these; every other layer is drawn again here.
 DRAWN = ("diff", "poly", "licon1", "li1", "mcon", "met1")
 
-GROUND  = "VGND"
-SUPPLY  = "VPWR"
-BODY_N  = "VNB"
-BODY_P  = "VPB"
+GROUND  = template.RAIL["n"]
+SUPPLY  = template.RAIL["p"]
+BODY_N  = template.BULK["n"]
+BODY_P  = template.BULK["p"]
 
 
 class FinishError(RuntimeError):
     pass
 
 
-def um(value):
-    return int(round(value / DBU))
+def to_dbu(nm):
+    return int(round(nm / 1000 / DBU))
 
 
 # ------------------------------------------------------------------
@@ -110,36 +84,35 @@ def widen(regions, labels, outline):
     # leaves the end diffusion nearer the edge than half of difftap.3.
     # The cell is widened by half a site on each side to keep abutment
     # clean and the width a whole number of sites.
-    if outline.bottom != 0 or outline.top != um(ROW_HEIGHT):
+    if outline.bottom != 0 or outline.top != to_dbu(template.ROW_HEIGHT):
         raise FinishError(f"outline {outline} is not one row high")
-    if outline.width() % um(SITE_WIDTH):
+    if outline.width() % to_dbu(template.SITE):
         raise FinishError(f"outline width {outline.width() * DBU:.3f} um is not whole sites")
-    shift = db.Trans(um(SITE_WIDTH / 2) - outline.left, 0)
+    shift = db.Trans(to_dbu(template.SITE // 2) - outline.left, 0)
     moved = {name: region.transformed(shift) for name, region in regions.items()}
     moved_labels = [(text, shift * point) for text, point in labels]
-    width = outline.width() + um(SITE_WIDTH)
+    width = outline.width() + to_dbu(template.SITE)
     return moved, moved_labels, width
 
 
 def rails(regions, width):
-    height = um(ROW_HEIGHT)
-    for name, rail in (("li1", LI_RAIL_WIDTH), ("met1", RAIL_WIDTH)):
-        half = um(rail / 2)
+    height = to_dbu(template.ROW_HEIGHT)
+    for name, half in (("li1", to_dbu(template.RAIL_LI)), ("met1", to_dbu(template.RAIL_MET1))):
         regions[name] += db.Region(db.Box(0, -half, width, half))
         regions[name] += db.Region(db.Box(0, height - half, width, height + half))
         regions[name].merge()
 
     # mcon row under each met1 rail, at the kit's x positions, leaving
     # out any place that the router's own mcons already crowd
-    half = um(MCON_SIZE / 2)
-    keep_out = regions["mcon"].sized(um(MCON_SPACE))
+    half = to_dbu(template.MCON_HALF)
+    keep_out = regions["mcon"].sized(to_dbu(template.MCON_SPACE))
     for y in (0, height):
-        x = um(SITE_WIDTH / 2)
+        x = to_dbu(template.SITE // 2)
         while x + half <= width:
             cut = db.Region(db.Box(x - half, y - half, x + half, y + half))
             if (cut & keep_out).is_empty():
                 regions["mcon"] += cut
-            x += um(SITE_WIDTH)
+            x += to_dbu(template.SITE)
     regions["mcon"].merge()
 
 
@@ -148,8 +121,8 @@ def li1_end_caps(regions):
     # lclayout ends a wire flush with the contact. Where a cap is missing
     # it is added along whichever axis leaves li1 with fewer spacing
     # faults.
-    cap = um(LI_END_CAP)
-    space = um(LI_SPACE)
+    cap = to_dbu(template.LI_PAST)
+    space = to_dbu(template.SPACE)
     for contact in regions["licon1"].each():
         box = contact.bbox()
         along_x = db.Region(box.enlarged(cap, 0))
@@ -166,37 +139,37 @@ def li1_end_caps(regions):
 
 
 def implants(regions, width):
-    height = um(ROW_HEIGHT)
-    nwell_bottom = um(NWELL_BOTTOM)
+    height = to_dbu(template.ROW_HEIGHT)
+    nwell_bottom = to_dbu(template.NWELL[0])
     diff = regions["diff"]
     pdiff = diff & db.Region(db.Box(0, nwell_bottom, width, height))
     ndiff = diff - pdiff
     if pdiff.is_empty() or ndiff.is_empty():
         raise FinishError("cell lacks an nfet or a pfet diffusion")
 
-    overhang = um(IMPLANT_OVERHANG)
-    enclose = um(IMPLANT_ENCLOSE)
+    overhang = to_dbu(template.IMPLANT_PAST)
+    enclose = to_dbu(template.IMPLANT_ENCLOSE)
     nsdm_top = ndiff.bbox().top + enclose
     psdm_bottom = pdiff.bbox().bottom - enclose
     regions["nsdm"] = db.Region(db.Box(0, -overhang, width, nsdm_top))
     regions["psdm"] = db.Region(db.Box(0, psdm_bottom, width, height + overhang))
 
     # every pfet is pfet_01v8_hvt
-    hvtp_bottom = pdiff.bbox().bottom - um(HVTP_ENCLOSE)
+    hvtp_bottom = pdiff.bbox().bottom - to_dbu(template.HVTP_ENCLOSE)
     regions["hvtp"] = db.Region(db.Box(0, hvtp_bottom, width, height))
 
-    well = um(NWELL_OVERHANG)
+    well = to_dbu(template.WELL_PAST)
     regions["nwell"] = db.Region(db.Box(-well, nwell_bottom, width + well, height + well))
 
     # npc over poly contacts, gaps under npc.2 closed
     poly_contacts = (regions["licon1"] & regions["poly"]) - regions["diff"]
-    half_space = um(NPC_SPACE / 2)
-    npc = poly_contacts.sized(um(NPC_ENCLOSE))
+    half_space = to_dbu(template.NPC_SPACE // 2)
+    npc = poly_contacts.sized(to_dbu(template.NPC_ENCLOSE))
     regions["npc"] = npc.sized(half_space).sized(-half_space).merged()
 
 
 def markers(regions, width):
-    outline = db.Region(db.Box(0, 0, width, um(ROW_HEIGHT)))
+    outline = db.Region(db.Box(0, 0, width, to_dbu(template.ROW_HEIGHT)))
     regions["standardc"] = outline
     regions["boundary"] = outline.dup()
 
@@ -215,20 +188,20 @@ def pins(regions, labels):
         seen.add(text)
         texts["li1_label"].append(db.Text(text, db.Trans(point)))
 
-    height = um(ROW_HEIGHT)
-    x = um(SITE_WIDTH / 2)
+    height = to_dbu(template.ROW_HEIGHT)
+    x = to_dbu(template.SITE // 2)
     for net, y in ((GROUND, 0), (SUPPLY, height)):
         texts["met1_label"].append(db.Text(net, db.Trans(x, y)))
 
     # VPB stands one site over from the rail labels, because Magic's
     # findlabel refuses two labels under one point. VNB goes on the first
     # nfet diffusion, where Magic finds the substrate under it.
-    texts["nwell_label"].append(db.Text(BODY_P, db.Trans(x + um(SITE_WIDTH), height)))
+    texts["nwell_label"].append(db.Text(BODY_P, db.Trans(x + to_dbu(template.SITE), height)))
     pulldown = [polygon.bbox() for polygon in (regions["diff"] - regions["nwell"]).each()]
     if not pulldown:
         raise FinishError("no nfet diffusion for the VNB label")
     first = min(pulldown, key=lambda box: (box.left, box.bottom))
-    texts["pwell_label"].append(db.Text(BODY_N, db.Trans(first.left + um(0.02), first.bottom + um(0.02))))
+    texts["pwell_label"].append(db.Text(BODY_N, db.Trans(first.left + to_dbu(20), first.bottom + to_dbu(20))))
     return texts
 
 

@@ -18,6 +18,7 @@ RAIL_MET1   = 240      # half height of the met1 rails
 # contact as the kit's cells do. A cell (i, r) is the 170 nm square
 # centred on (170 i, ROW_Y[r]).
 GRID        = 170
+TRACK       = 2 * GRID   # met1 pitch
 SPACE       = 170      # li.3
 REACH       = GRID + SPACE   # two nets' cell centres keep this far apart in y
 
@@ -58,12 +59,18 @@ LI_PAST     = 80       # li.5: li1 past a licon on two opposite sides
 # wells, implants and markers
 # ------------------------------------------------------------------
 
-NWELL       = (1305, ROW_HEIGHT + 190)
-WELL_PAST   = 190
-NSDM        = (-190, 1015)
-PSDM        = (1355, ROW_HEIGHT + 190)
+WELL_PAST       = 190
+IMPLANT_PAST    = 190
+IMPLANT_ENCLOSE = 125      # nsd.5a, psd.5a
+HVTP_ENCLOSE    = 180      # hvtp.3
+NPC_ENCLOSE     = 100      # npc.5
+NPC_SPACE       = 270      # npc.2
+
+NWELL       = (1305, ROW_HEIGHT + WELL_PAST)
+NSDM        = (-IMPLANT_PAST, 1015)
+PSDM        = (1355, ROW_HEIGHT + IMPLANT_PAST)
 HVTP        = (1250, ROW_HEIGHT)
-NPC         = (BAND_LICON[0] - 100, BAND_LICON[1] + 100)
+NPC         = (BAND_LICON[0] - NPC_ENCLOSE, BAND_LICON[1] + NPC_ENCLOSE)
 
 # least distance from the cell's side edge, half each layer's spacing
 EDGE = {"diff": 135, "poly": 105, "li1": 85, "met1": 70}
@@ -116,8 +123,10 @@ CROSSING_ROWS = frozenset(ROW[GRID * j] for j in range(1, ROW_HEIGHT // GRID, 2)
 
 # met1 jumpers: a via's met1 pad (0.06 um past the mcon across, 0.03 um
 # along) keeps met1.2's 0.14 um from the met1 rails
-MET1_ROWS = (495, 2225)
-MCON_PAD  = (145, 115)
+MET1_ROWS  = (495, 2225)
+MCON_PAD   = (145, 115)
+MCON_HALF  = 85         # ct.1
+MCON_SPACE = 190        # ct.2
 
 # mcons stand only on every third column and at these heights, so that
 # two of them keep ct.2's 0.19 um and their pads met1.2's 0.14 um

@@ -83,6 +83,12 @@ In the CI run of section 6 on 2 cores, a session took 35 s (itc_sumx_1 at ss) to
 
 Each kind of figure has a second source in the unit tests. tests/test_char_sources.py runs the characteriser on a linear cell (an ideal inverter and 10 kohm into the load, with 3 fF on its input and a switch from VPWR to VGND) and holds its delay and transition to the RC response of a ramp worked by hand within 1%, its pin capacitance to the capacitor within 1%, and its leakage in each state to V squared over the switch's resistance. On the schematic of itc_pgn_1 it sets the GN fall_power and the PN rise_power (when B) of A, at 1.5 ns and two unequal loads, beside one event of B = 1 and A rising simulated whole, within 10%, and the leakage of !A&!B beside the supply current of a DC operating point within 1%. tests/test_liberty.py computes one rise/fall ratio from two mid-table entries of the committed tt Liberty and holds it within 2% of reports/ratios_extracted.csv.
 
+### 1.3 Simulation code
+
+Sizing, the extracted ratios and characterisation run ngspice through one module, itty_carry/spice.py. It holds the specification's corners and the kit's other corners, the path of the combined models, the reader of an extracted netlist, the runner (one batch ngspice run a folder, one thread) and the event list. An event is one input edge in one sensitising state of the other inputs, with every output that it switches, and a probe is an event with the one output that it measures. An input outside the function of the measured output takes the first value that keeps the other outputs still, where one does.
+
+itty_carry/bench.py is the mid-table rise/fall bench that `make size` and `make ratios` run, one instance a probe. The sizing command (itty_carry/size) holds the device rules, the Newton search, the finger trim and the catalogue and report writers, and no other module imports it. The characteriser (itty_carry/char) holds the deck, the reading of a session, the Liberty tables and the session with its raw files. The catalogue parses every function and stage once, when it is read, and characterisation and the Liberty and Verilog writers take the parsed expressions from it.
+
 ## 2 Physical data
 
 The table below is printed by `python -m itty_carry.area` at the end of `make test`, from the built LEF and the figures of the whole `signoff run` of section 6, with the kit's own areas from its tt Liberty. The area is the width in sites times 0.46 um times 2.72 um, and it must equal signoff's CELL.area_um2.
@@ -138,7 +144,7 @@ The other commands serve these two.
 | `make char-all` | `make char` on every other corner of the kit's hd Liberty, into folders named as the kit names the corner |
 | `make lib` | the Liberty writer alone, from the raw tables, into build/lib/CORNER/CELL.lib |
 | `make verilog` | each cell's Verilog model, with the tt delays at mid-table, rounded to 1 ps, in a specify block |
-| `make check CELL=itc_gryi_1` | builds the cell, then `signoff run signoff/itc.toml --only drc,abutment,lvs,lef,original` |
+| `make check CELL=itc_gryi_1` | builds the cell, writes build/check/CELL.toml (the library's configuration with this cell as its only library cell, from `python -m itty_carry.check`), and runs `signoff run` on it with `--only drc,abutment,lvs,lef,original`; abutment then sets the cell beside itself and the kit's cells, and only `make signoff` sets it beside the other library cells |
 | `make views` | copies the built CDL, Verilog, LEF, Liberty and layout records over the committed ones |
 
 Committed views are written only by `make views`, and CI never runs it, so signoff's `rebuilt` check compares them with what CI has just built.
