@@ -20,7 +20,7 @@ timed = start=$$(date +%s); $(2); status=$$?; seconds=$$(( $$(date +%s) - start 
 cell_files = build/cells/$(1).cdl build/layout/$(1) build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef
 
 .PHONY: all setup unit netlist size search ratios cell cells trial trials char char-all lib verilog check \
-	signoff views test pending
+	signoff views test pending benches kitchar kitcheck compare
 
 all:
 	$(MAKE) cells
@@ -114,12 +114,33 @@ char-all:
 lib:
 	$(PYTHON) -m itty_carry.liberty $(LIBRARY) --corners $(CORNERS)
 
+# design time: the kit cells of the comparisons and of the block, through the
+# same characteriser, and their Liberty committed under reports/kitchar
+kitchar: setup
+	$(PYTHON) -m itty_carry.kitchar --corners $(CORNERS) --jobs $(JOBS)
+	for corner in $(CORNERS); do \
+		mkdir -p reports/kitchar/$$corner && cp build/kitchar/$$corner/*.lib reports/kitchar/$$corner/ || exit 1; \
+	done
+
+# CI's spot check of the committed kit set, which rebuilt holds within 1%
+kitcheck: setup
+	$(PYTHON) -m itty_carry.kitchar sky130_fd_sc_hd__a21oi_1 --corners tt --jobs $(JOBS)
+
+# first-release cells beside their kit cells, from the committed Liberty
+compare: setup
+	mkdir -p build/reports
+	$(PYTHON) -m itty_carry.compare --report build/reports/kit_comparison.csv
+
 verilog:
 	$(PYTHON) -m itty_carry.verilog $(LIBRARY)
 
 # ------------------------------------------------------------------
 # sign-off
 # ------------------------------------------------------------------
+
+# signoff's rise/fall ratio decks and their rows, written from the catalogue
+benches: setup
+	$(PYTHON) -m itty_carry.decks $(LIBRARY)
 
 # one cell alone: abutment sets it beside itself and the kit's cells, and
 # only make signoff sets it beside the other library cells
@@ -144,6 +165,9 @@ views:
 		cp build/lib/ss/$$cell.lib lib/ss/ && \
 		cp build/records/$$cell.json layout/records/$$cell.json || exit 1; \
 	done
+	cp build/benches/ratio_*.sp benches/
+	cp build/benches/itc.ratio.toml signoff/
+	cp build/reports/kit_comparison.csv reports/
 
 # ------------------------------------------------------------------
 # tests
@@ -154,8 +178,8 @@ test:
 	@$(call timed,setup_unit,$(MAKE) unit)
 	@$(call timed,trials,$(MAKE) trials)
 	@$(call timed,cells,$(MAKE) cells)
-	@$(call timed,char,$(MAKE) char)
-	@$(call timed,signoff,$(MAKE) signoff)
+	@$(call timed,char,$(MAKE) char kitcheck)
+	@$(call timed,signoff,$(MAKE) benches compare signoff)
 	$(PYTHON) -m itty_carry.area build/signoff/itc/report.json
 	$(PYTHON) -m itty_carry.budget print $(TIMES)
 	@$(MAKE) --no-print-directory pending

@@ -122,7 +122,13 @@ The table lists every finding with its severity and cover.
      - medium
      - Kit cells are characterised by the project's own characteriser, and
        the kit's published figures stand in a column of their own.
-     - Not built yet. Pending: ``itty:proof:kitchar``.
+     - ``make kitchar`` characterises the fourteen kit cells of the
+       comparisons and the block at tt and ss into reports/kitchar, and
+       reports/kit_comparison.csv gives the kit's published worst edge in a
+       column of its own. CI characterises sky130_fd_sc_hd__a21oi_1 again at
+       tt, and ``rebuilt`` holds it to the committed copy within 1%.
+       tests/test_kitchar.py sets its A1 to Y cell_rise at mid-table beside
+       the kit's own table.
    * - 10
      - The flow's timing repair would resize the two blocks unequally and
        could drop a library cell from the block.
@@ -224,7 +230,9 @@ The table lists every finding with its severity and cover.
        drawn, extracted and measured by ``signoff sim`` on the cell's ratio
        bench at tt and ss.
      - Not built yet: ``make size`` still balances the schematic at tt.
-       Pending: ``itty:target:ratio``, ``itty:proof:size_extracted``.
+       The ratio benches (benches/ratio_CELL.sp) now run in every whole
+       ``signoff run``, and their seven misses at ss stand as
+       ``itc:spec:ratio_*`` rows. Pending: ``itty:proof:size_extracted``.
    * - 19
      - A pfet of 2.10 um in three fingers trimmed to two fingers of 0.945 um
        leaves a record of three columns, so the generator stops or draws

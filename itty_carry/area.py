@@ -48,7 +48,11 @@ def signoff_area(report, cell):
         raise AreaError(f"{report}: no area_um2 figure for {cell} ({error})") from error
 
 
-def kit_area(liberty, cell):
+BRACE = re.compile(r"[{}]")
+
+
+def kit_group(liberty, cell):
+    """The text of one cell group of a Liberty file, to its closing brace."""
     try:
         text = Path(liberty).read_text()
     except OSError as error:
@@ -57,7 +61,16 @@ def kit_area(liberty, cell):
     if not start:
         raise AreaError(f"{liberty}: no cell {cell}")
     following = re.compile(r'\bcell \("').search(text, start.end())
-    block = text[start.end():following.start() if following else len(text)]
+    depth = 1
+    for brace in BRACE.finditer(text, start.end(), following.start() if following else len(text)):
+        depth += 1 if brace.group() == "{" else -1
+        if depth == 0:
+            return text[start.start():brace.end()]
+    raise AreaError(f"{liberty}: the group of cell {cell} is cut short")
+
+
+def kit_area(liberty, cell):
+    block = kit_group(liberty, cell)
     found = re.search(r"^\s*area\s*:\s*([\d.]+)\s*;", block, re.M)
     if not found:
         raise AreaError(f"{liberty}: no area for {cell}")

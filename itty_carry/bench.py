@@ -69,35 +69,44 @@ def subcircuit(cell):
             for line in netlist.schematic(cell).splitlines()]
 
 
-def deck(cell, found, model_path, corner, load=LOAD, transition=TRANSITION, window=WINDOW, circuit=None):
+def stimulus(cell, found, supply, load, transition=TRANSITION):
+    """One instance a probe, its input ramp and a load on every output."""
     ramp = transition / 0.6
-    stop = EDGE_START + ramp + window
-    supply = corner.vdd
-    half = supply / 2
-    lines = [f"* {cell.name} rise/fall bench at {corner.name}",
-             f".lib {model_path} {corner.process}",
-             f".temp {corner.temp:g}",
-             ""]
-    lines += circuit if circuit is not None else subcircuit(cell)
-    lines += ["", f"Vdd vdd 0 {supply:g}"]
-
-    # one instance a probe
+    lines = []
     for index, probe in enumerate(found):
         event = probe.event
         nets = {pin: ("vdd" if value else "0") for pin, value in event.state}
         nets[event.pin] = f"in{index}"
         outputs = [f"out{index}_{pin}" for pin in cell.outputs]
-        first, last = (0, supply) if event.edge == "rise" else (supply, 0)
+        first, last = ("0", supply) if event.edge == "rise" else (supply, "0")
         lines.append(f"X{index} {' '.join(nets[p] for p in cell.inputs)} 0 0 vdd vdd "
                      f"{' '.join(outputs)} {cell.name}")
-        lines.append(f"V{index} in{index} 0 PWL(0 {first:g} {EDGE_START:.6g} {first:g} "
-                     f"{EDGE_START + ramp:.6g} {last:g})")
-        lines += [f"C{index}_{pin} {net} 0 {load:.10g}" for pin, net in zip(cell.outputs, outputs)]
+        lines.append(f"V{index} in{index} 0 PWL(0 {first} {EDGE_START:.6g} {first} "
+                     f"{EDGE_START + ramp:.6g} {last})")
+        lines += [f"C{index}_{pin} {net} 0 {load}" for pin, net in zip(cell.outputs, outputs)]
+    return lines
 
-    lines += ["", ".control", "set num_threads=1", f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g}"]
+
+def transient(found, transition=TRANSITION, window=WINDOW):
+    """The transient and each probe's delay from the input's to the output's midpoint."""
+    stop = EDGE_START + transition / 0.6 + window
+    lines = ["set num_threads=1", f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g}",
+             "let half = 0.5 * v(vdd)[0]"]
     for index, probe in enumerate(found):
-        lines.append(f"meas tran d{index} trig v(in{index}) val={half:g} {probe.event.edge}=1 "
-                     f"targ v(out{index}_{probe.output}) val={half:g} {probe.swing}=last")
+        lines.append(f"meas tran d{index} trig v(in{index}) val=$&half {probe.event.edge}=1 "
+                     f"targ v(out{index}_{probe.output}) val=$&half {probe.swing}=last")
+    return lines
+
+
+def deck(cell, found, model_path, corner, load=LOAD, transition=TRANSITION, window=WINDOW, circuit=None):
+    lines = [f"* {cell.name} rise/fall bench at {corner.name}",
+             f".lib {model_path} {corner.process}",
+             f".temp {corner.temp:g}",
+             ""]
+    lines += circuit if circuit is not None else subcircuit(cell)
+    lines += ["", f"Vdd vdd 0 {corner.vdd:g}"]
+    lines += stimulus(cell, found, f"{corner.vdd:g}", f"{load:.10g}", transition)
+    lines += ["", ".control"] + transient(found, transition, window)
     lines += [f'echo "delay {index} $&d{index}"' for index in range(len(found))]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

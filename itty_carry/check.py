@@ -36,7 +36,7 @@ def table(name, entries):
 def configuration(path, cell):
     """The library's configuration with the cell as its only library cell.
 
-    The include, the variables and the library's views are the library's own,
+    The limits, the variables and the library's views are the library's own,
     so the cell is judged as a whole run judges it. The benches, the corners'
     Liberty, the committed views and the planted faults are left out, since
     they stand on every cell.
@@ -50,11 +50,14 @@ def configuration(path, cell):
         raise CheckError(f"{path} has no [library] table with a cells list")
     if cell not in library["cells"]:
         raise CheckError(f"{cell} is not in the library list of {path}")
-    if not isinstance(data.get("include"), str):
-        raise CheckError(f"{path} includes no limits file")
+    included = data.get("include")
+    included = [included] if isinstance(included, str) else included
+    limits = [name for name in included or [] if isinstance(name, str) and name.endswith(".limits.toml")]
+    if len(limits) != 1:
+        raise CheckError(f"{path} includes no single limits file")
 
     lines = [f"# {cell} alone, written by {GENERATOR} from {path}",
-             f"include = {value(data['include'])}",
+             f"include = {value(limits[0])}",
              f"name    = {value('itc-check-' + cell)}"]
     if isinstance(data.get("vars"), dict) and data["vars"]:
         lines += [""] + table("vars", data["vars"])

@@ -166,10 +166,10 @@ def cell_group(cell, raw, cell_area):
     return lines
 
 
-def write(cell, raw, cell_area, source):
+def write(cell, raw, cell_area, source, generator=GENERATOR):
     corner = raw["corner"]
     library = f"{cell.name}__{corner['liberty']}"
-    lines = [f"/* {library}, written by {GENERATOR} from {source} */"]
+    lines = [f"/* {library}, written by {generator} from {source} */"]
     lines += header(library, corner)
     lines += cell_group(cell, raw, cell_area)
     lines.append("}")

@@ -17,6 +17,14 @@ KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 LIMITS      = "signoff/itc.limits.toml"
 SPICEINIT   = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
+# the kit's table grids, mid-table at the fourth point of each
+SLEWS       = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)      # ns
+LOADS       = {
+    1: (0.0005, 0.00115039, 0.00264678, 0.00608965, 0.0140109, 0.032236, 0.0741677),  # pF
+    2: (0.0005, 0.00126022, 0.00317632, 0.00800574, 0.0201780, 0.0508576, 0.128184),
+}
+MIDDLE      = 3
+
 
 class SimulationError(RuntimeError):
     pass

@@ -10,7 +10,7 @@ import pytest
 
 from itty_carry import area, catalog, spice
 from itty_carry.char import __main__ as command
-from itty_carry.char import deck, read, session, tables
+from itty_carry.char import read, session, tables
 
 CELLS = catalog.load()
 
@@ -196,12 +196,21 @@ def test_output_must_settle_within_its_share_of_the_rail(final, settled):
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"delay": 0.0}, "not positive"),
+    ({"delay": -8.01e-11}, "before the input ramp"),
+    ({"delay": -9e-11}, "before the input ramp"),
     ({"low": 1e-10, "high": 2e-10}, "out of order"),
 ])
 def test_impossible_readings_fail(change, message):
     with pytest.raises(spice.SimulationError, match=message):
         read.measure(NAND, PROBE, FIELDS | change, {"Y": 0.0}, 1.8, 0.01, 0.0005, 1e-10, 1e-9, "probe")
+
+
+@pytest.mark.parametrize("delay", [-7.99e-11, 0.0, 1e-10])
+def test_output_midpoint_after_the_ramp_start_is_kept(delay):
+    # the input midpoint lies 1e-10 s in, 8e-11 s after the ramp's start
+    found = read.measure(NAND, PROBE, FIELDS | {"delay": delay}, {"Y": 0.0}, 1.8, 0.01, 0.0005, 1e-10, 1e-9,
+                         "probe")
+    assert found.delay == delay
 
 
 def test_energy_takes_off_leakage_and_the_rising_load():
@@ -289,8 +298,8 @@ def test_grids_are_the_kits(drive):
     rise = text.index('cell_rise ("del_1_7_7")', start)
     indices = re.findall(r'index_[12]\("([^"]*)"\)', text[rise:rise + 2000])[:2]
     slews, loads = ([float(value) for value in index.split(",")] for index in indices)
-    assert list(deck.SLEWS) == pytest.approx(slews, rel=1e-5)
-    assert list(deck.LOADS[drive]) == pytest.approx(loads, rel=1e-5)
+    assert list(spice.SLEWS) == pytest.approx(slews, rel=1e-5)
+    assert list(spice.LOADS[drive]) == pytest.approx(loads, rel=1e-5)
 
 
 # ------------------------------------------------------------------

@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 from itty_carry import bench, catalog, liberty, spice
-from itty_carry.char import deck, session
+from itty_carry.char import session
 
 # ------------------------------------------------------------------
 # a linear cell: inverting source, 10 kohm into the load
@@ -92,7 +92,7 @@ def test_leakage_follows_its_state(linear):
 PGN = catalog.load()["itc_pgn_1"]
 # The slowest ramp of the index gives the event the most energy of its own,
 # so an unsplit or misread table stands out from the whole.
-PGN_GRID = ((deck.SLEWS[-1],), deck.LOADS[1][0:5:2])
+PGN_GRID = ((spice.SLEWS[-1],), spice.LOADS[1][0:5:2])
 GN_LOAD, PN_LOAD = 1, 2
 WHOLE_STOP = 8e-9
 

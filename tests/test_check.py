@@ -20,7 +20,7 @@ def test_cell_is_the_only_library_cell():
     assert written["library"]["cells"] == ["itc_gryi_1"]
     assert {k: v for k, v in written["library"].items() if k != "cells"} == \
            {k: v for k, v in library["library"].items() if k != "cells"}
-    assert written["include"] == library["include"]
+    assert written["include"] == "signoff/itc.limits.toml"
     assert written["vars"] == library["vars"]
     assert written["name"] == "itc-check-itc_gryi_1"
     assert not {"bench", "spec", "rebuilt", "fault", "corner"} & written.keys()
@@ -49,7 +49,9 @@ GARBLED = {
     "cut":         (LIMITS + "[library]\ncells = [\n", "cannot read"),
     "no library":  (LIMITS, "no \\[library\\] table"),
     "cells text":  (LIMITS + '[library]\ncells = "itc_gryi_1"\n', "no \\[library\\] table"),
-    "no include":  ('[library]\ncells = ["itc_gryi_1"]\n', "includes no limits file"),
+    "no include":  ('[library]\ncells = ["itc_gryi_1"]\n', "includes no single limits file"),
+    "two limits":  ('include = ["a.limits.toml", "b.limits.toml"]\n[library]\ncells = ["itc_gryi_1"]\n',
+                    "includes no single limits file"),
 }
 
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from itty_carry import spice
 from itty_carry.char import CharError
-from itty_carry.char.deck import SETTLED, SLEW_HIGH, SLEW_LOW, window
+from itty_carry.char.deck import EDGE, SETTLED, SLEW_HIGH, SLEW_LOW, window
 from itty_carry.spice import number
 
 FIELDS = ("delay", "low", "high", "supply", "input", "before", "after")
@@ -98,8 +98,10 @@ def measure(cell, probe, fields, finals, vdd, load, rest, middle, stop, what):
             raise CharError(f"{what}: {output} ends at {final:.4g} V, not within "
                             f"{SETTLED:.0%} of {rail:g} V")
 
-    if fields["delay"] <= 0:
-        raise CharError(f"{what}: delay {fields['delay']:g} s is not positive")
+    # A slow ramp into a light load can switch the output before the input's
+    # midpoint, as in the kit's own tables, but never before the ramp starts.
+    if middle + fields["delay"] <= EDGE * 1e-9:
+        raise CharError(f"{what}: delay {fields['delay']:g} s puts the output's midpoint before the input ramp")
     transition = (fields["high"] - fields["low"]) * (1 if probe.swing == "rise" else -1)
     if transition <= 0:
         raise CharError(f"{what}: the output crosses {SLEW_LOW:.0%} and {SLEW_HIGH:.0%} out of order")

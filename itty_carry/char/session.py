@@ -4,14 +4,16 @@
 
 import hashlib
 import json
+import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from itty_carry import catalog, spice
 from itty_carry.char import GENERATOR, CharError
-from itty_carry.char.deck import LOADS, MIDDLE, SLEWS, deck, time_step
+from itty_carry.char.deck import deck, time_step
 from itty_carry.char.read import leakages, measures, settling
 from itty_carry.char.tables import arcs, capacitances
-from itty_carry.spice import state_text, states
+from itty_carry.spice import LOADS, MIDDLE, SLEWS, state_text, states
 
 PACKAGE = Path(__file__).resolve().parent.parent
 
@@ -100,6 +102,42 @@ def halving(cell, corner, netlist, build, model_path=None, circuit=None):
     runs = [session(cell, corner, circuit, Path(build) / "halving" / corner.name / cell.name / str(scale),
                     grid=grid, scale=scale, model_path=model_path)["arcs"] for scale in (1.0, 0.5)]
     return largest_move(*runs)
+
+
+# ------------------------------------------------------------------
+# sessions side by side
+# ------------------------------------------------------------------
+
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+def cost(cell, netlist):
+    """Rough length of a session, to start the longest first."""
+    try:
+        devices = sum(1 for line in Path(netlist).read_text().splitlines() if line[:1] in "XxMm")
+    except OSError:
+        devices = 0
+    return len(spice.probes(cell)) * devices
+
+
+def side_by_side(jobs, work, count, netlist):
+    """work(cell, corner) for every job, longest first, on count workers.
+    Returns each failure as one line that names the cell and corner."""
+    failures = []
+
+    def run(job):
+        cell, corner = job
+        try:
+            work(cell, corner)
+        except (spice.SimulationError, OSError, ValueError, KeyError, TypeError) as error:
+            message = str(error)
+            failures.append(message if cell.name in message else f"{cell.name} {corner.name}: {message}")
+
+    ordered = sorted(jobs, key=lambda job: -cost(job[0], netlist(job[0])))
+    with ThreadPoolExecutor(max_workers=max(1, count)) as pool:
+        list(pool.map(run, ordered))
+    return sorted(failures)
 
 
 # ------------------------------------------------------------------

@@ -5,8 +5,7 @@
 import itertools
 
 from itty_carry.char import CharError
-from itty_carry.char.deck import MIDDLE
-from itty_carry.spice import state_text
+from itty_carry.spice import MIDDLE, state_text
 
 
 def sense(found, pin, output):

@@ -33,7 +33,7 @@ Pins follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. nfets
 
 In a stage whose pull-up or pull-down holds a parallel pair in series with one more device, the catalogue writes the lone device first, so the netlist writer puts it at the output and the pair at the rail (PN = !(X & (A | B)) in itc_pgn_1, S = !(N | P & C) in itc_sumx_1). The late inner net then drives the device nearest the output, and the doubled node of the pair's Euler trail is the rail, which the gdstk generator can route around on li1. A pair at the output leaves the output's contact inside a loop of the inner node, which no li1 routing can leave.
 
-The ratios above are those of the schematic at tt. `make ratios` runs the same measurement on the netlists that `signoff extract` writes, at both corners of the specification, into reports/ratios_extracted.csv. After extraction the five drawn cells lie between 0.875 and 1.116 at tt and between 0.810 and 0.996 at ss, where each ratio is lower than at tt. Seven arcs of itc_pgn_1, itc_blki_1 and itc_sumx_1 miss 0.85 at ss, and they stand in signoff/pending. The Liberty of section 1.2 gives the same ratios within 0.01. The ratio benches that signoff itself runs at every corner are not built yet.
+The ratios above are those of the schematic at tt. `make ratios` runs the same measurement on the netlists that `signoff extract` writes, at both corners of the specification, into reports/ratios_extracted.csv. After extraction the five drawn cells lie between 0.875 and 1.116 at tt and between 0.810 and 0.996 at ss, where each ratio is lower than at tt. Seven arcs of itc_pgn_1, itc_blki_1 and itc_sumx_1 miss 0.85 at ss, and they stand in signoff/pending. The Liberty of section 1.2 gives the same ratios within 0.01, and signoff's own ratio benches of section 5 give the same figures to 0.001.
 
 ### 1.2 Characterisation
 
@@ -89,6 +89,30 @@ Sizing, the extracted ratios and characterisation run ngspice through one module
 
 itty_carry/bench.py is the mid-table rise/fall bench that `make size` and `make ratios` run, one instance a probe. The sizing command (itty_carry/size) holds the device rules, the Newton search, the finger trim and the catalogue and report writers, and no other module imports it. The characteriser (itty_carry/char) holds the deck, the reading of a session, the Liberty tables and the session with its raw files. The catalogue parses every function and stage once, when it is read, and characterisation and the Liberty and Verilog writers take the parsed expressions from it.
 
+### 1.4 Kit comparison
+
+Every comparison with a kit cell is made like for like. `make kitchar` runs the project's characteriser on fourteen sky130_fd_sc_hd cells (a21oi_1, a21oi_2, o21ai_1, o21ai_2, nand2_1, nand2_2, nor2_1, nor2_2, maj3_1, maj3_2, xor2_1, ha_1, inv_1 and buf_2), the kit cells of section 1 and those that the block uses, on the netlists that `signoff extract` writes from the kit's layouts, at tt and ss. Each kit cell takes its pins and functions from the kit's tt Liberty and the load index of its drive, so its tables share every point with the project's cells of that drive. The Liberty that it writes is committed under reports/kitchar, whose README gives the command and each session's time. A slow ramp into a light load can switch a kit cell's output before the input's midpoint, as the kit's own tables show, so the characteriser keeps a delay that is negative but refuses an output midpoint before the input ramp starts.
+
+CI characterises sky130_fd_sc_hd__a21oi_1 again at tt (`make kitcheck`), and `rebuilt` holds it to the committed copy within 1%. Beside the kit's own Liberty, its A1 to Y cell_rise at mid-table is 0.2070 ns against the kit's 0.1953 ns, 6.0% slower, inside the 5% to 25% by which the kit's tables run faster than ngspice on its extracted cells (tests/test_kitchar.py).
+
+`make compare` writes reports/kit_comparison.csv from the committed Liberty of both sets: for each first-release cell and each kit cell beside it, at tt and ss, the area, the worst edge at mid-table (the slower of cell_rise and cell_fall over every arc), each arc's rise/fall ratio, the mean input pin capacitance, the mean leakage over input states and the mean internal energy of an output transition at mid-table. The kit's published worst edge, read from the kit's own Liberty between its points at the same slew and load, stands in a column of its own. The table below gives the tt rows.
+
+| cell | area (um2) | worst edge (ps) | kit's published (ps) | rise/fall ratios | pin cap (fF) | leakage (nW) | energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| itc_pgn_1 | 18.77 | 272.3, A to PN fall | | 0.881 to 0.990 | 7.52 | 0.0270 | 7.96 |
+| ha_1 | 12.51 | 350.9, A to SUM rise | 336.5 | 0.767 to 1.046 | 3.23 | 0.0283 | 11.22 |
+| itc_blki_1 | 20.02 | 167.9, PI to GN rise | | 0.973 to 1.118 | 5.05 | 0.0291 | 10.01 |
+| a21oi_1 | 5.00 | 226.5, A2 to Y rise | 213.0 | 2.019 to 2.790 | 2.51 | 0.0075 | 5.14 |
+| nand2_1 | 3.75 | 130.9, B to Y rise | 116.6 | 1.337 to 1.460 | 2.45 | 0.0068 | 4.21 |
+| itc_blkn_1 | 23.77 | 161.8, PJN to P rise | | 1.028 to 1.106 | 5.36 | 0.0354 | 10.90 |
+| o21ai_1 | 5.00 | 224.4, A1 to Y rise | 196.2 | 1.483 to 2.233 | 2.42 | 0.0078 | 4.90 |
+| nor2_1 | 3.75 | 194.7, A to Y rise | 165.6 | 2.519 to 2.526 | 2.47 | 0.0067 | 4.40 |
+| itc_gryi_1 | 15.01 | 171.1, PI to GN rise | | 1.018 to 1.107 | 4.52 | 0.0194 | 11.33 |
+| itc_sumx_1 | 11.26 | 351.8, C to S fall | | 0.939 to 0.952 | 3.02 | 0.0159 | 9.05 |
+| xor2_1 | 8.76 | 234.5, A to X rise | 218.4 | 1.106 to 1.120 | 4.39 | 0.0155 | 10.79 |
+
+At tt the three carry cells take 0.72 to 0.76 of the worst edge of a21oi_1 or o21ai_1, at 2.3 to 3.0 times the area of the kit cells that they replace (a21oi_1 with nand2_1 for itc_blki_1, and o21ai_1 with nor2_1 for itc_blkn_1), because their rise and fall are balanced while the kit's cells rise 1.3 to 2.8 times slower than they fall. itc_sumx_1 is 1.50 times slower than xor2_1, and itc_pgn_1 0.78 of ha_1. The kit's own tables lie 4% to 15% under the project's figures for the same kit cells at tt.
+
 ## 2 Physical data
 
 The table below is printed by `python -m itty_carry.area` at the end of `make test`, from the built LEF and the figures of the whole `signoff run` of section 6, with the kit's own areas from its tt Liberty. The area is the width in sites times 0.46 um times 2.72 um, and it must equal signoff's CELL.area_um2.
@@ -143,9 +167,13 @@ The other commands serve these two.
 | `make char` | `signoff extract` on every cell of the library list, one ngspice session for each cell and corner of CORNERS (default tt ss) whose extracted netlist or characteriser changed since its raw tables were written, one job a core, into build/char/CORNER/CELL.json, then `make lib` and `make verilog`; `CHARFLAGS=--force` reruns every session |
 | `make char-all` | `make char` on every other corner of the kit's hd Liberty, into folders named as the kit names the corner |
 | `make lib` | the Liberty writer alone, from the raw tables, into build/lib/CORNER/CELL.lib |
+| `make kitchar` | the characteriser on the fourteen kit cells at CORNERS, into build/kitchar, and their Liberty copied into reports/kitchar (design time) |
+| `make kitcheck` | sky130_fd_sc_hd__a21oi_1 again at tt, which `rebuilt` holds to the committed copy within 1% |
+| `make compare` | the first-release cells beside their kit cells, from the committed Liberty, into build/reports/kit_comparison.csv |
 | `make verilog` | each cell's Verilog model, with the tt delays at mid-table, rounded to 1 ps, in a specify block |
 | `make check CELL=itc_gryi_1` | builds the cell, writes build/check/CELL.toml (the library's configuration with this cell as its only library cell, from `python -m itty_carry.check`), and runs `signoff run` on it with `--only drc,abutment,lvs,lef,original`; abutment then sets the cell beside itself and the kit's cells, and only `make signoff` sets it beside the other library cells |
-| `make views` | copies the built CDL, Verilog, LEF, Liberty and layout records over the committed ones |
+| `make benches` | writes signoff's ratio deck of every cell of the library list and their [[bench]] and [[spec]] rows into build/benches |
+| `make views` | copies the built CDL, Verilog, LEF, Liberty, layout records, ratio decks and their rows over the committed ones |
 
 Committed views are written only by `make views`, and CI never runs it, so signoff's `rebuilt` check compares them with what CI has just built.
 
@@ -161,6 +189,8 @@ signoff/itc.toml configures `signoff run` for the library, and includes the lock
 An exchanged arc can hide inside the arcs band (5% or 2 ps) where rise and fall are balanced, so the fault's arc must differ by more than twice the band at every grid point of one corner. No arc's delay tables do, since the cells are balanced (the largest least margin is 0.64, on C to S of itc_sumx_1 at ss), but the transition tables of C to S differ by 3.1 times twice the band at the least point at tt, and tests/test_liberty.py holds the committed tables to that.
 
 One [[spec]] row is signoff's own simulation of a project bench on the extracted cells at tt and ss. The row pgn_gn_load runs benches/pgn_gn_load.sp, which switches A with B high and B with A high into the mid-table load on PN, steps GN's load over the drive-1 index from 0.0005 to 0.0741677 pF, and prints the largest shift of PN's delay from its value at the lightest load, in units of the arcs band (5% or 2 ps, whichever is larger). The row holds it to at most 1.0. The extracted itc_pgn_1 gives 0.404 at tt and 0.408 at ss in the run of section 6, and its schematic 0.0004 at tt, while a cell whose PN stage reads GN gives 73 (tests/test_pgn_gn_load.py).
+
+Each cell of the library list has a ratio bench, benches/ratio_CELL.sp, which `make benches` (`python -m itty_carry.decks`) writes from the catalogue together with its rows in signoff/itc.ratio.toml, a file that signoff/itc.toml includes. The deck holds one instance of the cell for each probe of section 1.3, drives the probe's input with the mid-table ramp (0.122474 ns from 20% to 80%) into the mid-table load of the cell's drive, and prints the ratio of the slowest rise to the slowest fall of each arc as ratio_ARC (ratio_GI_GN, for example). Each arc is a binding [[spec]] row from 0.85 to 1.15 at both corners, so signoff simulates the target itself on the extracted cells, and two [[rebuilt]] entries hold the committed decks and rows to the catalogue. In a `signoff run --only spec` on the cells of commit 2c4c03c, twelve of the nineteen rows are met and seven miss at ss, from 0.810 (PJ to PN of itc_blki_1) to 0.839 (P to S of itc_sumx_1), and those seven stand in signoff/pending with their figures.
 
 signoff/pending is the one list of what is not built or not met, a row each with its reason, and `make test` prints it at its end. No release is cut while it holds a row.
 
