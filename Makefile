@@ -2,15 +2,16 @@
 # Makefile : itty-carry views, sign-off and tests
 # ------------------------------------------------------------------
 
-SHELL   := /bin/bash
-PYTHON  := .venv/bin/python
-CONFIG  := signoff/itc.toml
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-JOBS    ?= $(shell nproc)
-CORNERS ?= tt ss
-LIBRARY := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
-TOOLS   := ngspice magic netgen klayout yosys openroad sta iverilog vvp signoff
-TIMES   := build/ci_times.csv
+SHELL       := /bin/bash
+PYTHON      := .venv/bin/python
+CONFIG      := signoff/itc.toml
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+JOBS        ?= $(shell nproc)
+CORNERS     ?= tt ss
+LIBRARY     := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
+TOOLS       := ngspice magic netgen klayout yosys openroad sta iverilog vvp signoff
+TIMES       := build/ci_times.csv
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 # step timer: name, command; the time is a figure, never a verdict
 timed = start=$$(date +%s); $(2); status=$$?; seconds=$$(( $$(date +%s) - start )); \
@@ -20,7 +21,7 @@ timed = start=$$(date +%s); $(2); status=$$?; seconds=$$(( $$(date +%s) - start 
 cell_files = build/cells/$(1).cdl build/layout/$(1) build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef
 
 .PHONY: all setup unit netlist size search ratios cell cells trial trials char char-all lib verilog check \
-	signoff views test pending benches kitchar kitcheck compare
+	signoff views test pending benches kitchar kitcheck compare rtl drive sim targets
 
 all:
 	$(MAKE) cells
@@ -135,6 +136,31 @@ verilog:
 	$(PYTHON) -m itty_carry.verilog $(LIBRARY)
 
 # ------------------------------------------------------------------
+# adder block
+# ------------------------------------------------------------------
+
+# the two-rail adder and its netlist report, from the graph, width, ripple and drive table
+rtl: setup
+	$(PYTHON) -m itty_carry.adder --drive-table flow/ks16.drive.toml \
+		--rtl build/rtl/ks16.v --report build/reports/ks16_netlist.txt
+
+# design time: the fanout step of the drive pass, into the committed table
+drive: setup
+	$(PYTHON) -m itty_carry.adder --drive --drive-table flow/ks16.drive.toml
+
+# Icarus on the generated RTL, with the library's models and the kit's own Verilog
+sim: rtl
+	mkdir -p build/sim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o build/sim/adder tb/adder_tb.v build/rtl/ks16.v \
+		$(foreach cell,$(LIBRARY),cells/$(cell).v) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/sim/adder | tee build/sim/adder.log; exit $${PIPESTATUS[0]}
+	@[ $$(grep -c '^PASS' build/sim/adder.log) -eq 3 ] || { echo "sim: not every input set passed"; exit 1; }
+
+# target 3: restoring stages between carry cells, held to signoff/pending
+targets: rtl
+	$(PYTHON) -m itty_carry.targets --rtl build/rtl/ks16.v
+
+# ------------------------------------------------------------------
 # sign-off
 # ------------------------------------------------------------------
 
@@ -168,6 +194,8 @@ views:
 	cp build/benches/ratio_*.sp benches/
 	cp build/benches/itc.ratio.toml signoff/
 	cp build/reports/kit_comparison.csv reports/
+	mkdir -p rtl && cp build/rtl/ks16.v rtl/
+	cp build/reports/ks16_netlist.txt reports/
 
 # ------------------------------------------------------------------
 # tests
@@ -179,6 +207,7 @@ test:
 	@$(call timed,trials,$(MAKE) trials)
 	@$(call timed,cells,$(MAKE) cells)
 	@$(call timed,char,$(MAKE) char kitcheck)
+	@$(call timed,sim,$(MAKE) sim targets)
 	@$(call timed,signoff,$(MAKE) benches compare signoff)
 	$(PYTHON) -m itty_carry.area build/signoff/itc/report.json
 	$(PYTHON) -m itty_carry.budget print $(TIMES)

@@ -159,9 +159,13 @@ The table lists every finding with its severity and cover.
      - A complement rail of the ripple slice and prefix nodes 4 to 6, on
        operands inverted at the block's inputs only, serves every read of the
        other polarity.
-     - Not built yet: the generator's cross-read report and its unit test
-       over the three input sets, and ``python -m itty_carry.targets``.
-       Pending: ``itty:target:polarity/ks16``, ``itty:proof:icarus``.
+     - The generator writes the two rails (reports/ks16_netlist.txt lists
+       the six cross-rail reads), and tests/test_adder.py simulates
+       rtl/ks16.v over the three input sets and holds the reads to the
+       architecture's table. ``make sim`` runs the same sets in Icarus, and
+       ``python -m itty_carry.targets`` finds no kit inverter between carry
+       cells. Pending: ``itty:target:polarity/ks16`` for the stand-ins'
+       inner stages (row 15).
    * - 14
      - The complement rail inverts carries, not black nodes. Brent-Kung 16
        reads node 5 of level 0 at level 6 across the rails, and a = 0x0020,
@@ -171,8 +175,9 @@ The table lists every finding with its severity and cover.
        node and level. Kogge-Stone reads only finished carries across the
        rails, so it is exact. The remedy for Brent-Kung and Han-Carlson is
        chosen in the next release.
-     - Not built yet: a generator unit test that refuses such a graph by
-       name. Pending: ``itty:proof:icarus``, ``itty:release:brent_kung``,
+     - tests/test_adder.py::test_brent_kung_is_refused_by_name, whose
+       message names true node 5 reading black node 5 of level 0 at level 6
+       with every other such read. Pending: ``itty:release:brent_kung``,
        ``itty:release:han_carlson``.
    * - 15
      - The polarity target counted no inverter inside a stand-in, while
@@ -183,9 +188,12 @@ The table lists every finding with its severity and cover.
      - The target counts every restoring stage between carry cells, a
        stand-in with its inner stages from the kit's CDL, and the row stays
        until itc_majn is drawn.
-     - Not built yet: ``python -m itty_carry.targets`` and its unit test
-       with maj3_1. Pending: ``itty:target:polarity/ks16``,
-       ``itty:cell:itc_majn_1``.
+     - ``python -m itty_carry.targets`` reads each kit cell's stages from
+       the kit's CDL and counts 8 in rtl/ks16.v, one in each maj3 stand-in,
+       and holds the pending row to that count in every ``make test``.
+       tests/test_targets.py covers one inverter between carry cells, a
+       clean netlist, maj3_1, and missing and garbled netlists. Pending:
+       ``itty:target:polarity/ks16``, ``itty:cell:itc_majn_1``.
    * - 16
      - t_PA was set beside the path from a0, which has another shape (four
        ripple cells, three prefix cells and the sum, about 2.19 ns against
@@ -203,8 +211,13 @@ The table lists every finding with its severity and cover.
      - Every drive step chooses among the library list being built, and an
        undrawn drive-2 cell maps to maj3_2 or o21ai_2. ``make drive`` is run
        again whenever a stand-in is replaced.
-     - Not built yet: the generator's check that every instance has a LEF
-       and a Liberty in the build. Pending: ``itc:routed``.
+     - ``make drive`` writes the fanout step into flow/ks16.drive.toml:
+       maj3_2 for the two rails' c4n and c4 and o21ai_2 for the complement
+       c5n, with the itc_pgn_1 cells that drive three inputs kept at drive 1
+       because no itc_pgn_2 exists. tests/test_adder.py holds the committed
+       table to the step and checks that every instance is a library cell
+       with its Liberty or a kit cell. The path step comes with the block
+       flow. Pending: ``itc:routed``.
    * - 13
      - A two-output event such as A rising on itc_pgn_1 with B = 1 switches
        GN and PN together. Storing the event's whole energy under both arcs

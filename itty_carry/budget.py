@@ -100,18 +100,24 @@ def hold(times, cores, rows, steps):
     faults = []
     if cores != REFERENCE_CORES:
         faults.append(f"the reference ran on {cores} cores, not {REFERENCE_CORES}")
-    missing = [step for step in steps if step not in times]
-    if missing:
-        faults.append(f"the reference has no time for {', '.join(missing)}")
-    known = set()
+    # A step new since the reference stands on the list until the next reference run times it.
+    known, awaiting = set(), set()
     for group, (budget, group_steps) in BUDGETS.items():
         if not set(group_steps) & set(steps):
             continue
         known.add(group)
+        missing = [step for step in group_steps if step in steps and step not in times]
+        if missing:
+            awaiting.add(group)
+            if group not in rows:
+                faults.append(f"the reference has no time for {', '.join(missing)}, "
+                              f"and itty:budget:{group} does not list it")
+            continue
         seconds = sum(times.get(step, 0) for step in group_steps)
         faults += _listed(group, seconds, budget, group in rows)
     known.add(TOTAL_ROW)
-    faults += _listed(TOTAL_ROW, sum(times.values()), TOTAL, TOTAL_ROW in rows)
+    if not awaiting:
+        faults += _listed(TOTAL_ROW, sum(times.values()), TOTAL, TOTAL_ROW in rows)
     for row in sorted(rows - known):
         faults.append(f"itty:budget:{row} names no step that make test runs")
     return faults

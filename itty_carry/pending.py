@@ -11,7 +11,7 @@ from pathlib import Path
 from itty_carry import catalog
 
 KEY = re.compile(r"^(itc|itty):[\w./*-]+(:[\w./*-]+)?$")
-FAULTS = ["gryi_pi_gj_swap", "polarity_level", "rise_fall_exchange"]
+FAULTS = ["gryi_pi_gj_swap", "polarity_level", "polarity_pathsim", "rise_fall_exchange"]
 
 
 class PendingError(ValueError):

@@ -9,8 +9,8 @@ import pytest
 from itty_carry import budget
 
 ROOT = Path(__file__).resolve().parent.parent
-STEPS = ["setup_unit", "trials", "cells", "char", "signoff"]
-BASE = [("setup_unit", 100), ("trials", 50), ("cells", 50), ("char", 500), ("signoff", 200)]
+STEPS = ["setup_unit", "trials", "cells", "char", "sim", "signoff"]
+BASE = [("setup_unit", 100), ("trials", 50), ("cells", 50), ("char", 500), ("sim", 100), ("signoff", 200)]
 
 
 def write_times(tmp_path, rows, cores=2):
@@ -83,9 +83,9 @@ def test_row_for_a_step_within_budget_fails(tmp_path):
     assert found == ["signoff: 200 s of 300 s in the reference, within budget but listed"]
 
 
-@pytest.mark.parametrize("char, over", [(1400, False), (1401, True)])
+@pytest.mark.parametrize("char, over", [(1300, False), (1301, True)])
 def test_total_over_the_half_hour_needs_its_row(tmp_path, char, over):
-    # 400 s outside char, so 1400 s brings the whole run to exactly 1800 s
+    # 500 s outside char, so 1300 s brings the whole run to exactly 1800 s
     rows = replaced("char", char)
     assert len(held(tmp_path, rows, ["char"])) == int(over)
     assert len(held(tmp_path, rows, ["char", "total"])) == int(not over)
@@ -98,7 +98,11 @@ def test_row_for_a_step_that_does_not_run_fails(tmp_path):
 
 def test_reference_missing_a_step_fails(tmp_path):
     found = held(tmp_path, [row for row in BASE if row[0] != "trials"])
-    assert "the reference has no time for trials" in found
+    assert found == ["the reference has no time for trials, and itty:budget:cells does not list it"]
+
+
+def test_step_new_since_the_reference_stands_on_the_list(tmp_path):
+    assert held(tmp_path, [row for row in BASE if row[0] != "trials"], ["cells"]) == []
 
 
 def test_reference_on_other_cores_fails(tmp_path):
@@ -121,7 +125,7 @@ def test_table_shows_each_group_beside_its_budget():
     lines = budget.table(dict(BASE), 2)
     cells = next(line for line in lines if line.startswith("cells"))
     assert cells.split()[:3] == ["cells", "100", "120"]
-    assert lines[-1].split()[:3] == ["total", "900", "1800"]
+    assert lines[-1].split()[:3] == ["total", "1000", "1800"]
 
 
 # ------------------------------------------------------------------

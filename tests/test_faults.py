@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from itty_carry import catalog, liberty
+from test_adder import simulator
 from test_liberty import raw_tables
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,3 +61,21 @@ def test_exchange_reaches_one_arc_only(tmp_path):
         tables = liberty.arc_tables(liberty.read(text), name, pin, cells[name].outputs[0])
         assert (tables["cell_rise"][0][0] > tables["cell_fall"][0][0]) is exchanged, (name, pin)
         assert (tables["rise_transition"][0][0] > tables["fall_transition"][0][0]) is exchanged
+
+
+def test_polarity_patch_flips_true_level_four_alone(tmp_path):
+    root = planted_copy(tmp_path, "polarity_level.patch")
+    shutil.copytree(ROOT / "signoff", root / "signoff")
+    shutil.copytree(ROOT / "flow", root / "flow")
+    subprocess.run([sys.executable, "-m", "itty_carry.adder", "--rtl", "build/ks16.v", "--report", "build/ks16.txt"],
+                   cwd=root, check=True, capture_output=True)
+    planted = (root / "build" / "ks16.v").read_text()
+    clean = (ROOT / "rtl" / "ks16.v").read_text()
+
+    def kinds(text):
+        return {line.split()[1]: line.split()[0] for line in text.splitlines() if line.startswith("  ") and "(" in line}
+
+    changed = sorted(name for name, kind in kinds(planted).items() if kinds(clean)[name] != kind)
+    assert changed == [f"t_n{position}_l4" for position in (11, 12, 13, 14, 15)]
+    run = simulator(planted)
+    assert run(0xFFFF, 1, 0) != 0x10000

@@ -197,10 +197,16 @@ def test_failed_session_stops_the_command_naming_the_cell(tmp_path, monkeypatch)
     def failing(*arguments):
         raise spice.SimulationError("ngspice stopped with code 1")
 
+    # an extracted netlist of the right ports, so that the session is reached
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "sky130_fd_sc_hd__a21oi_1.spice").write_text(
+        ".subckt sky130_fd_sc_hd__a21oi_1 A1 A2 B1 VGND VNB VPB VPWR Y\n.ends\n")
+    monkeypatch.setattr(kitchar, "EXTRACTED", extracted)
     monkeypatch.setattr(kitchar, "extract", lambda names, jobs: None)
     monkeypatch.setattr(kitchar, "characterise", failing)
     with pytest.raises(SystemExit) as stop:
-        kitchar.main(["sky130_fd_sc_hd__a21oi_1", "--corners", "tt", "--jobs", "1", "--build", str(tmp_path)])
+        kitchar.main(["sky130_fd_sc_hd__a21oi_1", "--corners", "tt", "--jobs", "1", "--build", str(tmp_path / "kitchar")])
     assert str(stop.value.code) == "kitchar: sky130_fd_sc_hd__a21oi_1 tt: ngspice stopped with code 1"
 
 

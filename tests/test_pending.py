@@ -20,7 +20,7 @@ def rows(*keys):
     return {key: "reason" for key in keys}
 
 
-FAULT_ROWS = ("itty:fault:polarity_level", "itty:fault:rise_fall_exchange")
+FAULT_ROWS = ("itty:fault:polarity_level", "itty:fault:polarity_pathsim", "itty:fault:rise_fall_exchange")
 
 
 def test_cells_and_faults_accounted_for():

@@ -173,6 +173,10 @@ The other commands serve these two.
 | `make verilog` | each cell's Verilog model, with the tt delays at mid-table, rounded to 1 ps, in a specify block |
 | `make check CELL=itc_gryi_1` | builds the cell, writes build/check/CELL.toml (the library's configuration with this cell as its only library cell, from `python -m itty_carry.check`), and runs `signoff run` on it with `--only drc,abutment,lvs,lef,original`; abutment then sets the cell beside itself and the kit's cells, and only `make signoff` sets it beside the other library cells |
 | `make benches` | writes signoff's ratio deck of every cell of the library list and their [[bench]] and [[spec]] rows into build/benches |
+| `make rtl` | the adder generator, into build/rtl/ks16.v and build/reports/ks16_netlist.txt |
+| `make drive` | the fanout step of the drive pass, into flow/ks16.drive.toml (design time) |
+| `make sim` | Icarus Verilog on the built RTL over the three input sets of section 7 |
+| `make targets` | the restoring stages between carry cells, held to their row in signoff/pending |
 | `make views` | copies the built CDL, Verilog, LEF, Liberty, layout records, ratio decks and their rows over the committed ones |
 
 Committed views are written only by `make views`, and CI never runs it, so signoff's `rebuilt` check compares them with what CI has just built.
@@ -215,3 +219,28 @@ signoff/pending holds an `itty:budget:GROUP` row for each group over its budget 
 Work in CI is bounded by count. `make cells` draws each cell from the arrangement in its layout record and takes 8 s. A clean clone of 83d33cb on this host, run the same way but with other work on the other six cores during its trials and cells, spent 372 s there, most of it in the generator's search for itc_pgn_1, and 644 s in the trials, which ran lclayout's placer up to twice each cell's width. The trials now run three widths a cell, and the step is still over budget because lclayout's router spends its 250 iterations at each width of itc_sumx_1 without finding a route (415 s of one core in the reference run). The char step runs ten ngspice sessions two at a time, the longest first, and a session took 53 s (itc_sumx_1 at tt) to 347 s (itc_blkn_1 at ss). Its budget also holds the spot check of sky130_fd_sc_hd__a21oi_1, which is not built yet. `make char` reruns only the sessions whose extracted netlist or characteriser changed, which serves a designer's rebuilds, while CI starts from an empty build/ and runs them all. The unit tests run one pytest worker a core.
 
 Runs of the same work vary on one host. Clean clones of fee5268 and 64b7c7a on this host, both idle, took 248 s and 163 s for setup and unit tests (the second with two pytest workers), 509 s and 474 s for the trials, and 931 s and 941 s for the char step.
+
+## 7 Adder block
+
+`make rtl` runs `python -m itty_carry.adder`, which writes rtl/ks16.v from the prefix graph (Kogge-Stone), the width (16), the number of ripple bits (4) and the drive table, and from nothing else. The carry network is built on two rails. The true rail works on a, b and cin, and the complement rail on their inverses, so every finished carry of the complement rail is the inverse of the true rail's at the same place. Prefix levels alternate in polarity, with itc_blkn and itc_gryn on negative inputs and itc_blki and itc_gryi on positive ones, and a node that a level must read in the other polarity comes from the other rail. The complement rail holds the ripple slice and nodes 4 to 6 only, the nodes that such reads need. While itc_majn and itc_gryn are not drawn, sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__o21ai_1 stand in, and because maj3 does not invert, the true ripple takes its operands and cin inverted and the complement ripple takes them as they are. The generator refuses a graph that reads a black node across the rails, and names every such read.
+
+The table below gives the cells of rtl/ks16.v, which reports/ks16_netlist.txt lists with every cross-rail read and the place of every kit inverter.
+
+| cell | count | role |
+|---|---|---|
+| itc_pgn_1 | 19 | GN and PN of bits 4 to 15 on the true rail and bits 4 to 6 on the complement, and PN of bits 0 to 3 for their sums |
+| itc_blkn_1 | 18 | black cells on negative inputs (levels 1 and 3) |
+| itc_blki_1 | 9 | black cells on positive inputs (level 2) |
+| itc_gryi_1 | 9 | gray cells on positive inputs (levels 2 and 4) |
+| itc_sumx_1 | 16 | sums |
+| sky130_fd_sc_hd__maj3_1 and maj3_2 | 6 and 2 | the two ripple slices, standing in for itc_majn |
+| sky130_fd_sc_hd__o21ai_1 and o21ai_2 | 5 and 1 | gray cells on negative inputs (level 1 and 3), standing in for itc_gryn |
+| sky130_fd_sc_hd__inv_1 | 20 | 15 operand and cin inverters at the block's inputs, PN of bits 8 to 11 before their sum cells, and cout |
+
+The six cross-rail reads are those of the architecture: true nodes 5 and 11 read the complement ripple's c4, true node 8 reads the complement's c5n, true nodes 13 and 14 read the complement's c6 and c7, and complement node 5 reads the true ripple's c4n. Bits 0 to 7 read their negative carry with PN, bits 8 to 11 read their positive carry with PN through a kit inverter, off the carry path, and cout is driven by one kit inverter after the last carry cell.
+
+`make drive` writes flow/ks16.drive.toml, the fanout step of the drive pass at design time. A carry-path cell whose output drives more than two cell inputs takes drive 2 where the library list or a stand-in has one, so the two rails' last ripple stages take maj3_2 (c4n drives four inputs and c4 three) and complement node 4 takes o21ai_2 (c5n drives three). Twelve itc_pgn_1 cells drive three inputs and stay at drive 1, since no itc_pgn_2 exists, and the table gives each with its reason.
+
+`make sim` runs tb/adder_tb.v in Icarus Verilog on the built RTL, with the library's models and the kit's own Verilog (primitives.v and sky130_fd_sc_hd.v with FUNCTIONAL). It checks a + b + cin over three input sets and prints one PASS or FAIL line for each: the 512 vectors of the ripple slice with the upper bits at 0 and again with a = 0xFFF0 and b = 0, the directed sums 5 + 7, 7 + 6 and 0xFFFF + 1, and 10,000 random pairs with random cin from the seed 20261219. tests/test_adder.py simulates the committed RTL over the same sets in Python, with each cell's function from the catalogue or the kit's Liberty. The planted fault tests/faults/polarity_level.patch gives true level 4 the cells of the other polarity, and its `make sim` fails all three sets in every whole `signoff run`.
+
+`python -m itty_carry.targets` counts the restoring stages between two carry cells, a stand-in with its inner stages from the kit's CDL. rtl/ks16.v holds no kit inverter between carry cells, and each of the eight maj3 stand-ins holds an output inverter, so the count is 8 and `itty:target:polarity/ks16` stands with it until itc_majn is drawn.
