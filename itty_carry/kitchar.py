@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import functools
 import json
 import os
 import re
@@ -59,6 +60,9 @@ def kit_library(path, name):
         raise KitError(f"{name}: {error}") from None
 
 
+# The kit's Liberty is 12.8 MB, and the adder and its tests ask for the same
+# cells many times, so each cell is read once a process.
+@functools.lru_cache(maxsize=None)
 def kit_pins(path, name):
     """Pins, directions, output functions and area of one cell of the kit's Liberty."""
     try:

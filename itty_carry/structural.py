@@ -144,3 +144,33 @@ def evaluate(order, values):
             if pin in instance.pins:
                 nets[instance.pins[pin]] = tree.value(environment)
     return nets
+
+
+def value_bits(tree, environment, mask):
+    """A parsed expression over nets that each hold one bit for each of many vectors."""
+    if tree.op == "var":
+        return environment[tree.name]
+    values = [value_bits(arg, environment, mask) for arg in tree.args]
+    if tree.op == "not":
+        return ~values[0] & mask
+    result = values[0]
+    for value in values[1:]:
+        if tree.op == "and":
+            result &= value
+        elif tree.op == "or":
+            result |= value
+        else:
+            result ^= value
+    return result
+
+
+def evaluate_bits(order, values, count):
+    """Every net for count vectors at once: bit k of each net is vector k's value."""
+    mask = (1 << count) - 1
+    nets = dict(values)
+    for instance, outputs, inputs in order:
+        environment = {pin: nets[net] for pin, net in inputs.items()}
+        for pin, tree in outputs.items():
+            if pin in instance.pins:
+                nets[instance.pins[pin]] = value_bits(tree, environment, mask)
+    return nets

@@ -20,17 +20,27 @@ def build(graph="kogge_stone", width=16, ripple=4, drive=(), library=LIBRARY):
 
 
 def simulator(text):
+    """The sums of a netlist over many vectors, simulated bit-parallel."""
     module = structural.read(text)
     functions = adder.functions([i.cell for i in module.instances], CELLS, kitchar.kit_liberty())
     order = structural.ordered(module, functions)
     width = len([bit for bit in module.outputs if bit.startswith("s[")])
 
-    def run(a, b, cin):
-        values = {f"a[{k}]": (a >> k) & 1 for k in range(width)}
-        values |= {f"b[{k}]": (b >> k) & 1 for k in range(width)} | {"cin": cin}
-        nets = structural.evaluate(order, values)
-        return sum(nets[f"s[{k}]"] << k for k in range(width)) + (nets["cout"] << width)
+    def run_all(vectors):
+        def packed(pick):
+            return sum(pick(vector) << k for k, vector in enumerate(vectors))
 
+        values = {f"a[{bit}]": packed(lambda v, bit=bit: (v[0] >> bit) & 1) for bit in range(width)}
+        values |= {f"b[{bit}]": packed(lambda v, bit=bit: (v[1] >> bit) & 1) for bit in range(width)}
+        values["cin"] = packed(lambda v: v[2])
+        nets = structural.evaluate_bits(order, values, len(vectors))
+        outputs = [nets[f"s[{bit}]"] for bit in range(width)] + [nets["cout"]]
+        return [sum(((net >> k) & 1) << bit for bit, net in enumerate(outputs)) for k in range(len(vectors))]
+
+    def run(a, b, cin):
+        return run_all([(a, b, cin)])[0]
+
+    run.all = run_all
     return run
 
 
@@ -45,7 +55,7 @@ def input_sets(random_pairs=10000):
 
 
 def wrong(run, vectors):
-    return [(a, b, cin) for a, b, cin in vectors if run(a, b, cin) != a + b + cin]
+    return [vector for vector, total in zip(vectors, run.all(vectors)) if total != sum(vector)]
 
 
 # ------------------------------------------------------------------
