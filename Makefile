@@ -12,6 +12,10 @@ LIBRARY     := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("$(C
 TOOLS       := ngspice magic netgen klayout yosys openroad sta iverilog vvp signoff
 TIMES       := build/ci_times.csv
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+KS16        := build/block/ks16/results/sky130hd/ks16/base
+REFERENCE   := build/block/reference/results/sky130hd/ks16_reference/base
+BEHAVIOURAL := build/block/behavioural/results/sky130hd/ks16_behavioural/base
 
 # step timer: name, command; the time is a figure, never a verdict
 timed = start=$$(date +%s); $(2); status=$$?; seconds=$$(( $$(date +%s) - start )); \
@@ -21,7 +25,8 @@ timed = start=$$(date +%s); $(2); status=$$?; seconds=$$(( $$(date +%s) - start 
 cell_files = build/cells/$(1).cdl build/layout/$(1) build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef
 
 .PHONY: all setup unit netlist size search ratios cell cells trial trials char char-all lib verilog check \
-	signoff views test pending benches kitchar kitcheck compare rtl drive sim targets
+	signoff views test pending benches kitchar kitcheck compare rtl drive sim targets \
+	block reference reference-behavioural sta summary
 
 all:
 	$(MAKE) cells
@@ -148,17 +153,76 @@ rtl: setup
 drive: setup
 	$(PYTHON) -m itty_carry.adder --drive --drive-table flow/ks16.drive.toml
 
-# Icarus on the generated RTL, with the library's models and the kit's own Verilog
+# Icarus: name, netlist, flags; the library's models and the kit's own Verilog
+icarus = mkdir -p build/sim && \
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= $(3) -o build/sim/$(1) tb/adder_tb.v $(2) \
+		$(foreach cell,$(LIBRARY),cells/$(cell).v) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v && \
+	{ vvp -n build/sim/$(1) | tee build/sim/$(1).log; test $${PIPESTATUS[0]} -eq 0; } && \
+	{ [ $$(grep -c '^PASS' build/sim/$(1).log) -eq 3 ] || { echo "sim: $(1): not every input set passed"; false; }; }
+
+# the three input sets on the RTL, the synthesised and routed netlists and the routed reference
 sim: rtl
-	mkdir -p build/sim
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o build/sim/adder tb/adder_tb.v build/rtl/ks16.v \
-		$(foreach cell,$(LIBRARY),cells/$(cell).v) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
-	vvp -n build/sim/adder | tee build/sim/adder.log; exit $${PIPESTATUS[0]}
-	@[ $$(grep -c '^PASS' build/sim/adder.log) -eq 3 ] || { echo "sim: not every input set passed"; exit 1; }
+	@for netlist in $(KS16)/1_2_yosys.v $(KS16)/6_final.v $(REFERENCE)/6_final.v; do \
+		[ -f $$netlist ] || { echo "sim: no $$netlist; make block reference builds it"; exit 1; }; done
+	$(call icarus,rtl,build/rtl/ks16.v)
+	$(call icarus,synthesised,$(KS16)/1_2_yosys.v)
+	$(call icarus,routed,$(KS16)/6_final.v,-gspecify)
+	$(call icarus,reference,$(REFERENCE)/6_final.v)
 
 # target 3: restoring stages between carry cells, held to signoff/pending
 targets: rtl
 	$(PYTHON) -m itty_carry.targets --rtl build/rtl/ks16.v
+
+# ------------------------------------------------------------------
+# blocks
+# ------------------------------------------------------------------
+
+ORFS        = $(MAKE) -C $(FLOW_HOME) PROJECT_HOME=$(CURDIR) LIBRARY="$(LIBRARY)"
+BLOCK_VIEWS  = $(foreach cell,$(LIBRARY),build/lef/$(cell).lef build/gds/$(cell).gds build/lib/tt/$(cell).lib)
+
+# the library's cells kept as instances, and the routed netlist held to the synthesised one
+block: setup
+	@for view in $(BLOCK_VIEWS); do [ -f $$view ] || { echo "block: no $$view; make cells char builds it"; exit 1; }; done
+	$(ORFS) DESIGN_CONFIG=$(CURDIR)/flow/ks16/config.mk
+	$(PYTHON) -m itty_carry.netcompare $(KS16)/1_2_yosys.v $(KS16)/6_final.v
+
+# the same RTL with the cells' models mapped to kit cells
+reference: setup
+	$(ORFS) DESIGN_CONFIG=$(CURDIR)/flow/reference/config.mk
+	$(PYTHON) -m itty_carry.netcompare $(REFERENCE)/1_2_yosys.v $(REFERENCE)/6_final.v
+
+# OpenSTA on a routed block: results folder, output folder, corner, own Liberty
+sta_run = mkdir -p $(2) && STA_NETLIST=$(1)/6_final.v STA_TOP=ks16 STA_SDC=flow/adder.sdc STA_SPEF=$(1)/6_final.spef \
+	STA_LIBS="$(KIT_LIB)/sky130_fd_sc_hd__$(3).lib $(4)" STA_ARRIVALS=$(2)/arrivals.csv STA_CHECKS=$(2)/checks.json \
+	sta -no_splash -exit flow/sta.tcl > $(2)/sta.log 2>&1 || { tail -n 20 $(2)/sta.log; false; }
+
+# each routed block's arrivals at tt and ss, the kit's Liberty for kit cells
+sta:
+	$(call sta_run,$(KS16),build/block/ks16/tt,tt_025C_1v80,$(wildcard build/lib/tt/itc_*.lib))
+	$(call sta_run,$(KS16),build/block/ks16/ss,ss_100C_1v60,$(wildcard build/lib/ss/itc_*.lib))
+	$(call sta_run,$(REFERENCE),build/block/reference/tt,tt_025C_1v80,)
+	$(call sta_run,$(REFERENCE),build/block/reference/ss,ss_100C_1v60,)
+
+# the blocks side by side, with the behavioural block's committed rows
+summary: sta
+	$(PYTHON) -m itty_carry.blocks \
+		--block ks16 tt build/block/ks16/tt $(KS16)/6_final.v \
+		--block ks16 ss build/block/ks16/ss $(KS16)/6_final.v \
+		--block reference tt build/block/reference/tt $(REFERENCE)/6_final.v \
+		--block reference ss build/block/reference/ss $(REFERENCE)/6_final.v \
+		--committed reports/block/behavioural.csv --report build/reports/block_summary.csv
+
+# design time: a + b + cin left to synthesis, its figures committed
+reference-behavioural: setup
+	$(ORFS) DESIGN_CONFIG=$(CURDIR)/flow/behavioural/config.mk
+	$(PYTHON) -m itty_carry.netcompare $(BEHAVIOURAL)/1_2_yosys.v $(BEHAVIOURAL)/6_final.v
+	$(call sta_run,$(BEHAVIOURAL),build/block/behavioural/tt,tt_025C_1v80,)
+	$(call sta_run,$(BEHAVIOURAL),build/block/behavioural/ss,ss_100C_1v60,)
+	mkdir -p reports/block
+	$(PYTHON) -m itty_carry.blocks \
+		--block behavioural tt build/block/behavioural/tt $(BEHAVIOURAL)/6_final.v \
+		--block behavioural ss build/block/behavioural/ss $(BEHAVIOURAL)/6_final.v \
+		--report reports/block/behavioural.csv
 
 # ------------------------------------------------------------------
 # sign-off
@@ -196,6 +260,7 @@ views:
 	cp build/reports/kit_comparison.csv reports/
 	mkdir -p rtl && cp build/rtl/ks16.v rtl/
 	cp build/reports/ks16_netlist.txt reports/
+	mkdir -p reports/block && cp build/reports/block_summary.csv reports/block/summary.csv
 
 # ------------------------------------------------------------------
 # tests
@@ -207,7 +272,8 @@ test:
 	@$(call timed,trials,$(MAKE) trials)
 	@$(call timed,cells,$(MAKE) cells)
 	@$(call timed,char,$(MAKE) char kitcheck)
-	@$(call timed,sim,$(MAKE) sim targets)
+	@$(call timed,block,$(MAKE) block reference)
+	@$(call timed,sim,$(MAKE) sim targets summary)
 	@$(call timed,signoff,$(MAKE) benches compare signoff)
 	$(PYTHON) -m itty_carry.area build/signoff/itc/report.json
 	$(PYTHON) -m itty_carry.budget print $(TIMES)

@@ -9,8 +9,9 @@ import pytest
 from itty_carry import budget
 
 ROOT = Path(__file__).resolve().parent.parent
-STEPS = ["setup_unit", "trials", "cells", "char", "sim", "signoff"]
-BASE = [("setup_unit", 100), ("trials", 50), ("cells", 50), ("char", 500), ("sim", 100), ("signoff", 200)]
+STEPS = ["setup_unit", "trials", "cells", "char", "block", "sim", "signoff"]
+BASE = [("setup_unit", 100), ("trials", 50), ("cells", 50), ("char", 500), ("block", 100), ("sim", 100),
+        ("signoff", 200)]
 
 
 def write_times(tmp_path, rows, cores=2):
@@ -83,16 +84,18 @@ def test_row_for_a_step_within_budget_fails(tmp_path):
     assert found == ["signoff: 200 s of 300 s in the reference, within budget but listed"]
 
 
-@pytest.mark.parametrize("char, over", [(1300, False), (1301, True)])
+@pytest.mark.parametrize("char, over", [(1200, False), (1201, True)])
 def test_total_over_the_half_hour_needs_its_row(tmp_path, char, over):
-    # 500 s outside char, so 1300 s brings the whole run to exactly 1800 s
+    # 600 s outside char, so 1200 s brings the whole run to exactly 1800 s
     rows = replaced("char", char)
     assert len(held(tmp_path, rows, ["char"])) == int(over)
     assert len(held(tmp_path, rows, ["char", "total"])) == int(not over)
 
 
 def test_row_for_a_step_that_does_not_run_fails(tmp_path):
-    assert held(tmp_path, BASE, ["block"]) == ["itty:budget:block names no step that make test runs"]
+    steps = [step for step in STEPS if step != "block"]
+    rows = [row for row in BASE if row[0] != "block"]
+    assert held(tmp_path, rows, ["block"], steps=steps) == ["itty:budget:block names no step that make test runs"]
     assert held(tmp_path, BASE, ["nokit"]) == ["itty:budget:nokit names no step that make test runs"]
 
 
@@ -114,7 +117,7 @@ def test_reference_on_other_cores_fails(tmp_path):
 # ------------------------------------------------------------------
 
 def test_wall_time_over_budget_does_not_fail(tmp_path, capsys):
-    path = write_times(tmp_path, [(name, 5000) for name, _ in BASE])
+    path = write_times(tmp_path, [(name, 5000) for name, _ in BASE if name != "block"])
     assert budget.main(["print", str(path)]) == 0
     out = capsys.readouterr().out
     assert "over" in out and "not a gate" in out
@@ -125,7 +128,7 @@ def test_table_shows_each_group_beside_its_budget():
     lines = budget.table(dict(BASE), 2)
     cells = next(line for line in lines if line.startswith("cells"))
     assert cells.split()[:3] == ["cells", "100", "120"]
-    assert lines[-1].split()[:3] == ["total", "1000", "1800"]
+    assert lines[-1].split()[:3] == ["total", "1100", "1800"]
 
 
 # ------------------------------------------------------------------

@@ -177,6 +177,10 @@ The other commands serve these two.
 | `make drive` | the fanout step of the drive pass, into flow/ks16.drive.toml (design time) |
 | `make sim` | Icarus Verilog on the built RTL over the three input sets of section 7 |
 | `make targets` | the restoring stages between carry cells, held to their row in signoff/pending |
+| `make block` | the adder block through OpenROAD-flow-scripts, held to its synthesised netlist by netcompare |
+| `make reference` | the hd-only reference through the same flow |
+| `make reference-behavioural` | a + b + cin through the same flow, and its rows into reports/block/behavioural.csv (design time) |
+| `make sta` and `make summary` | each routed block's arrivals at tt and ss, and the blocks side by side in build/reports/block_summary.csv |
 | `make views` | copies the built CDL, Verilog, LEF, Liberty, layout records, ratio decks and their rows over the committed ones |
 
 Committed views are written only by `make views`, and CI never runs it, so signoff's `rebuilt` check compares them with what CI has just built.
@@ -209,8 +213,8 @@ The table below sets each budget beside the reference run, reports/ci_times.csv.
 | setup and unit tests (setup_unit) | 3 min | 259 s, over budget |
 | layout trials and `make cells` (cells) | 2 min | 601 s (trials 591 s, cells 10 s), over budget |
 | `signoff extract`, `make char` at tt and ss and `make kitcheck` (char) | 10 min | 1155 s, over budget |
-| `make block` and `make reference` (block) | 7 min | not built |
-| `make rtl`, `make sim` and `make targets` (sim) | 3 min | 7 s |
+| `make block` and `make reference` (block) | 7 min | not in the reference run yet; 169 s in one design run |
+| `make rtl`, `make sim`, `make targets` and `make summary` (sim) | 3 min | 7 s, before the block's netlists and timing joined it |
 | `make benches`, `make compare` and the whole `signoff run` with its faults (signoff) | 5 min | 418 s, over budget |
 | whole run (total) | 30 min | 2440 s, over budget |
 
@@ -244,3 +248,35 @@ The six cross-rail reads are those of the architecture: true nodes 5 and 11 read
 `make sim` runs tb/adder_tb.v in Icarus Verilog on the built RTL, with the library's models and the kit's own Verilog (primitives.v and sky130_fd_sc_hd.v with FUNCTIONAL). It checks a + b + cin over three input sets and prints one PASS or FAIL line for each: the 512 vectors of the ripple slice with the upper bits at 0 and again with a = 0xFFF0 and b = 0, the directed sums 5 + 7, 7 + 6 and 0xFFFF + 1, and 10,000 random pairs with random cin from the seed 20261219. tests/test_adder.py simulates the committed RTL over the same sets in Python, with each cell's function from the catalogue or the kit's Liberty. The planted fault tests/faults/polarity_level.patch gives true level 4 the cells of the other polarity, and its `make sim` fails all three sets in every whole `signoff run`.
 
 `python -m itty_carry.targets` counts the restoring stages between two carry cells, a stand-in with its inner stages from the kit's CDL. rtl/ks16.v holds no kit inverter between carry cells, and each of the eight maj3 stand-ins holds an output inverter, so the count is 8 and `itty:target:polarity/ks16` stands with it until itc_majn is drawn.
+
+## 8 Adder block, placed and routed
+
+`make block` runs OpenROAD-flow-scripts on the sky130hd platform under FLOW_HOME in build/block/ks16, from flow/ks16/config.mk and flow/adder.sdc. ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS name the built LEF, tt Liberty and GDS of the library list, so Yosys reads the library's cells from Liberty as black boxes and they stay as instances. The die is 65.32 by 65.28 um, with a core of 20 rows of 118 sites, and OR_SEED is fixed. The kit's tap cells tie the wells. The constraints of the table below are stated once, in flow/adder.sdc.
+
+| item | value |
+|---|---|
+| clock | a virtual clock, vclk, of 5.0 ns, the reference of the arrivals |
+| input and output delay | 0 ns against vclk |
+| input driver | sky130_fd_sc_hd__buf_2 |
+| output load | 0.005 pF |
+
+No timing or design repair changes a cell. SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR, DONT_BUFFER_PORTS and SKIP_REPAIR_TIE_FANOUT are set, power recovery and timing-driven placement are off, and DONT_USE_CELLS keeps the library's cells from the resizer. The floorplan's repair_timing and the resize step's repair_design have no switch in the installed flow, so flow/hold_netlist.tcl marks every instance and net dont_touch for those two steps alone and flow/release_netlist.tcl lifts it, because dont_touch held through the whole flow stopped replace_arith_modules and timing-driven placement in a trial. `python -m itty_carry.netcompare` then holds the final netlist to the synthesised one instance by instance, tap, fill and decap cells set apart, and fails on any logic cell that the flow added, removed or resized. In the design runs the flow changed none of the 105 instances of ks16 or the 191 of the reference.
+
+`make reference` runs the same RTL through the same flow, die, constraints and seed, with the library's models read as RTL, so that Yosys flattens them and maps them to kit cells. `make reference-behavioural` does the same at design time for a + b + cin (rtl/ks16_behavioural.v), and writes its rows into reports/block/behavioural.csv. On 2 cores the two flows took 169 s together in one design run.
+
+signoff's routed check reads the final odb and GDS of ks16 ([routed] in signoff/itc.toml). In a `signoff run --only routed` on the design run, every row cell of the library is used as drawn, Magic and the kit's KLayout deck find no violation, and the block's LVS matches 948 devices.
+
+`make sta` runs flow/sta.tcl on each routed block with its SPEF, at tt and ss, with the kit's Liberty for kit cells and the library's own for its cells. It writes each output's latest rise and fall arrival, with its start point and edge, to arrivals.csv, and OpenSTA's own report of the latest path to checks.json. `make summary` runs `python -m itty_carry.blocks`, which sets the critical arrival beside that report within 1 ps, and writes reports/block/summary.csv with the behavioural block's committed rows. The table below gives its figures, from the design runs of flow/ks16/config.mk and the two references.
+
+| block | corner | critical delay (ns) | critical path | sum-bit spread (ns) | cell area (um2) | cells |
+|---|---|---|---|---|---|---|
+| ks16 | tt | 2.691 | a[0] rise to s[11] rise | 2.079 | 1471.41 | 105 |
+| ks16 | ss | 5.307 | b[0] rise to s[11] fall | 4.250 | 1471.41 | 105 |
+| hd-only reference | tt | 2.611 | cin rise to s[14] rise | 2.175 | 1287.48 | 191 |
+| hd-only reference | ss | 5.370 | cin rise to s[14] rise | 4.592 | 1287.48 | 191 |
+| behavioural | tt | 3.190 | a[0] fall to s[12] rise | 2.619 | 812.03 | 89 |
+| behavioural | ss | 6.653 | a[0] fall to s[12] rise | 5.448 | 812.03 | 89 |
+
+The four sky130_fd_sc_hd__maj3 stand-ins of the true ripple dominate the critical path of ks16: they take 1540 ps of its 2691 ps at tt and 3311 ps of its 5307 ps at ss, against 241 ps and 415 ps for its one itty-carry prefix cell (itc_gryi_1), 446 ps and 770 ps for its two o21ai_1 stand-ins, and 360 ps and 622 ps for itc_sumx_1. The hd-only reference shares that ripple, so the two blocks differ only above it. At tt, ks16 is 80 ps slower than the reference and spreads its sum bits 96 ps less, at 1.14 times its cell area.
+
+`make sim` runs the three input sets of section 7 on the RTL, on the synthesised netlist, on the routed netlist with the tt delays of the library's specify blocks, and on the routed reference, and every set passes on each.
