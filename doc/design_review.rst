@@ -272,9 +272,10 @@ The table lists every finding with its severity and cover.
      - tests/test_budget.py: the committed reference against
        signoff/pending, and a wall time over its budget that passes
        ``python -m itty_carry.budget print``. A step that is new since the
-       reference run, such as the block step of ``make block`` and
-       ``make reference`` (7 minutes for both), stands on the list until
-       the next reference run times it.
+       reference run stands on the list until the next reference run times
+       it. The reference run of 5fad9d5 takes 1743 s in all, with the block
+       step of ``make block`` and ``make reference`` at 152 s of its 7
+       minutes.
    * - 21
      - Doubling a one-finger pfet of 0.95 um gives two fingers on a shared
        drain, a layout whose extraction shift can differ from drive 1's by

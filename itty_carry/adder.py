@@ -23,6 +23,8 @@ STAND_INS = {
 }
 
 
+RAILS = {"t": "true", "c": "complement"}
+
 # prefix cells by whether their inputs are negative: gray, black, and the
 # pins GI, PI, GJ, PJ, G and P under each cell's own names
 PREFIX = {
@@ -197,12 +199,12 @@ class Builder:
             _, stand_in = self.kind("itc_majn")
             inverts = stand_in[1] if stand_in else True
             flip = carry_in.sense == "-"
-            sense = ("-" if flip else "+") if not inverts else ("+" if flip else "-")
+            sense = "-" if flip != inverts else "+"
             net = f"{rail}_c{bit}{'n' if sense == '-' else ''}"
             self.place(f"{rail}_rip{bit - 1}", "itc_majn",
                        {"A": self.operand("a", bit - 1, flip), "B": self.operand("b", bit - 1, flip),
                         "CI": carry_in.net, "CON": net},
-                       f"{'true' if rail == 't' else 'complement'} ripple, bit {bit - 1}")
+                       f"{RAILS[rail]} ripple, bit {bit - 1}")
             signal = Signal(net, sense)
         self.done[key] = signal
         return signal
@@ -219,15 +221,15 @@ class Builder:
         if not self.finished(node, found):
             # Every such read is gathered before the graph is refused, so the
             # message names them all; the same rail's node stands in meanwhile.
-            self.black.append(f"{'true' if rail == 't' else 'complement'} node {reader} reads black node "
+            self.black.append(f"{RAILS[rail]} node {reader} reads black node "
                               f"{self.position(node)} of level {found} at level {level}")
             return self.node(rail, node, found)
         other = "c" if rail == "t" else "t"
         signal = self.node(other, node, found)
         needs = f"c{self.position(node) + 1}{'n' if negative(level - 1) == (rail == 't') else ''}"
-        source = "true" if other == "t" else "complement"
+        source = RAILS[other]
         source += " ripple" if node == 0 and found == 0 else f" node {self.position(node)}, level {found}"
-        self.netlist.reads.append((f"{'true' if rail == 't' else 'complement'} node {reader}", level, needs,
+        self.netlist.reads.append((f"{RAILS[rail]} node {reader}", level, needs,
                                    f"{source}, {needs}" if node == 0 and found == 0 else source))
         return signal
 
@@ -241,7 +243,7 @@ class Builder:
         if level == 0 and node == 0:
             result = (self.ripple_carry(rail, self.ripple), None)
             if result[0].sense != ("-" if rail == "t" else "+"):
-                raise AdderError(f"the {'true' if rail == 't' else 'complement'} ripple's last carry "
+                raise AdderError(f"the {RAILS[rail]} ripple's last carry "
                                  "has the wrong polarity for level 0")
         elif level == 0:
             flip = rail == "c"
@@ -249,7 +251,7 @@ class Builder:
             self.place(f"{rail}_pg{position}", "itc_pgn",
                        {"A": self.operand("a", position, flip), "B": self.operand("b", position, flip),
                         "GN": names[0], "PN": names[1]},
-                       f"{'true' if rail == 't' else 'complement'} level 0, bit {position}")
+                       f"{RAILS[rail]} level 0, bit {position}")
             black = "-" if rail == "t" else ""
             result = (Signal(names[0], black), Signal(names[1], black))
         else:
@@ -260,7 +262,7 @@ class Builder:
             suffix = "n" if negative(level) else ""
             g = f"{rail}_g{position}_l{level}{suffix}"
             p = f"{rail}_p{position}_l{level}{suffix}"
-            place = f"{'true' if rail == 't' else 'complement'} node {position}, level {level}"
+            place = f"{RAILS[rail]} node {position}, level {level}"
             name = f"{rail}_n{position}_l{level}"
             gray_kind, black_kind, (gi, pi, gj, pj, go, po) = PREFIX[level % 2 == 1]
             pins = {gi: upper_g.net, pi: upper_p.net, gj: lower_g.net}

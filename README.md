@@ -198,7 +198,7 @@ An exchanged arc can hide inside the arcs band (5% or 2 ps) where rise and fall 
 
 One [[spec]] row is signoff's own simulation of a project bench on the extracted cells at tt and ss. The row pgn_gn_load runs benches/pgn_gn_load.sp, which switches A with B high and B with A high into the mid-table load on PN, steps GN's load over the drive-1 index from 0.0005 to 0.0741677 pF, and prints the largest shift of PN's delay from its value at the lightest load, in units of the arcs band (5% or 2 ps, whichever is larger). The row holds it to at most 1.0. The extracted itc_pgn_1 gives 0.404 at tt and 0.408 at ss in the run of section 6, and its schematic 0.0004 at tt, while a cell whose PN stage reads GN gives 73 (tests/test_pgn_gn_load.py).
 
-Each cell of the library list has a ratio bench, benches/ratio_CELL.sp, which `make benches` (`python -m itty_carry.decks`) writes from the catalogue together with its rows in signoff/itc.ratio.toml, a file that signoff/itc.toml includes. The deck holds one instance of the cell for each probe of section 1.3, drives the probe's input with the mid-table ramp (0.122474 ns from 20% to 80%) into the mid-table load of the cell's drive, and prints the ratio of the slowest rise to the slowest fall of each arc as ratio_ARC (ratio_GI_GN, for example). Each arc is a binding [[spec]] row from 0.85 to 1.15 at both corners, so signoff simulates the target itself on the extracted cells, and two [[rebuilt]] entries hold the committed decks and rows to the catalogue. In the reference run of section 6 (commit 3287cfc), twelve of the nineteen rows are met and seven miss at ss, from 0.810 (PJ to PN of itc_blki_1) to 0.839 (P to S of itc_sumx_1), and those seven stand in signoff/pending with their figures.
+Each cell of the library list has a ratio bench, benches/ratio_CELL.sp, which `make benches` (`python -m itty_carry.decks`) writes from the catalogue together with its rows in signoff/itc.ratio.toml, a file that signoff/itc.toml includes. The deck holds one instance of the cell for each probe of section 1.3, drives the probe's input with the mid-table ramp (0.122474 ns from 20% to 80%) into the mid-table load of the cell's drive, and prints the ratio of the slowest rise to the slowest fall of each arc as ratio_ARC (ratio_GI_GN, for example). Each arc is a binding [[spec]] row from 0.85 to 1.15 at both corners, so signoff simulates the target itself on the extracted cells, and two [[rebuilt]] entries hold the committed decks and rows to the catalogue. In the reference run of section 6 (commit 5fad9d5), twelve of the nineteen rows are met and seven miss at ss, from 0.810 (PJ to PN of itc_blki_1) to 0.839 (P to S of itc_sumx_1), and those seven stand in signoff/pending with their figures.
 
 signoff/pending is the one list of what is not built or not met, a row each with its reason, and `make test` prints it at its end. No release is cut while it holds a row.
 
@@ -206,23 +206,23 @@ signoff/pending is the one list of what is not built or not met, a row each with
 
 .ci/run calls `make test`. Each step prints its wall time as it ends and writes it to build/ci_times.csv, and at the end of the run `python -m itty_carry.budget print` sets each group beside its budget. The budgets are benchmark figures, not a gate: no wall time fails `make test`, because the hosts are shared and idle machines of one kind have differed by about two times over the same work. The budgets are idle figures on 2 cores, and they sum to 30 minutes, half of the 60 minutes that CI allows.
 
-The table below sets each budget beside the reference run, reports/ci_times.csv. That file is one run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 3287cfc, with an empty HOME. The host was not wholly idle: unit tests ran on one of the other cores for about six minutes during the trials.
+The table below sets each budget beside the reference run, reports/ci_times.csv. That file is one run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5fad9d5, with an empty HOME and no other work on the host.
 
 | step (group) | budget on 2 cores | reference run |
 |---|---|---|
-| setup and unit tests (setup_unit) | 3 min | 259 s, over budget |
-| layout trials and `make cells` (cells) | 2 min | 601 s (trials 591 s, cells 10 s), over budget |
-| `signoff extract`, `make char` at tt and ss and `make kitcheck` (char) | 10 min | 1155 s, over budget |
-| `make block` and `make reference` (block) | 7 min | not in the reference run yet; 169 s in one design run |
-| `make rtl`, `make sim`, `make targets` and `make summary` (sim) | 3 min | 7 s, before the block's netlists and timing joined it |
-| `make benches`, `make compare` and the whole `signoff run` with its faults (signoff) | 5 min | 418 s, over budget |
-| whole run (total) | 30 min | 2440 s, over budget |
+| setup and unit tests (setup_unit) | 3 min | 132 s |
+| layout trials and `make cells` (cells) | 2 min | 342 s (trials 333 s, cells 9 s), over budget |
+| `signoff extract`, `make char` at tt and ss and `make kitcheck` (char) | 10 min | 827 s, over budget |
+| `make block` and `make reference` (block) | 7 min | 152 s |
+| `make rtl`, `make sim`, `make targets` and `make summary` (sim) | 3 min | 16 s |
+| `make benches`, `make compare` and the whole `signoff run` with its faults (signoff) | 5 min | 274 s |
+| whole run (total) | 30 min | 1743 s |
 
 signoff/pending holds an `itty:budget:GROUP` row for each group over its budget in the reference run, and `itty:budget:total` while the whole run stands over 30 minutes. tests/test_budget.py holds the list to reports/ci_times.csv both ways, so a group over budget without its row fails, and so does a row for a group within budget. A step that is new since the reference run stands on the list until the next reference run times it, and that run is committed after the change that adds the step.
 
-Work in CI is bounded by count. `make cells` draws each cell from the arrangement in its layout record and takes 8 s. A clean clone of 83d33cb on this host, run the same way but with other work on the other six cores during its trials and cells, spent 372 s there, most of it in the generator's search for itc_pgn_1, and 644 s in the trials, which ran lclayout's placer up to twice each cell's width. The trials now run three widths a cell, and the step is still over budget because lclayout's router spends its 250 iterations at each width of itc_sumx_1 without finding a route (415 s of one core in the reference run). The char step runs ten ngspice sessions two at a time, the longest first, and a session took 55 s (itc_sumx_1 at tt) to 389 s (itc_blkn_1 at ss) in the reference run, with 37 s more for the spot check of sky130_fd_sc_hd__a21oi_1. The signoff step grew from 110 s to 418 s with the five ratio benches, which its spec check runs at both corners (349 s). `make char` reruns only the sessions whose extracted netlist or characteriser changed, which serves a designer's rebuilds, while CI starts from an empty build/ and runs them all. The unit tests run one pytest worker a core.
+Work in CI is bounded by count. `make cells` draws each cell from the arrangement in its layout record and takes 8 s. A clean clone of 83d33cb on this host, run the same way but with other work on the other six cores during its trials and cells, spent 372 s there, most of it in the generator's search for itc_pgn_1, and 644 s in the trials, which ran lclayout's placer up to twice each cell's width. The trials now run three widths a cell, and the step is still over budget because lclayout's router spends its 250 iterations at each width of itc_sumx_1 without finding a route (415 s of one core in the reference run). The char step runs ten ngspice sessions two at a time, the longest first, and a session took 37 s (itc_sumx_1 at tt) to 309 s (itc_blkn_1 at ss) in the reference run, with 18 s more for the spot check of sky130_fd_sc_hd__a21oi_1. The signoff step grew from 110 s to 274 s with the five ratio benches, which its spec check runs at both corners (228 s), and the routed check of the block (46 s). `make char` reruns only the sessions whose extracted netlist or characteriser changed, which serves a designer's rebuilds, while CI starts from an empty build/ and runs them all. The unit tests run one pytest worker a core.
 
-Runs of the same work vary on one host. Clean clones of fee5268 and 64b7c7a on this host, both idle, took 248 s and 163 s for setup and unit tests (the second with two pytest workers), 509 s and 474 s for the trials, and 931 s and 941 s for the char step. In the reference run of 3287cfc the adder tests took 85 s of one core, because each asked the kit's 12.8 MB Liberty for the same cells again, and they take 2 s since each cell is read once a process.
+Runs of the same work vary on one host. Clean clones of fee5268 and 64b7c7a on this host, both idle, took 248 s and 163 s for setup and unit tests (the second with two pytest workers), 509 s and 474 s for the trials, and 931 s and 941 s for the char step. A clean clone of 3287cfc, with unit tests on one of the other cores for about six minutes during its trials, took 259 s for setup and unit tests, 591 s for the trials, 1155 s for the char step and 418 s for the signoff step. Its adder tests took 85 s of one core, because each asked the kit's 12.8 MB Liberty for the same cells again, and they take 2 s since each cell is read once a process.
 
 ## 7 Adder block
 
@@ -260,13 +260,13 @@ The six cross-rail reads are those of the architecture: true nodes 5 and 11 read
 | input driver | sky130_fd_sc_hd__buf_2 |
 | output load | 0.005 pF |
 
-No timing or design repair changes a cell. SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR, DONT_BUFFER_PORTS and SKIP_REPAIR_TIE_FANOUT are set, power recovery and timing-driven placement are off, and DONT_USE_CELLS keeps the library's cells from the resizer. The floorplan's repair_timing and the resize step's repair_design have no switch in the installed flow, so flow/hold_netlist.tcl marks every instance and net dont_touch for those two steps alone and flow/release_netlist.tcl lifts it, because dont_touch held through the whole flow stopped replace_arith_modules and timing-driven placement in a trial. `python -m itty_carry.netcompare` then holds the final netlist to the synthesised one instance by instance, tap, fill and decap cells set apart, and fails on any logic cell that the flow added, removed or resized. In the design runs the flow changed none of the 105 instances of ks16 or the 191 of the reference.
+No timing or design repair changes a cell. SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR, DONT_BUFFER_PORTS and SKIP_REPAIR_TIE_FANOUT are set, power recovery and timing-driven placement are off, and DONT_USE_CELLS keeps the library's cells from the resizer. The floorplan's repair_timing and the resize step's repair_design have no switch in the installed flow, so flow/hold_netlist.tcl marks every instance and net dont_touch for those two steps alone and flow/release_netlist.tcl lifts it, because dont_touch held through the whole flow stopped replace_arith_modules and timing-driven placement in a trial. `python -m itty_carry.netcompare` then holds the final netlist to the synthesised one instance by instance, tap, fill and decap cells set apart, and fails on any logic cell that the flow added, removed or resized. In the reference run of section 6 the flow changed none of the 105 instances of ks16 or the 191 of the reference.
 
-`make reference` runs the same RTL through the same flow, die, constraints and seed, with the library's models read as RTL, so that Yosys flattens them and maps them to kit cells. `make reference-behavioural` does the same at design time for a + b + cin (rtl/ks16_behavioural.v), and writes its rows into reports/block/behavioural.csv. On 2 cores the two flows took 169 s together in one design run.
+`make reference` runs the same RTL through the same flow, die, constraints and seed, with the library's models read as RTL, so that Yosys flattens them and maps them to kit cells. `make reference-behavioural` does the same at design time for a + b + cin (rtl/ks16_behavioural.v), and writes its rows into reports/block/behavioural.csv. On 2 cores the two flows took 152 s together in the reference run of section 6.
 
-signoff's routed check reads the final odb and GDS of ks16 ([routed] in signoff/itc.toml). In a `signoff run --only routed` on the design run, every row cell of the library is used as drawn, Magic and the kit's KLayout deck find no violation, and the block's LVS matches 948 devices.
+signoff's routed check reads the final odb and GDS of ks16 ([routed] in signoff/itc.toml). In the reference run of section 6, every row cell of the library is used as drawn, Magic and the kit's KLayout deck find no violation, and the block's LVS matches 948 devices.
 
-`make sta` runs flow/sta.tcl on each routed block with its SPEF, at tt and ss, with the kit's Liberty for kit cells and the library's own for its cells. It writes each output's latest rise and fall arrival, with its start point and edge, to arrivals.csv, and OpenSTA's own report of the latest path to checks.json. `make summary` runs `python -m itty_carry.blocks`, which sets the critical arrival beside that report within 1 ps, and writes reports/block/summary.csv with the behavioural block's committed rows. The table below gives its figures, from the design runs of flow/ks16/config.mk and the two references.
+`make sta` runs flow/sta.tcl on each routed block with its SPEF, at tt and ss, with the kit's Liberty for kit cells and the library's own for its cells. It writes each output's latest rise and fall arrival, with its start point and edge, to arrivals.csv, and OpenSTA's own report of the latest path to checks.json. `make summary` runs `python -m itty_carry.blocks`, which sets the critical arrival beside that report within 1 ps, and writes reports/block/summary.csv with the behavioural block's committed rows. The table below gives its figures. The ks16 and hd-only rows are those of the reference run of section 6, whose summary equals the committed file, and the behavioural rows come from `make reference-behavioural` at design time.
 
 | block | corner | critical delay (ns) | critical path | sum-bit spread (ns) | cell area (um2) | cells |
 |---|---|---|---|---|---|---|
