@@ -460,14 +460,13 @@ def verilog(netlist, name, graph, ripple):
     return "\n".join(lines) + "\n"
 
 
-def restoring(text, cells, cdl):
-    """Every restoring stage between two carry cells of a written netlist."""
-    module = structural.read(text)
+def restoring(module, cells, cdl):
+    """Every restoring stage between two carry cells of a netlist, as
+    (stages, description), each kit cell's stages from the kit's CDL."""
     kits = sorted({instance.cell for instance in module.instances if instance.cell not in cells})
     depths = stages.kit_stages(kits, cdl)
-    outputs = {kind: set(kitchar.kit_pins(kitchar.kit_liberty(), kind).functions) for kind in kits}
     found = stages.between(module, stages.carry_kinds(cells, STAND_INS), depths.__getitem__, cells,
-                           outputs.__getitem__)
+                           kitchar.kit_outputs)
     return sorted(found.values(), key=lambda item: item[1])
 
 
@@ -536,21 +535,19 @@ def main(argv=None):
                         help="write the drive table from the fanout step instead of the RTL")
     args = parser.parse_args(argv)
 
-    def kit_outputs(kind):
-        return set(kitchar.kit_pins(kitchar.kit_liberty(), kind).functions)
-
     command = [GENERATOR] + (argv if argv is not None else sys.argv[1:])
     try:
         library, cells = library_list(), catalog.load()
         if args.drive:
             netlist = generate(args.graph, args.width, args.ripple, [], library, cells)
-            chosen, kept = fanout_step(netlist, library, cells, kit_outputs)
+            chosen, kept = fanout_step(netlist, library, cells, kitchar.kit_outputs)
             outputs = {args.drive_table: drive_text(chosen, kept, args.name)}
         else:
             table = read_drive(args.drive_table)
             netlist = generate(args.graph, args.width, args.ripple, table, library, cells)
             text = verilog(netlist, args.name, args.graph, args.ripple)
-            found = restoring(text, cells, Path(os.environ.get("PDK_ROOT", "")) / stages.KIT_CDL)
+            cdl = Path(os.environ.get("PDK_ROOT", "")) / stages.KIT_CDL
+            found = restoring(structural.read(text), cells, cdl)
             outputs = {args.rtl: text, args.report: report(netlist, args.name, command, found)}
     except (AdderError, catalog.CatalogError, kitchar.KitError, stages.StageError,
             structural.NetlistError) as error:

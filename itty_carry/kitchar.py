@@ -86,6 +86,11 @@ def kit_pins(path, name):
     return KitPins(inputs, functions, cell_area)
 
 
+def kit_outputs(kind):
+    """The output pins of a kit cell, from the kit's tt Liberty."""
+    return set(kit_pins(kit_liberty(), kind).functions)
+
+
 def kit_function(name, pin):
     """The output's function, which must read as the catalogue's expressions do."""
     text = pin.attributes.get("function")

@@ -42,24 +42,18 @@ def main(argv=None):
     parser.add_argument("--cdl", default=str(Path(os.environ.get("PDK_ROOT", "")) / stages.KIT_CDL))
     args = parser.parse_args(argv)
 
-    def kit_outputs(kind):
-        return set(kitchar.kit_pins(kitchar.kit_liberty(), kind).functions)
-
     try:
         cells = catalog.load()
         module = structural.load(args.rtl)
-        kits = {instance.cell for instance in module.instances if instance.cell not in cells}
-        depths = stages.kit_stages(sorted(kits), args.cdl)
-        carry = stages.carry_kinds(cells, adder.STAND_INS)
-        found = stages.between(module, carry, depths.__getitem__, cells, kit_outputs)
+        found = adder.restoring(module, cells, args.cdl)
         rows = pending.read(args.pending)
     except (stages.StageError, structural.NetlistError, catalog.CatalogError, pending.PendingError,
             kitchar.KitError) as error:
         sys.exit(f"targets: {error}")
 
-    count = sum(value for value, _ in found.values())
+    count = sum(value for value, _ in found)
     print(f"targets: {args.name}: {count} restoring stages between carry cells")
-    for _, text in sorted(found.values(), key=lambda item: item[1]):
+    for _, text in found:
         print(f"targets:   {text}")
     faults = judge(count, rows, args.name)
     for line in faults:

@@ -178,12 +178,8 @@ def test_odd_ripple_is_refused():
 # drive table
 # ------------------------------------------------------------------
 
-def kit_outputs(kind):
-    return set(kitchar.kit_pins(kitchar.kit_liberty(), kind).functions)
-
-
 def test_fanout_step_marks_the_heavy_carries():
-    chosen, kept = adder.fanout_step(build(), LIBRARY, CELLS, kit_outputs)
+    chosen, kept = adder.fanout_step(build(), LIBRARY, CELLS, kitchar.kit_outputs)
     assert [(entry["instance"], entry["kind"]) for entry in chosen] == [
         ("t_rip3", "sky130_fd_sc_hd__maj3_2"), ("c_rip3", "sky130_fd_sc_hd__maj3_2"),
         ("c_n4_l1", "sky130_fd_sc_hd__o21ai_2")]
@@ -196,12 +192,12 @@ def test_fanout_limit(readers, chosen):
     netlist.add("drive", "sky130_fd_sc_hd__maj3_1", {"A": "a", "B": "b", "C": "c", "X": "x"}, base="itc_majn")
     for k in range(readers):
         netlist.add(f"load{k}", "sky130_fd_sc_hd__inv_1", {"A": "x", "Y": f"y{k}"})
-    found, _ = adder.fanout_step(netlist, LIBRARY, CELLS, kit_outputs)
+    found, _ = adder.fanout_step(netlist, LIBRARY, CELLS, kitchar.kit_outputs)
     assert bool(found) is chosen
 
 
 def test_committed_drive_table_is_the_fanout_steps(tmp_path):
-    chosen, kept = adder.fanout_step(build(), LIBRARY, CELLS, kit_outputs)
+    chosen, kept = adder.fanout_step(build(), LIBRARY, CELLS, kitchar.kit_outputs)
     assert adder.drive_text(chosen, kept, "ks16") == (ROOT / "flow" / "ks16.drive.toml").read_text()
 
 

@@ -15,16 +15,12 @@ CELLS = catalog.load()
 PORTS = "module t (a, b, c, y);\n  input a, b, c;\n  output y;\n"
 
 
-def kit_outputs(kind):
-    return set(kitchar.kit_pins(kitchar.kit_liberty(), kind).functions)
-
-
 def count(body):
     module = structural.read(PORTS + body + "endmodule\n")
     kits = sorted({i.cell for i in module.instances if i.cell not in CELLS})
     depths = stages.kit_stages(kits, CDL)
     carry = stages.carry_kinds(CELLS, adder.STAND_INS)
-    found = stages.between(module, carry, depths.__getitem__, CELLS, kit_outputs)
+    found = stages.between(module, carry, depths.__getitem__, CELLS, kitchar.kit_outputs)
     return sum(value for value, _ in found.values()), found
 
 
@@ -62,12 +58,9 @@ def test_kit_stages_from_the_cdl():
 
 
 def test_committed_rtl_counts_the_eight_stand_ins():
-    module = structural.load(ROOT / "rtl" / "ks16.v")
-    kits = sorted({i.cell for i in module.instances if i.cell not in CELLS})
-    depths = stages.kit_stages(kits, CDL)
-    carry = stages.carry_kinds(CELLS, adder.STAND_INS)
-    found = stages.between(module, carry, depths.__getitem__, CELLS, kit_outputs)
-    assert sorted(found) == [f"{rail}_rip{bit}" for rail in "ct" for bit in range(4)]
+    found = adder.restoring(structural.load(ROOT / "rtl" / "ks16.v"), CELLS, CDL)
+    assert [text.split()[0] for _, text in found] == [f"{rail}_rip{bit}" for rail in "ct" for bit in range(4)]
+    assert sum(value for value, _ in found) == 8
 
 
 # ------------------------------------------------------------------
