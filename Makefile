@@ -9,7 +9,7 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS        ?= $(shell nproc)
 CORNERS     ?= tt ss
 LIBRARY     := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
-TOOLS       := ngspice magic netgen klayout yosys openroad sta iverilog vvp signoff
+TOOLS       := ngspice magic netgen klayout yosys yosys-abc openroad sta iverilog vvp signoff
 TIMES       := build/ci_times.csv
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -117,8 +117,11 @@ char:
 char-all:
 	$(MAKE) --no-print-directory char CORNERS=rest
 
+# ABC reads a Liberty function through its genlib parser, so every file is
+# read beside the kit's as a flow that lets ABC choose cells would read it
 lib:
 	$(PYTHON) -m itty_carry.liberty $(LIBRARY) --corners $(CORNERS)
+	$(PYTHON) -m itty_carry.abcread build/lib/*/*.lib
 
 # design time: the kit cells of the comparisons and of the block, through the
 # same characteriser, and their Liberty committed under reports/kitchar
@@ -135,7 +138,7 @@ kitcheck: setup
 # first-release cells beside their kit cells, from the committed Liberty
 compare: setup
 	mkdir -p build/reports
-	$(PYTHON) -m itty_carry.compare --report build/reports/kit_comparison.csv
+	$(PYTHON) -m itty_carry.compare --liberty build/lib --report build/reports/kit_comparison.csv
 
 verilog:
 	$(PYTHON) -m itty_carry.verilog $(LIBRARY)
@@ -156,7 +159,7 @@ drive: setup
 # Icarus: name, netlist, flags; the library's models and the kit's own Verilog
 icarus = mkdir -p build/sim && \
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= $(3) -o build/sim/$(1) tb/adder_tb.v $(2) \
-		$(foreach cell,$(LIBRARY),cells/$(cell).v) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v && \
+		$(foreach cell,$(LIBRARY),build/cells/$(cell).v) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v && \
 	{ vvp -n build/sim/$(1) | tee build/sim/$(1).log; test $${PIPESTATUS[0]} -eq 0; } && \
 	{ [ $$(grep -c '^PASS' build/sim/$(1).log) -eq 3 ] || { echo "sim: $(1): not every input set passed"; false; }; }
 
@@ -181,13 +184,13 @@ ORFS        = $(MAKE) -C $(FLOW_HOME) PROJECT_HOME=$(CURDIR) LIBRARY="$(LIBRARY)
 BLOCK_VIEWS  = $(foreach cell,$(LIBRARY),build/lef/$(cell).lef build/gds/$(cell).gds build/lib/tt/$(cell).lib)
 
 # the library's cells kept as instances, and the routed netlist held to the synthesised one
-block: setup
+block: rtl
 	@for view in $(BLOCK_VIEWS); do [ -f $$view ] || { echo "block: no $$view; make cells char builds it"; exit 1; }; done
 	$(ORFS) DESIGN_CONFIG=$(CURDIR)/flow/ks16/config.mk
 	$(PYTHON) -m itty_carry.netcompare $(KS16)/1_2_yosys.v $(KS16)/6_final.v
 
 # the same RTL with the cells' models mapped to kit cells
-reference: setup
+reference: rtl
 	$(ORFS) DESIGN_CONFIG=$(CURDIR)/flow/reference/config.mk
 	$(PYTHON) -m itty_carry.netcompare $(REFERENCE)/1_2_yosys.v $(REFERENCE)/6_final.v
 

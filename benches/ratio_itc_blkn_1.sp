@@ -80,7 +80,7 @@ meas tran d11 trig v(in11) val=$&half fall=1 targ v(out11_P) val=$&half rise=las
 meas tran d12 trig v(in12) val=$&half rise=1 targ v(out12_P) val=$&half fall=last
 meas tran d13 trig v(in13) val=$&half fall=1 targ v(out13_P) val=$&half rise=last
 
-* GIN->G
+* GI_N->G
 let slow_rise = d1
 if d3 gt slow_rise
   let slow_rise = d3
@@ -95,32 +95,32 @@ end
 if d4 gt slow_fall
   let slow_fall = d4
 end
-let ratio_GIN_G = slow_rise / slow_fall
-print ratio_GIN_G
+let ratio_GI_N_G = slow_rise / slow_fall
+print ratio_GI_N_G
 
-* PIN->G
+* PI_N->G
 let slow_rise = d7
 let slow_fall = d6
-let ratio_PIN_G = slow_rise / slow_fall
-print ratio_PIN_G
+let ratio_PI_N_G = slow_rise / slow_fall
+print ratio_PI_N_G
 
-* GJN->G
+* GJ_N->G
 let slow_rise = d9
 let slow_fall = d8
-let ratio_GJN_G = slow_rise / slow_fall
-print ratio_GJN_G
+let ratio_GJ_N_G = slow_rise / slow_fall
+print ratio_GJ_N_G
 
-* PIN->P
+* PI_N->P
 let slow_rise = d11
 let slow_fall = d10
-let ratio_PIN_P = slow_rise / slow_fall
-print ratio_PIN_P
+let ratio_PI_N_P = slow_rise / slow_fall
+print ratio_PI_N_P
 
-* PJN->P
+* PJ_N->P
 let slow_rise = d13
 let slow_fall = d12
-let ratio_PJN_P = slow_rise / slow_fall
-print ratio_PJN_P
+let ratio_PJ_N_P = slow_rise / slow_fall
+print ratio_PJ_N_P
 quit
 .endc
 .end

@@ -19,7 +19,7 @@ INVERTER  = "sky130_fd_sc_hd__inv_1"
 # each catalogue pin. maj3 does not invert, which the ripple takes into account.
 STAND_INS = {
     "itc_majn": ({"A": "A", "B": "B", "CI": "C", "CON": "X"}, False),
-    "itc_gryn": ({"GIN": "B1", "PIN": "A1", "GJN": "A2", "G": "Y"}, True),
+    "itc_gryn": ({"GI_N": "B1", "PI_N": "A1", "GJ_N": "A2", "G": "Y"}, True),
 }
 
 
@@ -28,7 +28,7 @@ RAILS = {"t": "true", "c": "complement"}
 # prefix cells by whether their inputs are negative: gray, black, and the
 # pins GI, PI, GJ, PJ, G and P under each cell's own names
 PREFIX = {
-    True:  ("itc_gryn", "itc_blkn", ("GIN", "PIN", "GJN", "PJN", "G", "P")),
+    True:  ("itc_gryn", "itc_blkn", ("GI_N", "PI_N", "GJ_N", "PJ_N", "G", "P")),
     False: ("itc_gryi", "itc_blki", ("GI", "PI", "GJ", "PJ", "GN", "PN")),
 }
 

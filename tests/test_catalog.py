@@ -201,7 +201,7 @@ def test_single_finger_limits(tmp_path, kind, old, width, loads):
 
 def test_entry_without_stages_fails(tmp_path):
     path = tmp_path / "catalog.toml"
-    stages = 'stages   = [\n  { output = "G", logic = "!(GIN & (PIN | GJN))" },\n]\n'
+    stages = 'stages   = [\n  { output = "G", logic = "!(GI_N & (PI_N | GJ_N))" },\n]\n'
     text = catalog.CATALOG.read_text()
     assert stages in text
     path.write_text(text.replace(stages, ""))

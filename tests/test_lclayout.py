@@ -3,12 +3,20 @@
 # ------------------------------------------------------------------
 
 import json
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import networkx as nx
 import pytest
+from lclayout.graphrouter import hv_router
 
 from itty_carry import catalog, netlist
-from itty_carry.layout import trial
+from itty_carry.layout import launch, trial
 from itty_carry.layout.read import read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,6 +44,95 @@ def test_lclayout_builds_are_byte_identical(tmp_path):
     for suffix in ("gds", "lef"):
         first, second = (folder / f"{CELL}.{suffix}" for folder in outputs)
         assert first.read_bytes() == second.read_bytes(), f"{suffix} differs between builds"
+
+
+# ------------------------------------------------------------------
+# Route order
+# ------------------------------------------------------------------
+
+HASHES = """
+import networkx as nx
+from lclayout.data_types import ChannelType, Transistor
+from itty_carry.layout import launch
+transistor = Transistor(ChannelType.NMOS, "VGND", "GI", "GN", 420.0, name="MN0")
+graph = nx.Graph()
+graph.add_edge(("li", (0, 0)), ("li", (1, 0)), orientation="h", weight=1)
+graph.add_edge(("li", (1, 0)), ("li", (1, 1)), orientation="v", weight=1)
+graph.add_edge(("li", (1, 1)), ("met", (1, 1)), weight=2)
+split, _, _ = launch.corner_graph(graph)
+print(id(None), hash(transistor), launch.transistor_hash(transistor), list(set(split.nodes)))
+"""
+
+
+def hashes(stack):
+    def limit():
+        resource.setrlimit(resource.RLIMIT_STACK, (stack, resource.getrlimit(resource.RLIMIT_STACK)[1]))
+    result = subprocess.run([sys.executable, "-c", HASHES], env=dict(os.environ, PYTHONHASHSEED="1"),
+                            preexec_fn=limit, capture_output=True, text=True, check=True)
+    return result.stdout.split(" ", 3)
+
+
+# A stack limit at the hard limit moves where libpython, and None in it,
+# is loaded, which ASLR alone may not do on every host.
+def test_route_order_is_free_of_the_address_of_none():
+    first = hashes(8 << 20)
+    second = hashes(resource.getrlimit(resource.RLIMIT_STACK)[1])
+    assert first[0] != second[0], "None lay at one address in both runs, so nothing was shown"
+    assert first[1] != second[1], "lclayout's own transistor hash no longer follows the address of None"
+    assert first[2:] == second[2:]
+
+
+def test_corner_graph_is_lclayouts_with_a_string_for_none():
+    graph = nx.Graph()
+    graph.add_edge(("li", (0, 0)), ("li", (1, 0)), orientation="h", weight=1)
+    graph.add_edge(("li", (1, 0)), ("li", (1, 1)), orientation="v", weight=1)
+    graph.add_edge(("li", (1, 1)), ("met", (1, 1)), weight=2)
+    graph.add_edge(("met", (1, 1)), ("met", (2, 1)), orientation="h", weight=1)
+    ours, mapping, reverse = launch.corner_graph(graph, 7)
+    theirs, their_mapping, their_reverse = hv_router._build_hv_routing_graph(graph, 7)
+
+    def label(node):
+        return launch.orientation_label(node[0]), node[1]
+
+    assert all(node[0] is not None for node in ours)
+    assert set(ours.nodes) == {label(node) for node in theirs.nodes}
+    assert ({(frozenset((a, b)), tuple(sorted(data.items()))) for a, b, data in ours.edges(data=True)}
+            == {(frozenset((label(a), label(b))), tuple(sorted(data.items())))
+                for a, b, data in theirs.edges(data=True)})
+    assert mapping == {node: {o: label(copy) for o, copy in copies.items()} for node, copies in their_mapping.items()}
+    assert reverse == {label(copy): node for copy, node in their_reverse.items()}
+    assert list(mapping[("li", (1, 0))]) == [None, "h", "v"]
+
+
+def test_disconnected_graph_is_refused():
+    graph = nx.Graph([(("li", (0, 0)), ("li", (1, 0))), (("li", (5, 5)), ("li", (6, 5)))])
+    with pytest.raises(ValueError, match="not connected"):
+        launch.corner_graph(graph)
+
+
+# ------------------------------------------------------------------
+# Trial from two folders
+# ------------------------------------------------------------------
+
+LEFT_OUT = shutil.ignore_patterns(".venv", "build", ".git", "__pycache__", "*.egg-info")
+
+
+def trial_in(folder):
+    shutil.copytree(ROOT, folder, ignore=LEFT_OUT)
+    environment = dict(os.environ, PYTHONPATH=str(folder))
+    for module in ("itty_carry.netlist", "itty_carry.layout.trial"):
+        subprocess.run([sys.executable, "-m", module, CELL], cwd=folder, env=environment,
+                       capture_output=True, text=True, check=True)
+    return (folder / "build" / "records" / f"{CELL}.json").read_text()
+
+
+def test_trial_record_is_the_same_from_two_folders(tmp_path):
+    folders = [tmp_path / "t", tmp_path / "ci" / "a-longer-checkout-folder"]
+    with ThreadPoolExecutor(len(folders)) as pool:
+        records = list(pool.map(trial_in, folders))
+    committed = (ROOT / "layout" / "records" / f"{CELL}.json").read_text()
+    for folder, text in zip(folders, records):
+        assert text == committed, f"the trial in {folder} wrote another record"
 
 
 # ------------------------------------------------------------------

@@ -24,8 +24,8 @@ def event(pin="GI", swing="rise", state=(("PI", 0), ("GJ", 0))):
 
 def test_nfet_rule():
     assert rules.nfet_widths(CELLS["itc_gryi_1"]) == [{"GI": 0.42, "PI": 0.65, "GJ": 0.65}]
-    assert rules.nfet_widths(CELLS["itc_blkn_1"]) == [{"GIN": 0.65, "PIN": 0.65, "GJN": 0.65},
-                                                     {"PIN": 0.42, "PJN": 0.42}]
+    assert rules.nfet_widths(CELLS["itc_blkn_1"]) == [{"GI_N": 0.65, "PI_N": 0.65, "GJ_N": 0.65},
+                                                     {"PI_N": 0.42, "PJ_N": 0.42}]
     assert rules.stage_paths(CELLS["itc_pgn_1"]) == ["carry", "sum", "sum"]
     assert rules.nfet_widths(CELLS["itc_pgn_1"]) == [{"A": 0.65, "B": 0.65}, {"A": 0.42, "B": 0.42},
                                                     {"A": 0.42, "B": 0.42, "X": 0.42}]

@@ -11,7 +11,7 @@ export DESIGN_NAME     = ks16
 export DESIGN_NICKNAME = ks16
 export WORK_HOME       = $(PROJECT_HOME)/build/block/ks16
 
-export VERILOG_FILES   = $(PROJECT_HOME)/rtl/ks16.v
+export VERILOG_FILES   = $(PROJECT_HOME)/build/rtl/ks16.v
 export SDC_FILE        = $(PROJECT_HOME)/flow/adder.sdc
 
 # ------------------------------------------------------------------

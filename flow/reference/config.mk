@@ -10,8 +10,8 @@ export WORK_HOME       = $(PROJECT_HOME)/build/block/reference
 
 # The cells' functional models are read as RTL. Yosys passes over their
 # `celldefine and specify blocks, flattens them and maps them to kit cells.
-export VERILOG_FILES   = $(PROJECT_HOME)/rtl/ks16.v \
-                         $(foreach cell,$(LIBRARY),$(PROJECT_HOME)/cells/$(cell).v)
+export VERILOG_FILES   = $(PROJECT_HOME)/build/rtl/ks16.v \
+                         $(foreach cell,$(LIBRARY),$(PROJECT_HOME)/build/cells/$(cell).v)
 
 export ADDITIONAL_LEFS =
 export ADDITIONAL_LIBS =

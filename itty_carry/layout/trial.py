@@ -5,7 +5,6 @@
 import argparse
 import json
 import os
-import platform
 import re
 import shutil
 import subprocess
@@ -33,6 +32,7 @@ PLACE_RLIMIT       = 30_000_000   # Z3 resource count for each cell width tried
 TRIAL_WIDTHS       = 3            # placer widths around the recorded arrangement
 
 TECH        = "tech/sky130_lclayout.py"
+LAUNCHER    = Path(__file__).with_name("launch.py")
 MAGIC       = "magic/cell.tcl"
 CONFIG      = "signoff/itc.toml"
 TRIAL_BUILD = "build/trial"
@@ -100,37 +100,6 @@ def trial_widths(netlist, sites=None, count=TRIAL_WIDTHS):
     return list(range(start, start + count))
 
 
-# lclayout's SMT placer runs Z3 to its optimum at each cell width, from
-# the fewest columns up to twice that, which took minutes on the
-# two-stage cells. The trial gives it a fixed few widths instead, and
-# Z3's resource limit bounds each width by a count of solver steps, so a
-# trial ends the same way on any machine. Z3 answers unknown at the
-# limit, and lclayout takes that as no placement at that width.
-LAUNCH = """
-import sys, z3
-z3.set_param("rlimit", int(sys.argv[1]))
-widths = [int(width) for width in sys.argv[2].split(",")]
-from lclayout.data_types import ChannelType
-from lclayout.place import smt_placer
-
-def place(self, transistors):
-    transistors = list(transistors)
-    nmos = [t for t in transistors if t.channel_type == ChannelType.NMOS]
-    pmos = [t for t in transistors if t.channel_type == ChannelType.PMOS]
-    for width in widths:
-        smt_placer.logger.info(f"Try cell width {width}")
-        cells = self._place(nmos, pmos, width, 1)
-        if not cells:
-            smt_placer.logger.info(f"Placement of width {width} is impossible")
-        yield from cells
-
-smt_placer.SMTPlacer.place = place
-from lclayout.standalone import main
-sys.argv = ["lclayout"] + sys.argv[3:]
-main()
-"""
-
-
 def run_lclayout(cell, netlist, out_dir, widths, seed=SEED):
     """Run lclayout into out_dir at the given placer widths; return
     (ok, reason, seconds)."""
@@ -142,13 +111,11 @@ def run_lclayout(cell, netlist, out_dir, widths, seed=SEED):
     lclayout_netlist(netlist, out_dir / mapped)
     shutil.copyfile(ROOT / TECH, out_dir / Path(TECH).name)
 
-    # lclayout hashes some objects by address, so PYTHONHASHSEED alone
-    # leaves its routing order to chance. It runs with address
-    # randomisation off, from its own folder, with relative names and a
-    # fixed environment, so that every run allocates the same way.
+    # The launcher takes lclayout's route order off memory addresses, and
+    # lclayout runs from its own folder with relative names and a fixed
+    # environment.
     command = [
-        "setarch", platform.machine(), "--addr-no-randomize",
-        sys.executable, "-c", LAUNCH, str(PLACE_RLIMIT), ",".join(map(str, widths)),
+        sys.executable, "-P", str(LAUNCHER), str(PLACE_RLIMIT), ",".join(map(str, widths)),
         "--cell", cell,
         "--netlist", mapped,
         "--tech", Path(TECH).name,

@@ -48,67 +48,67 @@ library ("itc_blkn_1__ss_100C_1v60") {
         area : 23.7728000000;
         cell_leakage_power : 0.0385563000;
         leakage_power () {
-            when : "!GIN&!PIN&!GJN&!PJN";
+            when : "!GI_N&!PI_N&!GJ_N&!PJ_N";
             value : 0.0206129600;
         }
         leakage_power () {
-            when : "!GIN&!PIN&!GJN&PJN";
+            when : "!GI_N&!PI_N&!GJ_N&PJ_N";
             value : 0.0416814400;
         }
         leakage_power () {
-            when : "!GIN&!PIN&GJN&!PJN";
+            when : "!GI_N&!PI_N&GJ_N&!PJ_N";
             value : 0.0226747200;
         }
         leakage_power () {
-            when : "!GIN&!PIN&GJN&PJN";
+            when : "!GI_N&!PI_N&GJ_N&PJ_N";
             value : 0.0437430400;
         }
         leakage_power () {
-            when : "!GIN&PIN&!GJN&!PJN";
+            when : "!GI_N&PI_N&!GJ_N&!PJ_N";
             value : 0.0266232000;
         }
         leakage_power () {
-            when : "!GIN&PIN&!GJN&PJN";
+            when : "!GI_N&PI_N&!GJ_N&PJ_N";
             value : 0.0258854400;
         }
         leakage_power () {
-            when : "!GIN&PIN&GJN&!PJN";
+            when : "!GI_N&PI_N&GJ_N&!PJ_N";
             value : 0.0266252800;
         }
         leakage_power () {
-            when : "!GIN&PIN&GJN&PJN";
+            when : "!GI_N&PI_N&GJ_N&PJ_N";
             value : 0.0258824000;
         }
         leakage_power () {
-            when : "GIN&!PIN&!GJN&!PJN";
+            when : "GI_N&!PI_N&!GJ_N&!PJ_N";
             value : 0.0349302400;
         }
         leakage_power () {
-            when : "GIN&!PIN&!GJN&PJN";
+            when : "GI_N&!PI_N&!GJ_N&PJ_N";
             value : 0.0560075200;
         }
         leakage_power () {
-            when : "GIN&!PIN&GJN&!PJN";
+            when : "GI_N&!PI_N&GJ_N&!PJ_N";
             value : 0.0552596800;
         }
         leakage_power () {
-            when : "GIN&!PIN&GJN&PJN";
+            when : "GI_N&!PI_N&GJ_N&PJ_N";
             value : 0.0763291200;
         }
         leakage_power () {
-            when : "GIN&PIN&!GJN&!PJN";
+            when : "GI_N&PI_N&!GJ_N&!PJ_N";
             value : 0.0409308800;
         }
         leakage_power () {
-            when : "GIN&PIN&!GJN&PJN";
+            when : "GI_N&PI_N&!GJ_N&PJ_N";
             value : 0.0401920000;
         }
         leakage_power () {
-            when : "GIN&PIN&GJN&!PJN";
+            when : "GI_N&PI_N&GJ_N&!PJ_N";
             value : 0.0401318400;
         }
         leakage_power () {
-            when : "GIN&PIN&GJN&PJN";
+            when : "GI_N&PI_N&GJ_N&PJ_N";
             value : 0.0393910400;
         }
         pg_pin ("VGND") {
@@ -131,7 +131,7 @@ library ("itc_blkn_1__ss_100C_1v60") {
             voltage_name : "VPWR";
             related_bias_pin : "VPB";
         }
-        pin ("GIN") {
+        pin ("GI_N") {
             direction : "input";
             capacitance : 0.0024099812;
             rise_capacitance : 0.0024104312;
@@ -140,7 +140,7 @@ library ("itc_blkn_1__ss_100C_1v60") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
-        pin ("PIN") {
+        pin ("PI_N") {
             direction : "input";
             capacitance : 0.0111523750;
             rise_capacitance : 0.0111655000;
@@ -149,7 +149,7 @@ library ("itc_blkn_1__ss_100C_1v60") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
-        pin ("GJN") {
+        pin ("GJ_N") {
             direction : "input";
             capacitance : 0.0043251531;
             rise_capacitance : 0.0043236062;
@@ -158,7 +158,7 @@ library ("itc_blkn_1__ss_100C_1v60") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
-        pin ("PJN") {
+        pin ("PJ_N") {
             direction : "input";
             capacitance : 0.0031827500;
             rise_capacitance : 0.0031587812;
@@ -169,12 +169,12 @@ library ("itc_blkn_1__ss_100C_1v60") {
         }
         pin ("G") {
             direction : "output";
-            function : "!(GIN&(PIN|GJN))";
+            function : "!(GI_N&(PI_N|GJ_N))";
             max_capacitance : 0.0741677000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
-                related_pin : "GIN";
+                related_pin : "GI_N";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
@@ -223,7 +223,7 @@ library ("itc_blkn_1__ss_100C_1v60") {
                 }
             }
             timing () {
-                related_pin : "PIN";
+                related_pin : "PI_N";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
@@ -272,7 +272,7 @@ library ("itc_blkn_1__ss_100C_1v60") {
                 }
             }
             timing () {
-                related_pin : "GJN";
+                related_pin : "GJ_N";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
@@ -321,8 +321,8 @@ library ("itc_blkn_1__ss_100C_1v60") {
                 }
             }
             internal_power () {
-                related_pin : "GIN";
-                when : "!PIN&GJN";
+                related_pin : "GI_N";
+                when : "!PI_N&GJ_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -347,8 +347,8 @@ library ("itc_blkn_1__ss_100C_1v60") {
                 }
             }
             internal_power () {
-                related_pin : "GIN";
-                when : "PIN&!GJN";
+                related_pin : "GI_N";
+                when : "PI_N&!GJ_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -373,8 +373,8 @@ library ("itc_blkn_1__ss_100C_1v60") {
                 }
             }
             internal_power () {
-                related_pin : "GIN";
-                when : "PIN&GJN";
+                related_pin : "GI_N";
+                when : "PI_N&GJ_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -399,7 +399,7 @@ library ("itc_blkn_1__ss_100C_1v60") {
                 }
             }
             internal_power () {
-                related_pin : "PIN";
+                related_pin : "PI_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -424,7 +424,7 @@ library ("itc_blkn_1__ss_100C_1v60") {
                 }
             }
             internal_power () {
-                related_pin : "GJN";
+                related_pin : "GJ_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -451,12 +451,12 @@ library ("itc_blkn_1__ss_100C_1v60") {
         }
         pin ("P") {
             direction : "output";
-            function : "!(PIN|PJN)";
+            function : "!(PI_N|PJ_N)";
             max_capacitance : 0.0741677000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
-                related_pin : "PIN";
+                related_pin : "PI_N";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
@@ -505,7 +505,7 @@ library ("itc_blkn_1__ss_100C_1v60") {
                 }
             }
             timing () {
-                related_pin : "PJN";
+                related_pin : "PJ_N";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
@@ -554,7 +554,7 @@ library ("itc_blkn_1__ss_100C_1v60") {
                 }
             }
             internal_power () {
-                related_pin : "PIN";
+                related_pin : "PI_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -579,7 +579,7 @@ library ("itc_blkn_1__ss_100C_1v60") {
                 }
             }
             internal_power () {
-                related_pin : "PJN";
+                related_pin : "PJ_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");

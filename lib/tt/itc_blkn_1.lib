@@ -48,67 +48,67 @@ library ("itc_blkn_1__tt_025C_1v80") {
         area : 23.7728000000;
         cell_leakage_power : 0.0353943371;
         leakage_power () {
-            when : "!GIN&!PIN&!GJN&!PJN";
+            when : "!GI_N&!PI_N&!GJ_N&!PJ_N";
             value : 0.0099389880;
         }
         leakage_power () {
-            when : "!GIN&!PIN&!GJN&PJN";
+            when : "!GI_N&!PI_N&!GJ_N&PJ_N";
             value : 0.0307778400;
         }
         leakage_power () {
-            when : "!GIN&!PIN&GJN&!PJN";
+            when : "!GI_N&!PI_N&GJ_N&!PJ_N";
             value : 0.0100342080;
         }
         leakage_power () {
-            when : "!GIN&!PIN&GJN&PJN";
+            when : "!GI_N&!PI_N&GJ_N&PJ_N";
             value : 0.0308640600;
         }
         leakage_power () {
-            when : "!GIN&PIN&!GJN&!PJN";
+            when : "!GI_N&PI_N&!GJ_N&!PJ_N";
             value : 0.0272309400;
         }
         leakage_power () {
-            when : "!GIN&PIN&!GJN&PJN";
+            when : "!GI_N&PI_N&!GJ_N&PJ_N";
             value : 0.0272291400;
         }
         leakage_power () {
-            when : "!GIN&PIN&GJN&!PJN";
+            when : "!GI_N&PI_N&GJ_N&!PJ_N";
             value : 0.0272284200;
         }
         leakage_power () {
-            when : "!GIN&PIN&GJN&PJN";
+            when : "!GI_N&PI_N&GJ_N&PJ_N";
             value : 0.0272244600;
         }
         leakage_power () {
-            when : "GIN&!PIN&!GJN&!PJN";
+            when : "GI_N&!PI_N&!GJ_N&!PJ_N";
             value : 0.0176614380;
         }
         leakage_power () {
-            when : "GIN&!PIN&!GJN&PJN";
+            when : "GI_N&!PI_N&!GJ_N&PJ_N";
             value : 0.0384935400;
         }
         leakage_power () {
-            when : "GIN&!PIN&GJN&!PJN";
+            when : "GI_N&!PI_N&GJ_N&!PJ_N";
             value : 0.0423502200;
         }
         leakage_power () {
-            when : "GIN&!PIN&GJN&PJN";
+            when : "GI_N&!PI_N&GJ_N&PJ_N";
             value : 0.0631789200;
         }
         leakage_power () {
-            when : "GIN&PIN&!GJN&!PJN";
+            when : "GI_N&PI_N&!GJ_N&!PJ_N";
             value : 0.0535269600;
         }
         leakage_power () {
-            when : "GIN&PIN&!GJN&PJN";
+            when : "GI_N&PI_N&!GJ_N&PJ_N";
             value : 0.0535253400;
         }
         leakage_power () {
-            when : "GIN&PIN&GJN&!PJN";
+            when : "GI_N&PI_N&GJ_N&!PJ_N";
             value : 0.0535239000;
         }
         leakage_power () {
-            when : "GIN&PIN&GJN&PJN";
+            when : "GI_N&PI_N&GJ_N&PJ_N";
             value : 0.0535210200;
         }
         pg_pin ("VGND") {
@@ -131,7 +131,7 @@ library ("itc_blkn_1__tt_025C_1v80") {
             voltage_name : "VPWR";
             related_bias_pin : "VPB";
         }
-        pin ("GIN") {
+        pin ("GI_N") {
             direction : "input";
             capacitance : 0.0024615417;
             rise_capacitance : 0.0024619222;
@@ -140,7 +140,7 @@ library ("itc_blkn_1__tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
-        pin ("PIN") {
+        pin ("PI_N") {
             direction : "input";
             capacitance : 0.0113249722;
             rise_capacitance : 0.0113381667;
@@ -149,7 +149,7 @@ library ("itc_blkn_1__tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
-        pin ("GJN") {
+        pin ("GJ_N") {
             direction : "input";
             capacitance : 0.0044045472;
             rise_capacitance : 0.0044032722;
@@ -158,7 +158,7 @@ library ("itc_blkn_1__tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
-        pin ("PJN") {
+        pin ("PJ_N") {
             direction : "input";
             capacitance : 0.0032353167;
             rise_capacitance : 0.0032150611;
@@ -169,12 +169,12 @@ library ("itc_blkn_1__tt_025C_1v80") {
         }
         pin ("G") {
             direction : "output";
-            function : "!(GIN&(PIN|GJN))";
+            function : "!(GI_N&(PI_N|GJ_N))";
             max_capacitance : 0.0741677000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
-                related_pin : "GIN";
+                related_pin : "GI_N";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
@@ -223,7 +223,7 @@ library ("itc_blkn_1__tt_025C_1v80") {
                 }
             }
             timing () {
-                related_pin : "PIN";
+                related_pin : "PI_N";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
@@ -272,7 +272,7 @@ library ("itc_blkn_1__tt_025C_1v80") {
                 }
             }
             timing () {
-                related_pin : "GJN";
+                related_pin : "GJ_N";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
@@ -321,8 +321,8 @@ library ("itc_blkn_1__tt_025C_1v80") {
                 }
             }
             internal_power () {
-                related_pin : "GIN";
-                when : "!PIN&GJN";
+                related_pin : "GI_N";
+                when : "!PI_N&GJ_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -347,8 +347,8 @@ library ("itc_blkn_1__tt_025C_1v80") {
                 }
             }
             internal_power () {
-                related_pin : "GIN";
-                when : "PIN&!GJN";
+                related_pin : "GI_N";
+                when : "PI_N&!GJ_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -373,8 +373,8 @@ library ("itc_blkn_1__tt_025C_1v80") {
                 }
             }
             internal_power () {
-                related_pin : "GIN";
-                when : "PIN&GJN";
+                related_pin : "GI_N";
+                when : "PI_N&GJ_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -399,7 +399,7 @@ library ("itc_blkn_1__tt_025C_1v80") {
                 }
             }
             internal_power () {
-                related_pin : "PIN";
+                related_pin : "PI_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -424,7 +424,7 @@ library ("itc_blkn_1__tt_025C_1v80") {
                 }
             }
             internal_power () {
-                related_pin : "GJN";
+                related_pin : "GJ_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -451,12 +451,12 @@ library ("itc_blkn_1__tt_025C_1v80") {
         }
         pin ("P") {
             direction : "output";
-            function : "!(PIN|PJN)";
+            function : "!(PI_N|PJ_N)";
             max_capacitance : 0.0741677000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
-                related_pin : "PIN";
+                related_pin : "PI_N";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
@@ -505,7 +505,7 @@ library ("itc_blkn_1__tt_025C_1v80") {
                 }
             }
             timing () {
-                related_pin : "PJN";
+                related_pin : "PJ_N";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
@@ -554,7 +554,7 @@ library ("itc_blkn_1__tt_025C_1v80") {
                 }
             }
             internal_power () {
-                related_pin : "PIN";
+                related_pin : "PI_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
@@ -579,7 +579,7 @@ library ("itc_blkn_1__tt_025C_1v80") {
                 }
             }
             internal_power () {
-                related_pin : "PJN";
+                related_pin : "PJ_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");

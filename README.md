@@ -11,23 +11,23 @@ The catalogue (cells/catalog.toml) holds twelve cells. The five cells of release
 | itc_gryi_1 | GN = !(GI \| PI&GJ) | sky130_fd_sc_hd__a21oi_1 | 1 | sized, drawn, characterised at tt and ss, and signed off in drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
 | itc_pgn_1 | GN = !(A&B), PN = !(A^B) | sky130_fd_sc_hd__ha_1 | 1 | as itc_gryi_1, drawn with one met1 jumper, and in the pgn_gn_load row |
 | itc_blki_1 | GN = !(GI \| PI&GJ), PN = !(PI&PJ) | sky130_fd_sc_hd__a21oi_1 and nand2_1 | 1 | as itc_gryi_1 |
-| itc_blkn_1 | G = !(GIN&(PIN\|GJN)), P = !(PIN\|PJN) | sky130_fd_sc_hd__o21ai_1 and nor2_1 | 1 | as itc_gryi_1 |
+| itc_blkn_1 | G = !(GI_N&(PI_N\|GJ_N)), P = !(PI_N\|PJ_N) | sky130_fd_sc_hd__o21ai_1 and nor2_1 | 1 | as itc_gryi_1 |
 | itc_sumx_1 | S = P^C | sky130_fd_sc_hd__xor2_1 | 1 | as itc_gryi_1 |
 | itc_blki_2, itc_blkn_2, itc_gryi_2 | as drive 1, twice the width | a21oi_2, nand2_2, o21ai_2, nor2_2 | 2 | in the catalogue |
-| itc_gryn_1, itc_gryn_2 | G = !(GIN&(PIN\|GJN)) | o21ai_1, o21ai_2 | 2 | in the catalogue |
+| itc_gryn_1, itc_gryn_2 | G = !(GI_N&(PI_N\|GJ_N)) | o21ai_1, o21ai_2 | 2 | in the catalogue |
 | itc_majn_1, itc_majn_2 | CON = !maj(A,B,CI) | maj3_1, maj3_2 | 2 | in the catalogue |
 
-Pins follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. nfets are sky130_fd_pr__nfet_01v8 and pfets sky130_fd_pr__pfet_01v8_hvt, both 0.15 um long, and every finger lies between 0.42 um and the row's diffusion height (0.65 um for nfets, 1.00 um for pfets).
+Pins follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. An active-low input takes the kit's suffix _N (A_N of sky130_fd_sc_hd__nand2b_1), so the inputs of itc_blkn and itc_gryn are GI_N, PI_N, GJ_N and PJ_N. ABC reads a Liberty function through its genlib parser, in which PIN is a keyword, and with an input named PIN it refused the whole of itc_blkn_1 (`Cannot parse cell itc_blkn_1`). `make lib` therefore reads every built Liberty with `yosys-abc read_lib` after the kit's tt Liberty and fails unless ABC takes every cell of it, and tests/test_abcread.py does the same with every committed Liberty, the kit comparison set read alone because it keeps the kit's cell names. nfets are sky130_fd_pr__nfet_01v8 and pfets sky130_fd_pr__pfet_01v8_hvt, both 0.15 um long, and every finger lies between 0.42 um and the row's diffusion height (0.65 um for nfets, 1.00 um for pfets).
 
 ### 1.1 Sizing
 
-`make size CELL=...` sets the device widths in the catalogue. nfets follow a fixed rule. In a carry-path stage an nfet in a series stack is 0.65 um and an nfet alone on its path is 0.42 um, and every nfet of a sum-path stage (itc_sumx_1, and the X and PN stages of itc_pgn_1) is 0.42 um. The pfet widths are then searched on the 0.005 um grid, with one ngspice run of the whole schematic at tt for each step, until the rise/fall ratio of every arc at mid-table (0.122474 ns input, 0.0060897 pF load) lies near 1.0. A last step drops a pfet finger wherever every ratio stays within 0.90 to 1.10, which leaves room for extraction and the ss corner. The table below gives the range of the arcs' ratios that the bench reached, from reports/sizing.csv.
+`make size CELL=...` sets the device widths in the catalogue. nfets follow a fixed rule. In a carry-path stage an nfet in a series stack is 0.65 um and an nfet alone on its path is 0.42 um, and every nfet of a sum-path stage (itc_sumx_1, and the X and PN stages of itc_pgn_1) is 0.42 um. The pfet widths are then searched on the 0.005 um grid, with one ngspice run of the whole schematic at tt for each step, until the rise/fall ratio of every arc at mid-table (0.122474 ns input, 0.0060897 pF load) lies near 1.0. A last step drops a pfet finger wherever every ratio stays within 0.90 to 1.10, which leaves room for extraction and the ss corner. The table below gives the range of the arcs' ratios that the bench reached, from reports/sizing.csv. The pin names of itc_blkn_1 in that file were changed to the _N suffix in place, and its figures are those of the run that wrote it, because `make size` can no longer run whole: its search stops with a NameError (PFET_MAX in itty_carry/size/search.py) once a pfet reaches 4.00 um, which the rerun of itc_blkn_1 did.
 
 | cell | pfet widths (fingers) | ratios at tt |
 |---|---|---|
 | itc_gryi_1 | GI 4.00 (4), PI 2.00 (2), GJ 2.505 (3) | 0.978 to 1.038 |
 | itc_blki_1 | GN as itc_gryi_1; PN: PI 2.00 (2), PJ 2.00 (2) | 0.975 to 1.055 |
-| itc_blkn_1 | G: GIN 1.00 (1), PIN 4.00 (4), GJN 2.57 (3); P: PIN 4.00 (4), PJN 2.00 (2) | 0.962 to 1.064 |
+| itc_blkn_1 | G: GI_N 1.00 (1), PI_N 4.00 (4), GJ_N 2.57 (3); P: PI_N 4.00 (4), PJ_N 2.00 (2) | 0.962 to 1.064 |
 | itc_pgn_1 | GN: A 2.00 (2), B 2.00 (2); X: 0.42, 0.42; PN: X 0.54, A 0.94, B 0.985 | 0.975 to 1.055 |
 | itc_sumx_1 | N: P 0.42, C 0.42; S: N 1.00, P 0.53, C 0.54 | 1.063 to 1.070 |
 
@@ -49,7 +49,7 @@ The ratios above are those of the schematic at tt. `make ratios` runs the same m
 
 Each cell and corner is one ngspice session, one thread, with the kit's combined models loaded once and the KLU solver. The session holds one instance of the cell for each probe, which is one input edge in one sensitising state of the other inputs with the load on one output, and each instance has its own supply and input sources. An input outside the function of an output takes the value that keeps the other output still (PJ = 0 for GN of itc_blki_1, for example), so only itc_pgn_1 has events that switch both outputs. The session first takes the leakage of every input state from DC operating points, then runs two settling transients, and then one transient for each of the 49 table points. Each delay table and each transition table keeps its slowest probe at every point.
 
-Two settling transients drive the fastest ramp into the least and the largest load and find the latest time after the ramp's start at which an output comes within 1% of its rail. A table point's window then runs 0.1 ns plus 1.25 times that settling time, on a straight line through the two loads, past the end of its own ramp. In the runs of `make char` at commit 8e61de1, the settling times lie between 0.28 ns (itc_pgn_1 at tt, least load) and 10.1 ns (itc_sumx_1 at ss, largest load). Every output must lie within 2% of its rail at the stop, or the session fails. The largest time step is 3% of the sum of the ramp and 20 ns/pF times the load, and never less than 1 ps or more than 20 ps. `python -m itty_carry.char CELLS --halving` runs the mid-table point with every step halved. Its run at commit 1fb67b2 moved no mid-table delay of the five cells at either corner by more than 0.152 ps (itc_blkn_1 at tt, GIN to G falling).
+Two settling transients drive the fastest ramp into the least and the largest load and find the latest time after the ramp's start at which an output comes within 1% of its rail. A table point's window then runs 0.1 ns plus 1.25 times that settling time, on a straight line through the two loads, past the end of its own ramp. In the runs of `make char` at commit 8e61de1, the settling times lie between 0.28 ns (itc_pgn_1 at tt, least load) and 10.1 ns (itc_sumx_1 at ss, largest load). Every output must lie within 2% of its rail at the stop, or the session fails. The largest time step is 3% of the sum of the ramp and 20 ns/pF times the load, and never less than 1 ps or more than 20 ps. `python -m itty_carry.char CELLS --halving` runs the mid-table point with every step halved. Its run at commit 1fb67b2 moved no mid-table delay of the five cells at either corner by more than 0.152 ps (itc_blkn_1 at tt, GI_N to G falling).
 
 A power table holds the energy that the supply delivers in the event, less leakage and less the charge that the supply puts on a rising load. Where an event switches both outputs (itc_pgn_1 with the other input high), each output's table holds its own probe's energy less half of the event's energy at the least load, so a tool that adds the two arcs counts the event once. Where more than one state of an arc's side inputs sensitises it, the arc's power tables are given for each such state under a `when` condition, because the states switch different inner nets, and PN of itc_pgn_1 switches alone in one state of the other input and together with GN in the other. Pin capacitance is the largest input charge over the swing among the pin's probes at mid-table, for each edge, and leakage is given for every input state with their mean as the cell's figure.
 
@@ -66,11 +66,11 @@ The table below gives each arc's rise and fall delay at mid-table from the commi
 | itc_blki_1 | GJ to GN | 163.7 / 160.1 | 1.022 | 218.1 / 247.3 | 0.882 |
 | itc_blki_1 | PI to PN | 100.8 / 103.6 | 0.973 | 121.5 / 145.4 | 0.835 |
 | itc_blki_1 | PJ to PN | 104.6 / 105.7 | 0.989 | 126.3 / 156.1 | 0.809 |
-| itc_blkn_1 | GIN to G | 147.2 / 139.9 | 1.052 | 187.9 / 209.4 | 0.897 |
-| itc_blkn_1 | PIN to G | 129.9 / 126.4 | 1.028 | 164.0 / 190.2 | 0.862 |
-| itc_blkn_1 | GJN to G | 158.2 / 150.7 | 1.050 | 209.3 / 232.7 | 0.899 |
-| itc_blkn_1 | PIN to P | 126.9 / 120.2 | 1.056 | 161.4 / 173.3 | 0.931 |
-| itc_blkn_1 | PJN to P | 161.8 / 146.3 | 1.106 | 213.2 / 220.9 | 0.965 |
+| itc_blkn_1 | GI_N to G | 147.2 / 139.9 | 1.052 | 187.9 / 209.4 | 0.897 |
+| itc_blkn_1 | PI_N to G | 129.9 / 126.4 | 1.028 | 164.0 / 190.2 | 0.862 |
+| itc_blkn_1 | GJ_N to G | 158.2 / 150.7 | 1.050 | 209.3 / 232.7 | 0.899 |
+| itc_blkn_1 | PI_N to P | 126.9 / 120.2 | 1.056 | 161.4 / 173.3 | 0.931 |
+| itc_blkn_1 | PJ_N to P | 161.8 / 146.3 | 1.106 | 213.2 / 220.9 | 0.965 |
 | itc_gryi_1 | GI to GN | 127.0 / 115.9 | 1.095 | 163.1 / 169.6 | 0.962 |
 | itc_gryi_1 | PI to GN | 171.1 / 154.5 | 1.107 | 227.9 / 231.3 | 0.985 |
 | itc_gryi_1 | GJ to GN | 163.2 / 160.4 | 1.018 | 217.5 / 246.7 | 0.882 |
@@ -95,7 +95,7 @@ Every comparison with a kit cell is made like for like. `make kitchar` runs the 
 
 CI characterises sky130_fd_sc_hd__a21oi_1 again at tt (`make kitcheck`), and `rebuilt` holds it to the committed copy within 1%. Beside the kit's own Liberty, its A1 to Y cell_rise at mid-table is 0.2070 ns against the kit's 0.1953 ns, 6.0% slower, inside the 5% to 25% by which the kit's tables run faster than ngspice on its extracted cells (tests/test_kitchar.py).
 
-`make compare` writes reports/kit_comparison.csv from the committed Liberty of both sets: for each first-release cell and each kit cell beside it, at tt and ss, the area, the worst edge at mid-table (the slower of cell_rise and cell_fall over every arc), each arc's rise/fall ratio, the mean input pin capacitance, the mean leakage over input states and the mean internal energy of an output transition at mid-table. The kit's published worst edge, read from the kit's own Liberty between its points at the same slew and load, stands in a column of its own. The table below gives the tt rows.
+`make compare` writes reports/kit_comparison.csv from the built Liberty of the library and the committed Liberty of the kit set: for each first-release cell and each kit cell beside it, at tt and ss, the area, the worst edge at mid-table (the slower of cell_rise and cell_fall over every arc), each arc's rise/fall ratio, the mean input pin capacitance, the mean leakage over input states and the mean internal energy of an output transition at mid-table. The kit's published worst edge, read from the kit's own Liberty between its points at the same slew and load, stands in a column of its own. The table below gives the tt rows.
 
 | cell | area (um2) | worst edge (ps) | kit's published (ps) | rise/fall ratios | pin cap (fF) | leakage (nW) | energy (fJ) |
 |---|---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ CI characterises sky130_fd_sc_hd__a21oi_1 again at tt (`make kitcheck`), and `re
 | itc_blki_1 | 20.02 | 167.9, PI to GN rise | | 0.973 to 1.118 | 5.05 | 0.0291 | 10.01 |
 | a21oi_1 | 5.00 | 226.5, A2 to Y rise | 213.0 | 2.019 to 2.790 | 2.51 | 0.0075 | 5.14 |
 | nand2_1 | 3.75 | 130.9, B to Y rise | 116.6 | 1.337 to 1.460 | 2.45 | 0.0068 | 4.21 |
-| itc_blkn_1 | 23.77 | 161.8, PJN to P rise | | 1.028 to 1.106 | 5.36 | 0.0354 | 10.90 |
+| itc_blkn_1 | 23.77 | 161.8, PJ_N to P rise | | 1.028 to 1.106 | 5.36 | 0.0354 | 10.90 |
 | o21ai_1 | 5.00 | 224.4, A1 to Y rise | 196.2 | 1.483 to 2.233 | 2.42 | 0.0078 | 4.90 |
 | nor2_1 | 3.75 | 194.7, A to Y rise | 165.6 | 2.519 to 2.526 | 2.47 | 0.0067 | 4.40 |
 | itc_gryi_1 | 15.01 | 171.1, PI to GN rise | | 1.018 to 1.107 | 4.52 | 0.0194 | 11.33 |
@@ -129,9 +129,11 @@ The carry cells are two to three times the area of the kit's drive-1 cells becau
 
 Four cells have no met1 inside except the two rails, so their LEF obstructs only li1 and a router sees every met1 track free. itc_pgn_1 holds one met1 jumper on its inner net X, from (3.315, 0.395) to (6.375, 1.135) um, which its LEF gives as a met1 obstruction. Its three stages each carry an output from the nfets to the pfets across the cell, and A and B drive all three, which leaves A and B little room to cross the outputs' li1. The generator's bounded search (16 placements a width) routes none of them on li1 alone at 13, 14 or 15 sites, and two longer runs of the li1 router while the cell was designed, over about 2,000 placements at 12 to 14 sites and about 1,500 at 15 sites, found none either. Those runs are not repeated in CI. The kit's sky130_fd_sc_hd__ha_1 does without met1 because it also routes on poly between its diffusion strips, which the generator does not draw.
 
-The layout record (layout/records/CELL.json) names the engine. Every cell is first given to lclayout 0.0.18 with the project's technology file, its SMT placer bounded by a Z3 resource count of 30,000,000 at each cell width. In the trials of the reference run of section 6, lclayout placed and routed itc_gryi_1, whose result fails DRC in li.3 and poly.4, placed itc_sumx_1 but could not route it at any of its three widths, and found no placement of itc_blki_1, itc_blkn_1 or itc_pgn_1 within that bound. The gdstk generator draws all five.
+The layout record (layout/records/CELL.json) names the engine. Every cell is first given to lclayout 0.0.18 with the project's technology file, its SMT placer bounded by a Z3 resource count of 30,000,000 at each cell width. In the trials of the reference run of section 6, lclayout placed and routed itc_gryi_1, whose result fails DRC in li.3, li.c2 and poly.4, placed itc_sumx_1 but could not route it at any of its three widths, and found no placement of itc_blki_1, itc_blkn_1 or itc_pgn_1 within that bound. The gdstk generator draws all five.
 
 `make trial` runs lclayout at three placer widths, centred on the width of the cell's recorded arrangement (a placement of w transistor columns is w + 1 sites wide in lclayout), and never below the number of fingers in the larger row. The record names the widths it ran. The trial then copies the generator's arrangement from the committed record into the record it writes, because only `make search` changes it.
+
+The trial must give the same record whatever folder, user or host runs it, because `rebuilt` compares it. lclayout runs with PYTHONHASHSEED fixed, from its own folder, with relative names and a fixed environment, through itty_carry/layout/launch.py. CPython 3.11 hashes None by its address in libpython, and two hashes of lclayout take None in: a transistor's, whose threshold voltage is always None, orders the set of placed transistors and with it the routing graph, and the corner-avoiding router's nodes are pairs of an orientation and a node, with None for a node of one orientation. Where libpython was loaded therefore ordered the route. Address randomisation off did not settle it, since the load address still moved with the stack limit (under `ulimit -s unlimited` the record of itc_gryi_1 held 9 Magic li.3 markers and 2 li.c2 against 6 and none), and the clean clone of f653417 whose CI run failed `rebuilt` drew a third route (3 KLayout li.3, 11 Magic li.3 and 2 li.c2). The launcher replaces both hashes by hashes of names and numbers, which PYTHONHASHSEED alone fixes. Since then lclayout has drawn one GDS of itc_gryi_1 in eight folders of different length with address randomisation on and under `ulimit -s unlimited`, and the trial has written one record in three clean clones. tests/test_lclayout.py runs the trial of itc_gryi_1 from two folders of different length and holds both records to the committed one, builds it twice with randomised addresses and compares the GDS and LEF byte for byte, and checks in two processes whose None lies at different addresses that lclayout's own hash moves while the launcher's does not.
 
 ### 2.1 Layout generator
 
@@ -141,7 +143,7 @@ The search for a placement that routes runs at design time. `make search CELL=..
 
 ## 3 Set-up
 
-The project needs these tools on PATH, with PDK_ROOT and FLOW_HOME set: ngspice, magic, netgen, klayout, yosys, openroad, sta, iverilog, vvp and `signoff`, the sign-off command. Two commands set up and use the project.
+The project needs these tools on PATH, with PDK_ROOT and FLOW_HOME set: ngspice, magic, netgen, klayout, yosys, yosys-abc, openroad, sta, iverilog, vvp and `signoff`, the sign-off command. Two commands set up and use the project.
 
 | command | what it does |
 |---|---|
@@ -166,10 +168,10 @@ The other commands serve these two.
 | `make cells` | `make cell` for every cell of the library list, one job a core, then `python -m itty_carry.layout.access`, which fails where a pin covers fewer than two met1 track crossings clear of met1, or met1 off the rails is not a jumper between two mcons or lies over a pin |
 | `make char` | `signoff extract` on every cell of the library list, one ngspice session for each cell and corner of CORNERS (default tt ss) whose extracted netlist or characteriser changed since its raw tables were written, one job a core, into build/char/CORNER/CELL.json, then `make lib` and `make verilog`; `CHARFLAGS=--force` reruns every session |
 | `make char-all` | `make char` on every other corner of the kit's hd Liberty, into folders named as the kit names the corner |
-| `make lib` | the Liberty writer alone, from the raw tables, into build/lib/CORNER/CELL.lib |
+| `make lib` | the Liberty writer alone, from the raw tables, into build/lib/CORNER/CELL.lib, then `python -m itty_carry.abcread`, which fails unless ABC takes every cell of each built Liberty read after the kit's tt Liberty |
 | `make kitchar` | the characteriser on the fourteen kit cells at CORNERS, into build/kitchar, and their Liberty copied into reports/kitchar (design time) |
 | `make kitcheck` | sky130_fd_sc_hd__a21oi_1 again at tt, which `rebuilt` holds to the committed copy within 1% |
-| `make compare` | the first-release cells beside their kit cells, from the committed Liberty, into build/reports/kit_comparison.csv |
+| `make compare` | the first-release cells beside their kit cells, from the built Liberty and the committed kit set, into build/reports/kit_comparison.csv |
 | `make verilog` | each cell's Verilog model, with the tt delays at mid-table, rounded to 1 ps, in a specify block |
 | `make check CELL=itc_gryi_1` | builds the cell, writes build/check/CELL.toml (the library's configuration with this cell as its only library cell, from `python -m itty_carry.check`), and runs `signoff run` on it with `--only drc,abutment,lvs,lef,original`; abutment then sets the cell beside itself and the kit's cells, and only `make signoff` sets it beside the other library cells |
 | `make benches` | writes signoff's ratio deck of every cell of the library list and their [[bench]] and [[spec]] rows into build/benches |
@@ -226,7 +228,7 @@ Runs of the same work vary on one host. Clean clones of fee5268 and 64b7c7a on t
 
 ## 7 Adder block
 
-`make rtl` runs `python -m itty_carry.adder`, which writes rtl/ks16.v from the prefix graph (Kogge-Stone), the width (16), the number of ripple bits (4) and the drive table, and from nothing else. The carry network is built on two rails. The true rail works on a, b and cin, and the complement rail on their inverses, so every finished carry of the complement rail is the inverse of the true rail's at the same place. Prefix levels alternate in polarity, with itc_blkn and itc_gryn on negative inputs and itc_blki and itc_gryi on positive ones, and a node that a level must read in the other polarity comes from the other rail. The complement rail holds the ripple slice and nodes 4 to 6 only, the nodes that such reads need. While itc_majn and itc_gryn are not drawn, sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__o21ai_1 stand in, and because maj3 does not invert, the true ripple takes its operands and cin inverted and the complement ripple takes them as they are. The generator refuses a graph that reads a black node across the rails, and names every such read.
+`make rtl` runs `python -m itty_carry.adder`, which writes build/rtl/ks16.v (committed as rtl/ks16.v) from the prefix graph (Kogge-Stone), the width (16), the number of ripple bits (4) and the drive table, and from nothing else. The carry network is built on two rails. The true rail works on a, b and cin, and the complement rail on their inverses, so every finished carry of the complement rail is the inverse of the true rail's at the same place. Prefix levels alternate in polarity, with itc_blkn and itc_gryn on negative inputs and itc_blki and itc_gryi on positive ones, and a node that a level must read in the other polarity comes from the other rail. The complement rail holds the ripple slice and nodes 4 to 6 only, the nodes that such reads need. While itc_majn and itc_gryn are not drawn, sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__o21ai_1 stand in, and because maj3 does not invert, the true ripple takes its operands and cin inverted and the complement ripple takes them as they are. The generator refuses a graph that reads a black node across the rails, and names every such read.
 
 The table below gives the cells of rtl/ks16.v, which reports/ks16_netlist.txt lists with every cross-rail read and the place of every kit inverter.
 
@@ -262,7 +264,7 @@ The six cross-rail reads are those of the architecture: true nodes 5 and 11 read
 
 No timing or design repair changes a cell. SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR, DONT_BUFFER_PORTS and SKIP_REPAIR_TIE_FANOUT are set, power recovery and timing-driven placement are off, and DONT_USE_CELLS keeps the library's cells from the resizer. The floorplan's repair_timing and the resize step's repair_design have no switch in the installed flow, so flow/hold_netlist.tcl marks every instance and net dont_touch for those two steps alone and flow/release_netlist.tcl lifts it, because dont_touch held through the whole flow stopped replace_arith_modules and timing-driven placement in a trial. `python -m itty_carry.netcompare` then holds the final netlist to the synthesised one instance by instance, tap, fill and decap cells set apart, and fails on any logic cell that the flow added, removed or resized. In the reference run of section 6 the flow changed none of the 105 instances of ks16 or the 191 of the reference.
 
-`make reference` runs the same RTL through the same flow, die, constraints and seed, with the library's models read as RTL, so that Yosys flattens them and maps them to kit cells. `make reference-behavioural` does the same at design time for a + b + cin (rtl/ks16_behavioural.v), and writes its rows into reports/block/behavioural.csv. On 2 cores the two flows took 152 s together in the reference run of section 6.
+`make reference` runs the same RTL through the same flow, die, constraints and seed, with the library's built models read as RTL, so that Yosys flattens them and maps them to kit cells. `make reference-behavioural` does the same at design time for a + b + cin (rtl/ks16_behavioural.v), and writes its rows into reports/block/behavioural.csv. On 2 cores the two flows took 152 s together in the reference run of section 6.
 
 signoff's routed check reads the final odb and GDS of ks16 ([routed] in signoff/itc.toml). In the reference run of section 6, every row cell of the library is used as drawn, Magic and the kit's KLayout deck find no violation, and the block's LVS matches 948 devices.
 
