@@ -135,7 +135,7 @@ kitchar: setup
 kitcheck: setup
 	$(PYTHON) -m itty_carry.kitchar sky130_fd_sc_hd__a21oi_1 --corners tt --jobs $(JOBS)
 
-# first-release cells beside their kit cells, from the committed Liberty
+# first-release cells beside their kit cells, from the built Liberty and the committed kit set
 compare: setup
 	mkdir -p build/reports
 	$(PYTHON) -m itty_carry.compare --liberty build/lib --report build/reports/kit_comparison.csv
