@@ -50,16 +50,20 @@ def test_lclayout_builds_are_byte_identical(tmp_path):
 # Route order
 # ------------------------------------------------------------------
 
-HASHES = """
+# a small routing graph: two li1 wires at a corner, a via and a met1 wire
+EDGES = [
+    (("li", (0, 0)), ("li", (1, 0)), {"orientation": "h", "weight": 1}),
+    (("li", (1, 0)), ("li", (1, 1)), {"orientation": "v", "weight": 1}),
+    (("li", (1, 1)), ("met", (1, 1)), {"weight": 2}),
+    (("met", (1, 1)), ("met", (2, 1)), {"orientation": "h", "weight": 1}),
+]
+
+HASHES = f"""
 import networkx as nx
 from lclayout.data_types import ChannelType, Transistor
 from itty_carry.layout import launch
 transistor = Transistor(ChannelType.NMOS, "VGND", "GI", "GN", 420.0, name="MN0")
-graph = nx.Graph()
-graph.add_edge(("li", (0, 0)), ("li", (1, 0)), orientation="h", weight=1)
-graph.add_edge(("li", (1, 0)), ("li", (1, 1)), orientation="v", weight=1)
-graph.add_edge(("li", (1, 1)), ("met", (1, 1)), weight=2)
-split, _, _ = launch.corner_graph(graph)
+split, _, _ = launch.corner_graph(nx.Graph({EDGES!r}))
 print(id(None), hash(transistor), launch.transistor_hash(transistor), list(set(split.nodes)))
 """
 
@@ -83,11 +87,7 @@ def test_route_order_is_free_of_the_address_of_none():
 
 
 def test_corner_graph_is_lclayouts_with_a_string_for_none():
-    graph = nx.Graph()
-    graph.add_edge(("li", (0, 0)), ("li", (1, 0)), orientation="h", weight=1)
-    graph.add_edge(("li", (1, 0)), ("li", (1, 1)), orientation="v", weight=1)
-    graph.add_edge(("li", (1, 1)), ("met", (1, 1)), weight=2)
-    graph.add_edge(("met", (1, 1)), ("met", (2, 1)), orientation="h", weight=1)
+    graph = nx.Graph(EDGES)
     ours, mapping, reverse = launch.corner_graph(graph, 7)
     theirs, their_mapping, their_reverse = hv_router._build_hv_routing_graph(graph, 7)
 
