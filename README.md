@@ -77,7 +77,7 @@ The table below gives each arc's rise and fall delay at mid-table from the commi
 | itc_sumx_1 | P to S | 318.2 / 338.9 | 0.939 | 471.6 / 562.0 | 0.839 |
 | itc_sumx_1 | C to S | 335.1 / 351.8 | 0.952 | 477.1 / 584.2 | 0.817 |
 
-The sizing bench balances delays, not transitions. Over the whole tt table of the committed Liberty, the rise transition of S on itc_sumx_1 is 1.20 to 2.83 times its fall transition on P to S and 1.46 to 2.83 times on C to S (321 ps against 118 ps at mid-table on either arc), while its rise delay at mid-table is 0.94 (P to S) and 0.95 (C to S) of its fall delay. A reader of S sees that slow edge.
+The sizing bench balances delays, not transitions. Over the whole tt table of the committed Liberty, the rise transition of S on itc_sumx_1 is 1.20 to 2.83 times its fall transition on P to S and 1.46 to 2.83 times on C to S (321 ps against 118 ps at mid-table on either arc), while the table above shows its delays nearly balanced at mid-table. A reader of S sees that slow edge.
 
 In the CI run of section 6 on 2 cores, a session took 35 s (itc_sumx_1 at ss) to 203 s (itc_blkn_1 at ss), and itc_blki_1 at tt took 138 s alone on one core of this host while other work ran on the other cores. Cost follows the number of probes times the devices of the extracted cell.
 
